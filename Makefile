@@ -1,0 +1,69 @@
+# ----------------------------------------------------------------------------
+# Makefile   netlists, layouts, tests and sign-off of Tafloc
+# ----------------------------------------------------------------------------
+export PDK         := ihp-sg13g2
+export PDK_ROOT    ?= /opt/pdk
+export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+
+PYTHON311 ?= $(firstword $(shell command -v python3.11) $(wildcard /root/.pyenv/versions/3.11*/bin/python3.11))
+VENV      := .venv
+PY        := $(VENV)/bin/python
+CONFIGS   := $(patsubst signoff/%.limits.toml,%,$(wildcard signoff/*.limits.toml))
+BUILT     := $(filter $(CONFIGS),$(basename $(notdir $(wildcard signoff/*.toml))))
+CELLS     := guard_rings current_mirror
+
+.PHONY: all netlists layouts check-parts signoff test probes venv clean
+
+all: netlists layouts check-parts signoff
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+venv: $(PY)
+
+$(PY): requirements.txt
+	@test -n "$(PYTHON311)" || { echo "no Python 3.11 found (set PYTHON311)"; exit 1; }
+	$(PYTHON311) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -r requirements.txt
+	@touch $(PY)
+
+# ----------------------------------------------------------------------------
+# Views
+# ----------------------------------------------------------------------------
+netlists: $(PY)
+	$(PY) -m tafloc.netlist --out cells $(CELLS)
+
+layouts:
+	klayout -zz -r layout/build.py
+
+check-parts: $(PY)
+	$(PY) -m tafloc.checks.parts $(CELLS:%=build/gds/%.gds)
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+signoff:
+	@status=0; for config in $(BUILT); do \
+	  start=$$(date +%s); \
+	  signoff run signoff/$$config.toml || status=1; \
+	  echo "signoff $$config took $$(( $$(date +%s) - start )) s"; \
+	done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+test: $(PY) netlists layouts check-parts
+	$(PY) -m pytest -q tests
+	$(MAKE) --no-print-directory signoff
+
+probes:
+	@for deck in benches/probes/*.sp; do \
+	  run=build/runs/$$(basename $$deck .sp); \
+	  mkdir -p $$run; \
+	  cp $$deck $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit $$run/; \
+	  (cd $$run && ngspice -b $$(basename $$deck) > run.log 2>&1) || { cat $$run/run.log; exit 1; }; \
+	  grep -q " = " $$run/run.log || { echo "$$deck printed no figure"; exit 1; }; \
+	  echo "$$deck:"; grep " = " $$run/run.log; \
+	done
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,20 @@
+* mirror   ratio error of the charge-pump current mirror
+*
+* The output is held at 0.8 V, the source voltage of the pump's cascode
+* when V_INT sits near 0.6 V.
+
+.param iref = 1u
+.param vout = 0.8
+
+vdd  vdd 0 {vdd}
+iin  in  0 {iref}
+vout out 0 {vout}
+xdut in out vdd current_mirror
+
+.control
+set num_threads=1
+op
+let ratio_error_pct = 100 * (i(vout) / 1e-6 - 1)
+print ratio_error_pct
+.endc
+.end

@@ -1,0 +1,344 @@
+====================
+Tafloc design review
+====================
+
+1 Design
+========
+
+The thermal sensor locks the period of a current-starved ring CCO to the
+phase shift of an RC poly-phase filter made of rsil resistors and cap_cmim
+capacitors. A zero-crossing detector, a tri-state PFD and a charge pump
+compare the filter's crossing with the quadrature clock Q, and a
+divide-by-4 closes the loop, following Sections III and IV of *A compact
+resistor-based CMOS temperature sensor with an RC poly-phase filter and a
+frequency-locked loop*. In lock the drive period is proportional to R(T)C,
+and the rsil coefficient of 3100 ppm/K sets the sensitivity.
+
+Before any design work the plan (*Tafloc architecture*) went through a
+design review that searched for failures in normal operation, at limits and
+mode changes, and in the budgets. Its findings and the changes made to the
+plan are given in *Design review of the plan*. This document keeps those
+findings as the project's table, with the check that will show each one is
+handled. A second review of the plan added five cases, which are kept in
+Section 4.
+
+Release 1 contains the primitives only. Every part of the sensor named
+below is not built yet, and its row stays on the pending list until the
+check named with it passes.
+
+2 Findings
+==========
+
+The findings of the design review are listed below, numbered as in *Design
+review of the plan*. Rows, benches and faults belong to
+signoff/thermal_sensor.toml unless stated otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix, or reason for none
+     - Check that covers it, and status
+   * - 1
+     - A delay or skew anywhere between the drive edge and the detected
+       crossing moves the lock period by 4.62 times its size, because the
+       crossing moves by only 0.0335 T for a unit change of period. At
+       fast, -40 C one degree is 151 ps of edge timing. A 40 Ohm drive chain
+       alone moved the crossing by 52 ps from 1.08 to 1.32 V (1.44 C/V).
+     - fatal
+     - Timing is budgeted in picoseconds (*Tafloc architecture*, Section
+       5.8). Q reaches the PFD through a replica of the drive chain with
+       the same load and through replicas of the detector's lv stages. The
+       supply bench is run on the drivers, filter and detector before the
+       loop is drawn.
+     - supply_sensitivity row, and the early supply run on drive chain,
+       filter and detector (thermal_sensor:run:early_supply). Drive chain,
+       replica and detector are not built yet.
+   * - 2
+     - Every drive node carries the current of both filter halves, so the
+       drivers' on-resistance counts about twice against R. Drivers of
+       40 Ohm give 0.3 to 0.6 C/V at fast, -40 C.
+     - serious
+     - The on-resistance has a line of its own in the supply sensitivity
+       budget. The drivers are sized against supply current and supply
+       sensitivity together.
+     - supply_sensitivity and supply_current rows. The drive chain is not
+       built yet.
+   * - 3
+     - The crossing slope scales with V_A, which is the supply, so the
+       detector offset appears as about 0.2 C/V per mV. A part at the
+       15 mV offset limit gives about 3 C/V, and the supply row, which
+       runs without mismatch, cannot see it.
+     - serious
+     - The locked row supply_sensitivity_mc (20 samples at tt, 3 sigma
+       within 1 C/V) holds it. The detector study chooses by simulation
+       among a large low-offset pair, chopping every drive period, and
+       auto-zeroing. Auto-zeroing comes last because it would hide the
+       half-W fault.
+     - supply_sensitivity_mc row, and the zc_offset row with the
+       zc_half_width fault. The detector is not built yet.
+   * - 4
+     - A resistor-biased AC coupling adds a high-pass phase lead (period
+       -4.1 % at a time constant of 4T). rhigh and rsil differ in
+       temperature coefficient and corner spread, which leaves 0.4 to
+       2.6 C after the tt fit at the extreme corners, unless the time
+       constant is near 100 RC and the coupling then settles too slowly
+       for lock_time. A MOS pseudo-resistor would see -0.6 to 2.4 V and
+       forward-bias its junctions.
+     - fatal
+     - No bias resistor. A short equalising pulse restores the coupling
+       once every drive period and is released at Q's falling edge, where
+       both filter outputs are equal in lock, so the coupling remembers one
+       period. The release edge is matched by the Q-path replica, because
+       a release 1 ns late moved the detected crossing by 1.1 ns in a
+       planning probe. A capacitive divider limits the gate swing. Case 3
+       of Section 4 finds on paper that the gates still swing above the
+       supply.
+     - inaccuracy rows at slow and fast, lock_time row, filter and
+       detector benches at slow, -40 C, 1.08 V
+       (thermal_sensor:run:detector_slow_corner), and the crossing study
+       (thermal_sensor:run:crossing_study). Detector and equalising
+       switches are not built yet.
+   * - 5
+     - signoff judges a row with samples but no corners at the typical
+       corner only, so every Monte Carlo row would have skipped slow and
+       fast.
+     - serious
+     - Every Monte Carlo row of the locked limits names its corners.
+     - Covered in release 1 for mirror_ratio (Section 3). The sensor's
+       Monte Carlo rows (zc_offset, the inaccuracy rows and
+       supply_sensitivity_mc) name their corners in the locked limits,
+       and their benches are not built yet.
+   * - 6
+     - The lock-time fault would pass unseen. With C_INT at 0 V at
+       power-up M1 is fully on and pulls the CCO up, so the loop locks
+       without the start-up pump, only more slowly (3.4 us against 6.8 us
+       in Section IV-B of the reference paper). A loop that never locks
+       ends the bench in an error, which a fault check does not count as a
+       catch.
+     - serious
+     - V_INT starts at the supply, which holds M1 to M3 off, and the
+       CCO's early current comes through the start-up pump's output net,
+       which the fault opens. The loop bench prints lock_us as the
+       simulated length when the loop has not locked, and judges settling
+       against the fast lock-point period. Case 2 of Section 4 adds the
+       source that this path was missing.
+     - open_startup_net fault on the lock_time row, loop bench. The loop
+       filter and the loop bench are not built yet.
+   * - 7
+     - The supply bench held the pump output at one fixed voltage, while
+       in the loop V_INT follows the supply (VDD minus V_SG of M1). An
+       uncascoded sink changes by 13.5 % from 1.08 to 1.32 V, about
+       0.6 C/V.
+     - serious
+     - The fast lock-point bench holds the pump output at the closed-loop
+       V_INT of each supply, corner and temperature, and CP_INT is
+       cascoded. The fast method is compared with the closed loop at 1.08,
+       1.2 and 1.32 V. Case 4 of Section 4 takes V_INT from a closed-loop
+       run at every point.
+     - Cross-check of the fast lock-point method against the loop bench
+       (thermal_sensor:run:lock_point_crosscheck). Supply bench, loop
+       bench and CP_INT are not built yet.
+   * - 8
+     - The fast lock-point method started only the filter and divider in
+       their periodic steady state, while a resistor-biased coupling needs
+       about 85 drive periods to settle.
+     - serious
+     - No change of its own. The equalised coupling of finding 4 settles
+       within one period. The method is still compared with the closed
+       loop.
+     - Same cross-check as finding 7, not built yet.
+   * - 9
+     - A 1 ms transient-noise run takes about 50 minutes, longer than
+       signoff's 30-minute limit for a run, and its time-out would also
+       fail noise_sizing on the same bench.
+     - serious
+     - noise_sizing moves to a static bench of its own (noise_static).
+       Resolution comes from the loop noise model of eq. (9) to (12) with
+       .noise spectra, checked once by a transient-noise run of at most
+       100 us.
+     - noise_sizing row, resolution rows and the transient-noise check
+       (thermal_sensor:run:noise_transient_check). The noise benches are
+       not built yet.
+   * - 10
+     - signoff measures area as the bounding box. The capacitor array
+       with a ring of dummy units (2430 to 3840 um2), the drivers and the
+       detector network bring the total to 17400 um2 or more.
+     - serious
+     - The area budget is a floorplan of the bounding box (17500 um2).
+       Small unit capacitors with strip dummies are used, and the detector
+       is equalised instead of biased through resistors.
+     - area row, and the floorplan in the sensor datasheet. The sensor
+       layout is not built yet.
+   * - 11
+     - With the driver current counted, the supply current reaches 45 to
+       47 uA at fast, -40 C, and the wider drivers of finding 2 push it
+       toward 50 uA.
+     - serious
+     - R0, C and the bootstrapped fraction of the resistor are traded in
+       the filter study against supply current, area and lock time
+       together.
+     - supply_current row at fast, -40 C. The filter and drivers are not
+       built yet.
+   * - 12
+     - supply_current and lock_time had different temperature lists, so
+       the loop bench ran twice for each point.
+     - minor
+     - Both locked rows now sweep -40, 27 and 85 C at 1.2 V, and one loop
+       run serves both.
+     - Run time of each bench printed by make test. The loop bench is not
+       built yet.
+   * - 13
+     - Counting the output for 1 ms adds 8 mK rms of quantisation noise
+       at tt and 12 mK at slow, 85 C.
+     - minor
+     - The counter is off-chip, as in the reference paper, so the
+       resolution rows exclude it and the datasheet states this.
+     - resolution rows (stretch) and the datasheet note
+       (handover:doc:datasheet). Noise model and datasheet are not built
+       yet.
+
+3 Monte Carlo corners in release 1
+==================================
+
+Finding 5 is the only one covered by a part built in release 1. The
+mirror_ratio row of signoff/primitives.toml runs its 40 samples at the
+three corners given below, and the sign-off report shows a result at each
+of them. CI runs the same configuration on every submission.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 25 20
+
+   * - Corner
+     - MOS
+     - Resistor, capacitor, HBT
+     - Temperature
+   * - tt
+     - tt
+     - typ
+     - 27 C
+   * - slow_cold
+     - ss
+     - wcs
+     - -40 C
+   * - fast_hot
+     - ff
+     - bcs
+     - 85 C
+
+The mirror_ratio results of the signoff run of signoff/primitives.toml
+(signoff 1.6c, 40 samples at each corner, fixed seeds) are given below.
+The mean and the 3 sigma spread are read from the low and high ends of the
+mean plus and minus 3 sigma that signoff reports for each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Corner
+     - Mean
+     - 3 sigma
+     - Limit
+   * - tt
+     - -0.32 %
+     - 1.12 %
+     - within 2 %
+   * - slow_cold
+     - -0.49 %
+     - 1.28 %
+     - within 2 %
+   * - fast_hot
+     - -0.17 %
+     - 1.03 %
+     - within 2 %
+
+4 Cases of the second review
+============================
+
+A second review of the plan, *Cases from a second review of the plan*
+(issue 7), found the five cases below by reading the plan and the
+specification. Case 3 was checked with one probe, given in its row, and
+the other four have not been simulated. Every case
+concerns a part that is not built yet, so each block's rule is now part of
+its description in *Sensor design rules*, and the case stands on the
+pending list under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 12 30 14 20 20
+
+   * - No.
+     - Block
+     - Failing case
+     - Status
+     - Rule now carried
+     - Run that will show it
+   * - 1
+     - PFD
+     - Detector and Q edges both come once per period at any frequency,
+       so a PFD that starts one edge out of step is never corrected. A
+       divider that wakes with P=1 and Q=0, or one lost detector edge,
+       leaves DOWN on for most of every period until V_INT reaches the
+       supply and the CCO stops.
+     - Not built yet, not simulated
+       (thermal_sensor:case:pfd_wake_state).
+     - The PFD is held in reset from Q's falling edge to P's next rising
+       edge in every drive period.
+     - Loop runs from all four divider states and with one detector edge
+       removed.
+   * - 2
+     - Start-up path of the loop filter
+     - V_INT starts at the supply, so M1 to M3 are off and I_SU is zero
+       whatever CP_SU's weight. The CCO gets no current and the loop has
+       no defined start. A step supply may start the simulated loop
+       through coupling where a slow ramp would not.
+     - Not built yet, not simulated
+       (thermal_sensor:case:startup_current).
+     - A small current from IBIAS reaches VCCO through the start-up
+       pump's output net, independent of V_INT and of the PFD state, and
+       below the smallest lock current.
+     - Start run with a slow supply ramp, and the open_startup_net fault.
+   * - 3
+     - Equalising switches of the detector
+     - Equalised to 0.9 V, the detector gates swing from 0.08 to 1.72 V,
+       above the supply. An off PMOS switch then conducts through its
+       channel and its well junction just before the crossing, and an hv
+       NMOS driven to 1.2 V is too weak to equalise within a short pulse.
+       The planning probe used ideal switches.
+     - Shown by a probe, switches not built yet
+       (thermal_sensor:case:equalising_switch_drive). In
+       benches/probes/equalising_switch.sp (make probes) an hv NMOS of
+       2 um by 0.45 um between two 0.9 V nodes at ss, -40 C measures
+       1.3e14 Ohm with its gate at the 1.08 V supply and 2.4 kOhm with
+       its gate at 2.16 V. The PMOS leakage was not simulated.
+     - hv NMOS switches with a gate drive boosted above the supply, and
+       no PMOS junction on the gate nodes.
+     - Equalising-switch probe with real switches at 1.08 and 1.32 V over
+       corners.
+   * - 4
+     - Supply bench
+     - The bench replaces the CCO with an ideal clock and holds V_INT, so
+       it prints a lock period where the real loop may not lock (slow,
+       -40 C, 1.08 V needs the CCO at 11.7 MHz). The loop bench runs at
+       1.2 V only.
+     - Not built yet, not simulated
+       (thermal_sensor:case:supply_bench_lock).
+     - V_INT for each corner, temperature and supply comes from a
+       closed-loop run from power-up, and the bench prints a failing
+       figure when that run does not lock.
+     - Supply bench taking V_INT from a closed-loop run at each supply.
+   * - 5
+     - Supply bench
+     - The bench knows two periods at one temperature and no trim line.
+       Converting with 0.31 % of T per degree, which holds at 27 C, reads
+       a part that moves 1.15 C/V at 85 C as 0.98 C/V.
+     - Not built yet, not simulated
+       (thermal_sensor:case:supply_bench_trim).
+     - Both supply readings are converted with the part's trim line at
+       -40 and 85 C and the fixed polynomial.
+     - Supply bench finding the trim periods at 1.2 V for every corner
+       and sample.

@@ -1,0 +1,39 @@
+# ----------------------------------------------------------------------------
+# build.py   draw every signed-off cell into build/gds
+# ----------------------------------------------------------------------------
+# Run as: klayout -zz -r layout/build.py [-rd cells=NAME,NAME] [-rd out=DIR]
+# with KLAYOUT_PATH set to the kit's klayout folder.
+import sys
+from pathlib import Path
+
+import pya
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tafloc import kit, sizing  # noqa: E402
+from tafloc.layout import current_mirror, guard_rings  # noqa: E402
+
+GENERATORS = {
+    "guard_rings": guard_rings.signed_off,
+    "current_mirror": current_mirror.signed_off,
+}
+
+
+def build(name, folder):
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = kit.entry()["technology"]
+    GENERATORS[name](layout, name)
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / f"{name}.gds"
+    layout.write(str(target))
+    print(f"wrote {target.relative_to(ROOT) if target.is_relative_to(ROOT) else target}")
+
+
+names = [name for name in globals().get("cells", "").split(",") if name] or list(GENERATORS)
+folder = Path(globals().get("out", ROOT / "build" / "gds"))
+for name in names:
+    if name not in GENERATORS:
+        sys.exit(f"no layout generator for cell '{name}' (cells: {', '.join(GENERATORS)})")
+    build(name, folder)

@@ -1,0 +1,47 @@
+# ----------------------------------------------------------------------------
+# sizing.py   device sizes and promised parts of every cell
+# ----------------------------------------------------------------------------
+# Plain data read by the netlist writers, the KLayout generators and the
+# named-part check. Lengths are in um, currents in uA, voltages in V.
+# Standard library only, so that KLayout's interpreter can import it too.
+
+# ----------------------------------------------------------------------------
+# Device flavours
+# ----------------------------------------------------------------------------
+FLAVOURS = {
+    "lv_nmos": {"model": "sg13_lv_nmos", "pcell": "nmos",   "polarity": "n", "ring": "ptap"},
+    "lv_pmos": {"model": "sg13_lv_pmos", "pcell": "pmos",   "polarity": "p", "ring": "ntap"},
+    "hv_nmos": {"model": "sg13_hv_nmos", "pcell": "nmosHV", "polarity": "n", "ring": "ptap"},
+    "hv_pmos": {"model": "sg13_hv_pmos", "pcell": "pmosHV", "polarity": "p", "ring": "ntap"},
+}
+
+# ----------------------------------------------------------------------------
+# Signed-off cells
+# ----------------------------------------------------------------------------
+CELLS = {
+    "guard_rings": {
+        "primitive": "guard_rings",
+        "ports": ["DN", "GN", "DP", "GP", "VDD", "VSS"],
+        "devices": {
+            "mn": {"flavour": "lv_nmos", "w": 1.0, "l": 0.13, "fingers": 1},
+            "mp": {"flavour": "lv_pmos", "w": 2.0, "l": 0.13, "fingers": 1},
+        },
+        "ring_width": 1.0,
+        "parts": ["ptap_ring", "ntap_ring"],
+    },
+    "current_mirror": {
+        "primitive": "current_mirror",
+        "ports": ["IN", "OUT", "VDD"],
+        "flavour": "lv_pmos",
+        "w": 2.0,
+        "l": 10.0,
+        "fingers": 4,
+        "ratio": 1,
+        "dummies": 1,
+        "ring": "ntap",
+        "ring_width": 1.0,
+        "iref_ua": 1.0,
+        "vout": 0.8,
+        "parts": ["guard_ring", "dummy_left", "dummy_right"],
+    },
+}

@@ -1,0 +1,105 @@
+# ----------------------------------------------------------------------------
+# draw_variant.py   draw one primitive variant into a GDS file
+# ----------------------------------------------------------------------------
+# Run as: klayout -zz -r tests/cases/draw_variant.py -rd kind=mirror
+#         -rd flavour=lv_nmos -rd w=1.5 -rd l=1 -rd fingers=2 -rd ratio=2
+#         -rd dummies=1 -rd ring=ptap -rd out=DIR/variant.gds -rd name=variant
+# with KLAYOUT_PATH set to the kit's klayout folder. Exit 3 means the
+# generator or the kit refused the sizes, 2 a bad argument, 1 a crash.
+import sys
+import traceback
+from pathlib import Path
+
+import pya
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from tafloc import kit  # noqa: E402
+from tafloc.layout import current_mirror  # noqa: E402
+
+EXIT_ARGUMENT = 2
+EXIT_REFUSED  = 3
+EXIT_CRASH    = 1
+
+KINDS = ("mirror",)
+
+
+# ----------------------------------------------------------------------------
+# Arguments
+# ----------------------------------------------------------------------------
+class ArgumentError(Exception):
+    pass
+
+
+def setting(key, default=None, required=False):
+    value = globals().get(key)
+    if value is None or value == "":
+        if required:
+            raise ArgumentError(f"missing -rd {key}=VALUE")
+        return default
+    return value
+
+
+def number(key, default=None, required=False):
+    text = setting(key, default, required)
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise ArgumentError(f"-rd {key}={text} is not a number") from None
+    return int(value) if value.is_integer() else value
+
+
+def whole(key, default=None, required=False):
+    text = setting(key, default, required)
+    try:
+        return int(text)
+    except (TypeError, ValueError):
+        raise ArgumentError(f"-rd {key}={text} is not a whole number") from None
+
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+def draw_mirror(layout, cell_name):
+    return current_mirror.draw(
+        layout, cell_name,
+        setting("flavour", required=True),
+        number("w", required=True),
+        number("l", required=True),
+        whole("fingers", required=True),
+        ratio=number("ratio", 1),
+        dummies=whole("dummies", 1),
+        ring_kind=setting("ring"),
+        ring_width=number("ring_width", 1.0),
+    )
+
+
+def main():
+    kind = setting("kind", "mirror")
+    if kind not in KINDS:
+        raise ArgumentError(f"unknown kind '{kind}' (kinds: {', '.join(KINDS)})")
+    cell_name = setting("name", "variant")
+    target = Path(setting("out", required=True))
+
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = kit.entry()["technology"]
+    draw_mirror(layout, cell_name)
+
+    target.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(target))
+    print(f"wrote {target}")
+
+
+try:
+    main()
+except ArgumentError as error:
+    print(f"draw_variant: {error}")
+    sys.exit(EXIT_ARGUMENT)
+except (kit.SizeError, kit.KitError) as error:
+    print(f"draw_variant: refused: {error}")
+    sys.exit(EXIT_REFUSED)
+except Exception:
+    traceback.print_exc()
+    sys.exit(EXIT_CRASH)

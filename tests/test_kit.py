@@ -1,0 +1,74 @@
+# ----------------------------------------------------------------------------
+# test_kit.py   kit lookups and device size limits
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from tafloc import kit
+
+
+# ----------------------------------------------------------------------------
+# Units
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("text, value", [("2u", 2.0), ("0.13u", 0.13), ("10m", 10000.0), ("680.0n", 0.68), ("0.005", 0.005)])
+def test_microns(text, value):
+    assert kit.microns(text) == pytest.approx(value)
+
+
+# ----------------------------------------------------------------------------
+# Layers and rules
+# ----------------------------------------------------------------------------
+def test_known_layer_and_rule():
+    assert kit.layer("Activ.drawing") == (1, 0)
+    assert kit.rule("nmos_minW") == pytest.approx(0.15)
+
+
+def test_unknown_layer():
+    with pytest.raises(kit.KitError, match="no layer 'Activ.nothing'"):
+        kit.layer("Activ.nothing")
+
+
+def test_unknown_rule():
+    with pytest.raises(kit.KitError, match="no rule value 'nmos_minWidth'"):
+        kit.rule("nmos_minWidth")
+
+
+def test_unknown_kit():
+    with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):
+        kit.root("nokit")
+    with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):
+        kit.check_device("lv_nmos", 1.0, 0.13, 1, "nokit")
+
+
+# ----------------------------------------------------------------------------
+# Device limits
+# ----------------------------------------------------------------------------
+def test_signed_off_sizes_pass():
+    kit.check_device("lv_nmos", 1.0, 0.13)
+    kit.check_device("lv_pmos", 2.0, 10.0, 4)
+    kit.check_device("hv_nmos", 0.3, 0.45, 2)
+
+
+@pytest.mark.parametrize("key, w, l, message", [
+    ("lv_nmos", 0.1,  0.13, r"lv_nmos: w = 0.1 um per finger is outside the kit's 0.15 to 10.0 um"),
+    ("lv_pmos", 1.0,  0.12, r"lv_pmos: l = 0.12 um per finger is outside the kit's 0.13 to 10.0 um"),
+    ("hv_nmos", 1.0,  0.4,  r"hv_nmos: l = 0.4 um per finger is outside the kit's 0.45 to 10.0 um"),
+])
+def test_size_under_minimum(key, w, l, message):
+    with pytest.raises(kit.SizeError, match=message):
+        kit.check_device(key, w, l)
+
+
+def test_size_off_grid():
+    with pytest.raises(kit.SizeError, match="off the 0.005 um grid"):
+        kit.check_device("lv_nmos", 1.002, 0.13)
+
+
+def test_wrong_fingers():
+    with pytest.raises(kit.SizeError, match="fingers must be a whole number"):
+        kit.check_device("lv_nmos", 1.0, 0.13, 0)
+
+
+def test_wrong_flavour():
+    with pytest.raises(kit.SizeError, match="unknown device flavour 'lv_npn'"):
+        kit.check_device("lv_npn", 1.0, 0.13)

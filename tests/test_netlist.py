@@ -1,0 +1,263 @@
+# ----------------------------------------------------------------------------
+# test_netlist.py   Hdl21 netlists of the signed-off cells
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from tafloc import kit, sizing
+from tafloc.netlist import hdl
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ROOT / "cells"
+
+SUFFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+
+
+# ----------------------------------------------------------------------------
+# SPICE reader
+# ----------------------------------------------------------------------------
+def number(text):
+    found = re.fullmatch(r"([-+0-9.eE]+?)([munp]?)", text.strip("'\"").lower())
+    assert found, f"cannot read SPICE number {text!r}"
+    return float(found.group(1)) * SUFFIXES[found.group(2)]
+
+
+def statements(text):
+    joined = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
+def read(text):
+    lines = statements(text)
+    head = lines[0].split()
+    assert head[0].lower() == ".subckt", f"netlist starts with {lines[0]!r}"
+    assert lines[-1].lower() == ".ends"
+
+    devices = {}
+    for line in lines[1:-1]:
+        fields = line.split()
+        positional = [field for field in fields if "=" not in field]
+        params = dict(field.split("=", 1) for field in fields if "=" in field)
+        devices[positional[0].lower()] = {
+            "nodes": positional[1:-1],
+            "model": positional[-1],
+            **{key.lower(): number(value) for key, value in params.items()},
+        }
+    return head[1], head[2:], devices
+
+
+# ----------------------------------------------------------------------------
+# Expected devices
+# ----------------------------------------------------------------------------
+def device(flavour, w, l, fingers, nodes):
+    return {
+        "nodes": nodes,
+        "model": sizing.FLAVOURS[flavour]["model"],
+        "w":     w * fingers * 1e-6,
+        "l":     l * 1e-6,
+        "ng":    fingers,
+        "m":     1,
+    }
+
+
+def expected(name):
+    spec = sizing.CELLS[name]
+    if name == "guard_rings":
+        mn, mp = spec["devices"]["mn"], spec["devices"]["mp"]
+        return {
+            "xmn": device(mn["flavour"], mn["w"], mn["l"], mn["fingers"], ["DN", "GN", "VSS", "VSS"]),
+            "xmp": device(mp["flavour"], mp["w"], mp["l"], mp["fingers"], ["DP", "GP", "VDD", "VDD"]),
+        }
+    if name == "current_mirror":
+        output = spec["fingers"] * spec["ratio"]
+        return {
+            "xa": device(spec["flavour"], spec["w"], spec["l"], spec["fingers"], ["IN", "IN", "VDD", "VDD"]),
+            "xb": device(spec["flavour"], spec["w"], spec["l"], output, ["OUT", "IN", "VDD", "VDD"]),
+        }
+    raise AssertionError(f"no expected devices for cell {name}")
+
+
+# ----------------------------------------------------------------------------
+# Written netlists
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("name", sizing.CELLS)
+def test_devices_nets_and_sizes(name):
+    text = (CELLS / f"{name}.spice").read_text()
+    subckt, ports, devices = read(text)
+
+    assert subckt == name
+    assert ports == sizing.CELLS[name]["ports"]
+    assert devices.keys() == expected(name).keys()
+    for label, wanted in expected(name).items():
+        found = devices[label]
+        assert found["nodes"] == wanted["nodes"], label
+        assert found["model"] == wanted["model"], label
+        for key in ("w", "l", "ng", "m"):
+            assert found[key] == pytest.approx(wanted[key], rel=1e-9), f"{label} {key}"
+
+
+@pytest.mark.parametrize("name", sizing.CELLS)
+def test_header_and_contents(name):
+    text = (CELLS / f"{name}.spice").read_text()
+    first = text.splitlines()[0]
+    assert first.startswith("*") and "tafloc.netlist.hdl" in first and "tafloc/sizing.py" in first
+    assert "not edit by hand" in first
+
+    models = {entry["model"] for entry in sizing.FLAVOURS.values()}
+    for line in statements(text)[1:-1]:
+        assert line[0].lower() == "x", f"element that is not a kit subcircuit: {line}"
+    for label, found in read(text)[2].items():
+        assert found["model"] in models, label
+    assert not re.search(r"^\s*\.(lib|include|inc)\b", text, re.IGNORECASE | re.MULTILINE)
+
+
+def test_command_matches_committed_netlists(tmp_path):
+    result = subprocess.run(
+        [sys.executable, "-m", "tafloc.netlist", "--out", str(tmp_path)],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+    assert result.returncode == 0, result.stderr
+    for name in sizing.CELLS:
+        written = (tmp_path / f"{name}.spice").read_text()
+        assert written == (CELLS / f"{name}.spice").read_text(), f"cells/{name}.spice is stale, rerun python -m tafloc.netlist"
+
+
+def test_command_rejects_unknown_cell(tmp_path):
+    result = subprocess.run(
+        [sys.executable, "-m", "tafloc.netlist", "--out", str(tmp_path), "no_such_cell"],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+    assert result.returncode != 0
+    assert "unknown cell no_such_cell" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Generator parameters
+# ----------------------------------------------------------------------------
+def test_mirror_ratio_and_flavour():
+    _, ports, devices = read(hdl.spice(hdl.current_mirror("hv_nmos", 0.5, 0.45, 3, ratio=2)))
+    assert ports == ["IN", "OUT", "VSS"]
+    assert devices["xa"]["model"] == devices["xb"]["model"] == "sg13_hv_nmos"
+    assert devices["xa"]["w"] == pytest.approx(1.5e-6)
+    assert devices["xb"]["w"] == pytest.approx(3.0e-6)
+    assert (devices["xa"]["ng"], devices["xb"]["ng"]) == (3, 6)
+
+
+def test_size_under_minimum():
+    with pytest.raises(kit.SizeError, match=r"w = 0.1 um per finger is outside the kit's 0.15 to 10.0 um"):
+        hdl.current_mirror("lv_pmos", 0.1, 0.13, 2)
+
+
+def test_wrong_flavour():
+    with pytest.raises(kit.SizeError, match="unknown device flavour 'lv_pnp'"):
+        hdl.current_mirror("lv_pnp", 2.0, 0.13, 2)
+
+    devices = {"mn": sizing.CELLS["guard_rings"]["devices"]["mp"], "mp": sizing.CELLS["guard_rings"]["devices"]["mp"]}
+    with pytest.raises(kit.SizeError, match="mn: flavour 'lv_pmos' is not nmos"):
+        hdl.guard_rings(devices)
+
+
+def test_wrong_ratio():
+    with pytest.raises(kit.SizeError, match="ratio must be a whole number"):
+        hdl.current_mirror("lv_pmos", 2.0, 0.13, 2, ratio=1.5)
+
+
+def test_wrong_kit():
+    for name in sizing.CELLS:
+        with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):
+            hdl.cell(name, kit_name="nokit")
+
+
+# ----------------------------------------------------------------------------
+# Operating point in ngspice
+# ----------------------------------------------------------------------------
+MIRROR = sizing.CELLS["current_mirror"]
+
+BENCHES = {
+    "guard_rings": {
+        "sources": [
+            "VDD vdd 0 1.2",
+            "VSS vss 0 0",
+            "VGN gn 0 1.2",
+            "VDN dn 0 0.6",
+            "VGP gp 0 0",
+            "VDP dp 0 0.6",
+        ],
+        "instance": "X1 dn gn dp gp vdd vss guard_rings",
+        "probes": {"idn": "-i(vdn)", "idp": "i(vdp)"},
+    },
+    "current_mirror": {
+        "sources": [
+            "VDD vdd 0 1.2",
+            f"IIN in 0 {MIRROR['iref_ua']}u",
+            f"VOUT out 0 {MIRROR['vout']}",
+        ],
+        "instance": "X1 in out vdd current_mirror",
+        "probes": {"iout": "i(vout)"},
+    },
+}
+
+
+def operating_point(name, folder):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    bench = BENCHES[name]
+    shutil.copy(kit.path("spiceinit"), folder / ".spiceinit")
+
+    lets = [f"let {label} = {expression}" for label, expression in bench["probes"].items()]
+    deck = "\n".join([
+        f"* {name} operating point",
+        f".include {CELLS / (name + '.spice')}",
+        ".lib cornerMOSlv.lib mos_tt",
+        ".option seed=1",
+        *bench["sources"],
+        bench["instance"],
+        ".control",
+        "set num_threads=1",
+        "op",
+        *lets,
+        "print " + " ".join(bench["probes"]),
+        ".endc",
+        ".end",
+        "",
+    ])
+    (folder / "deck.spice").write_text(deck)
+
+    environment = dict(os.environ, PDK=kit.KIT, PDK_ROOT=str(kit.root().parent))
+    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=environment, capture_output=True, text=True, timeout=300)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+
+    values = {}
+    for label in bench["probes"]:
+        found = re.search(rf"^{label} = (\S+)", output, re.MULTILINE)
+        assert found, f"no {label} in ngspice output:\n{output}"
+        values[label] = float(found.group(1))
+    return values
+
+
+@pytest.mark.parametrize("name", sizing.CELLS)
+def test_operating_point(name, tmp_path):
+    values = operating_point(name, tmp_path)
+
+    if name == "guard_rings":
+        assert 100e-6 < values["idn"] < 1e-3, values
+        assert 50e-6 < values["idp"] < 1e-3, values
+    elif name == "current_mirror":
+        assert values["iout"] == pytest.approx(MIRROR["iref_ua"] * 1e-6, rel=0.05)
+    else:
+        raise AssertionError(f"no operating-point check for cell {name}")

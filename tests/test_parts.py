@@ -1,0 +1,314 @@
+# ----------------------------------------------------------------------------
+# test_parts.py   named-part check on small generated layouts
+# ----------------------------------------------------------------------------
+import random
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+import klayout.db as db
+
+from tafloc import sizing
+from tafloc.checks import parts
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+
+MIRROR_PARTS = ["current_mirror_guard_ring", "current_mirror_dummy_left", "current_mirror_dummy_right"]
+
+
+# ----------------------------------------------------------------------------
+# Layout builders
+# ----------------------------------------------------------------------------
+def draw_cell(path, top_name, children, empty=(), nested=(), extra_tops=(), fmt="gds"):
+    """Write a layout with top cell TOP_NAME and one square per child cell.
+
+    Children in EMPTY get no shapes. Children in NESTED are placed inside an
+    intermediate cell instead of directly in the top cell.
+    """
+    layout = db.Layout()
+    layout.dbu = 0.001
+    metal = layout.layer(8, 0)
+
+    top = layout.create_cell(top_name)
+    top.shapes(metal).insert(db.Box(0, 0, 4000, 4000))
+
+    holder = None
+    if nested:
+        holder = layout.create_cell(f"{top_name}_core")
+        top.insert(db.CellInstArray(holder.cell_index(), db.Trans()))
+
+    for offset, child_name in enumerate(children):
+        child = layout.create_cell(child_name)
+        if child_name not in empty:
+            child.shapes(metal).insert(db.Box(0, 0, 500, 500))
+        parent = holder if child_name in nested else top
+        parent.insert(db.CellInstArray(child.cell_index(), db.Trans(offset * 1000, 5000)))
+
+    for name in extra_tops:
+        layout.create_cell(name).shapes(metal).insert(db.Box(0, 0, 100, 100))
+
+    options = db.SaveLayoutOptions()
+    options.format = "OASIS" if fmt == "oasis" else "GDS2"
+    layout.write(str(path), options)
+    return path
+
+
+@pytest.fixture
+def mirror(tmp_path):
+    return draw_cell(tmp_path / "current_mirror.gds", "current_mirror", MIRROR_PARTS)
+
+
+def run_command(*arguments):
+    return subprocess.run(
+        [sys.executable, "-m", "tafloc.checks.parts", *map(str, arguments)],
+        cwd=REPOSITORY, capture_output=True, text=True, timeout=120,
+    )
+
+
+# ----------------------------------------------------------------------------
+# Complete and incomplete layouts
+# ----------------------------------------------------------------------------
+def test_every_part_present_passes(mirror):
+    assert parts.missing_parts(mirror) == []
+    assert parts.main([str(mirror)]) == parts.EXIT_PASS
+
+
+def test_missing_ring_is_named(tmp_path, capsys):
+    path = draw_cell(tmp_path / "current_mirror.gds", "current_mirror", MIRROR_PARTS[1:])
+    assert parts.missing_parts(path) == ["current_mirror_guard_ring"]
+    assert parts.main([str(path)]) == parts.EXIT_FAIL
+    assert capsys.readouterr().out.strip() == "current_mirror: missing part current_mirror_guard_ring"
+
+
+def test_missing_dummy_is_named(tmp_path, capsys):
+    children = [name for name in MIRROR_PARTS if name != "current_mirror_dummy_right"]
+    path = draw_cell(tmp_path / "current_mirror.gds", "current_mirror", children)
+    assert parts.missing_parts(path) == ["current_mirror_dummy_right"]
+    assert parts.main([str(path)]) == parts.EXIT_FAIL
+    assert "current_mirror_dummy_right" in capsys.readouterr().out
+
+
+def test_dummy_under_other_name_fails(tmp_path):
+    children = ["current_mirror_guard_ring", "current_mirror_dummy_l", "current_mirror_dummy_right"]
+    path = draw_cell(tmp_path / "current_mirror.gds", "current_mirror", children)
+    assert parts.missing_parts(path) == ["current_mirror_dummy_left"]
+
+
+def test_part_below_top_cell_fails(tmp_path):
+    path = draw_cell(tmp_path / "current_mirror.gds", "current_mirror", MIRROR_PARTS,
+                     nested=["current_mirror_guard_ring"])
+    assert parts.part_states(path)["current_mirror_guard_ring"] == "nested"
+    assert parts.missing_parts(path) == ["current_mirror_guard_ring"]
+
+
+def test_empty_part_fails(tmp_path, capsys):
+    path = draw_cell(tmp_path / "current_mirror.gds", "current_mirror", MIRROR_PARTS,
+                     empty=["current_mirror_dummy_left"])
+    assert parts.missing_parts(path) == ["current_mirror_dummy_left"]
+    assert parts.main([str(path)]) == parts.EXIT_FAIL
+    assert "current_mirror_dummy_left (empty)" in capsys.readouterr().out
+
+
+def test_label_only_part_counts_as_empty(tmp_path):
+    path = draw_cell(tmp_path / "current_mirror.gds", "current_mirror", MIRROR_PARTS,
+                     empty=["current_mirror_guard_ring"])
+    layout = db.Layout()
+    layout.read(str(path))
+    layout.cell("current_mirror_guard_ring").shapes(layout.layer(8, 25)).insert(db.Text("VDD", 0, 0))
+    layout.write(str(path))
+    assert parts.missing_parts(path) == ["current_mirror_guard_ring"]
+
+
+def test_shapes_below_part_count(tmp_path):
+    path = draw_cell(tmp_path / "current_mirror.gds", "current_mirror", MIRROR_PARTS,
+                     empty=["current_mirror_guard_ring"])
+    layout = db.Layout()
+    layout.read(str(path))
+    segment = layout.create_cell("ring_segment")
+    segment.shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 100, 100))
+    ring = layout.cell("current_mirror_guard_ring")
+    ring.insert(db.CellInstArray(segment.cell_index(), db.Trans()))
+    layout.write(str(path))
+    assert parts.missing_parts(path) == []
+
+
+def test_guard_rings_cell(tmp_path):
+    path = draw_cell(tmp_path / "guard_rings.gds", "guard_rings",
+                     ["guard_rings_ptap_ring", "guard_rings_ntap_ring"])
+    assert parts.missing_parts(path) == []
+
+    path = draw_cell(tmp_path / "guard_rings.gds", "guard_rings", ["guard_rings_ptap_ring"])
+    assert parts.missing_parts(path) == ["guard_rings_ntap_ring"]
+
+
+# ----------------------------------------------------------------------------
+# Cells without promised parts
+# ----------------------------------------------------------------------------
+def test_cell_promising_no_parts_passes(tmp_path, monkeypatch, capsys):
+    monkeypatch.setitem(sizing.CELLS, "bare_cell", {"parts": []})
+    path = draw_cell(tmp_path / "bare_cell.gds", "bare_cell", [])
+    assert parts.missing_parts(path) == []
+    assert parts.main([str(path)]) == parts.EXIT_PASS
+    assert capsys.readouterr().out.strip() == "bare_cell: parts ok (promises none)"
+
+
+def test_fixture_table_is_used(tmp_path):
+    table = {"current_mirror": {"parts": ["guard_ring"]}}
+    path = draw_cell(tmp_path / "current_mirror.gds", "current_mirror", ["current_mirror_guard_ring"])
+    assert parts.missing_parts(path, cells=table) == []
+    assert parts.missing_parts(path) == MIRROR_PARTS[1:]
+
+
+def test_entry_without_parts_list_is_an_error(tmp_path, monkeypatch):
+    monkeypatch.setitem(sizing.CELLS, "bare_cell", {"primitive": "bare_cell"})
+    path = draw_cell(tmp_path / "bare_cell.gds", "bare_cell", [])
+    with pytest.raises(parts.PartCheckError, match="no parts list"):
+        parts.missing_parts(path)
+    assert parts.main([str(path)]) == parts.EXIT_ERROR
+
+
+def test_cell_not_in_sizing_is_an_error(tmp_path, capsys):
+    path = draw_cell(tmp_path / "nokit_cell.gds", "nokit_cell", [])
+    with pytest.raises(parts.PartCheckError, match="not in sizing.CELLS"):
+        parts.missing_parts(path)
+    assert parts.main([str(path)]) == parts.EXIT_ERROR
+    assert "nokit_cell: error: cell nokit_cell is not in sizing.CELLS" in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Unreadable files and wrong top cells
+# ----------------------------------------------------------------------------
+def test_missing_file_is_an_error(tmp_path):
+    with pytest.raises(parts.PartCheckError, match="not found"):
+        parts.missing_parts(tmp_path / "current_mirror.gds")
+
+
+def test_random_bytes_are_an_error(tmp_path):
+    path = tmp_path / "current_mirror.gds"
+    path.write_bytes(random.Random(13).randbytes(4096))
+    with pytest.raises(parts.PartCheckError, match="not a GDS file"):
+        parts.missing_parts(path)
+
+
+def test_random_bytes_after_header_are_an_error(tmp_path):
+    path = tmp_path / "current_mirror.gds"
+    path.write_bytes(parts.GDS_HEADER + random.Random(13).randbytes(4096))
+    with pytest.raises(parts.PartCheckError, match="not a readable GDS file"):
+        parts.missing_parts(path)
+
+
+@pytest.mark.parametrize("keep", [0.5, 0.99])
+def test_truncated_gds_is_an_error(mirror, keep):
+    data = mirror.read_bytes()
+    mirror.write_bytes(data[: int(len(data) * keep)])
+    with pytest.raises(parts.PartCheckError, match="not a readable GDS file"):
+        parts.missing_parts(mirror)
+
+
+def test_gds_without_endlib_is_an_error(mirror):
+    mirror.write_bytes(mirror.read_bytes()[:-4])
+    with pytest.raises(parts.PartCheckError, match="not a readable GDS file"):
+        parts.missing_parts(mirror)
+
+
+def test_empty_file_is_an_error(tmp_path):
+    path = tmp_path / "current_mirror.gds"
+    path.write_bytes(b"")
+    with pytest.raises(parts.PartCheckError, match="not a GDS file"):
+        parts.missing_parts(path)
+
+
+def test_oasis_under_gds_name_is_an_error(tmp_path):
+    # KLayout would read this file by content and find every part.
+    path = draw_cell(tmp_path / "current_mirror.gds", "current_mirror", MIRROR_PARTS, fmt="oasis")
+    with pytest.raises(parts.PartCheckError, match="not a GDS file"):
+        parts.missing_parts(path)
+
+
+def test_directory_is_an_error(tmp_path):
+    folder = tmp_path / "current_mirror.gds"
+    folder.mkdir()
+    with pytest.raises(parts.PartCheckError, match="not a regular file"):
+        parts.missing_parts(folder)
+
+
+def test_wrong_top_cell_is_an_error(tmp_path):
+    path = draw_cell(tmp_path / "current_mirror.gds", "TOP", MIRROR_PARTS)
+    with pytest.raises(parts.PartCheckError, match="top cell is TOP, expected current_mirror"):
+        parts.missing_parts(path)
+
+
+def test_second_top_cell_is_an_error(tmp_path):
+    path = draw_cell(tmp_path / "current_mirror.gds", "current_mirror", MIRROR_PARTS,
+                     extra_tops=["current_mirror_dummy_spare"])
+    with pytest.raises(parts.PartCheckError, match="top cell is not unique"):
+        parts.missing_parts(path)
+
+
+def test_unplaced_part_is_an_error(tmp_path):
+    # A part cell that exists but is placed nowhere becomes a second top cell.
+    path = draw_cell(tmp_path / "current_mirror.gds", "current_mirror", MIRROR_PARTS[1:],
+                     extra_tops=["current_mirror_guard_ring"])
+    with pytest.raises(parts.PartCheckError, match="top cell is not unique"):
+        parts.missing_parts(path)
+
+
+def test_cell_option_overrides_stem(tmp_path):
+    path = draw_cell(tmp_path / "mirror_build.gds", "current_mirror", MIRROR_PARTS)
+    assert parts.main([str(path)]) == parts.EXIT_ERROR
+    assert parts.main(["--cell", "current_mirror", str(path)]) == parts.EXIT_PASS
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+def test_command_passes(mirror):
+    result = run_command(mirror)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.strip() == "current_mirror: parts ok (guard_ring, dummy_left, dummy_right)"
+
+
+def test_command_names_missing_ring(tmp_path):
+    path = draw_cell(tmp_path / "current_mirror.gds", "current_mirror", MIRROR_PARTS[1:])
+    result = run_command(path)
+    assert result.returncode == 1
+    assert result.stdout.strip() == "current_mirror: missing part current_mirror_guard_ring"
+
+
+def test_command_fails_on_missing_file(tmp_path):
+    result = run_command(tmp_path / "current_mirror.gds")
+    assert result.returncode == 2
+    assert "not found" in result.stdout
+
+
+def test_command_fails_on_garbled_file(tmp_path):
+    path = tmp_path / "current_mirror.gds"
+    path.write_bytes(random.Random(7).randbytes(1024))
+    result = run_command(path)
+    assert result.returncode == 2
+    assert "not a GDS file" in result.stdout
+
+
+def test_command_fails_on_wrong_top_cell(tmp_path):
+    path = draw_cell(tmp_path / "current_mirror.gds", "TOP", MIRROR_PARTS)
+    result = run_command(path)
+    assert result.returncode == 2
+    assert "top cell is TOP" in result.stdout
+
+
+def test_command_reports_every_file(tmp_path, mirror):
+    folder = tmp_path / "rings"
+    folder.mkdir()
+    rings = draw_cell(folder / "guard_rings.gds", "guard_rings", ["guard_rings_ptap_ring"])
+    result = run_command(mirror, rings, tmp_path / "nokit_cell.gds")
+    assert result.returncode == 2
+    lines = result.stdout.splitlines()
+    assert lines[0] == "current_mirror: parts ok (guard_ring, dummy_left, dummy_right)"
+    assert lines[1] == "guard_rings: missing part guard_rings_ntap_ring"
+    assert lines[2].startswith("nokit_cell: error:")
+
+
+def test_command_without_arguments_fails():
+    assert run_command().returncode != 0

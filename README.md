@@ -1,0 +1,66 @@
+# Tafloc
+
+Tafloc is a Python library of layout primitives for the IHP SG13G2 process and a
+resistor-based thermal sensor assembled from them. The sensor is an RC poly-phase
+filter read by a zero-crossing detector in a frequency-locked loop, small enough to
+sit beside every HBT power stage of a transceiver tile. The primitives are drawn from
+the kit's SG13_dev PCells, netlisted through Hdl21 and signed off in DRC, LVS,
+extraction and Monte Carlo benches.
+
+## Usage
+
+After a clone, two commands are needed.
+
+| command | what it does |
+|---|---|
+| `make` | writes every netlist into `cells/`, draws every layout into `build/gds/`, runs the named-part check and `signoff run` on every configuration, then prints each verdict and `signoff/pending` |
+| `make test` | creates the Python 3.11 venv `.venv` when it is missing, runs the same netlists, layouts and named-part check, then pytest and the same sign-off |
+
+CI runs `.ci/run`, which installs the missing Debian packages and calls `make test`
+with an empty `HOME`. Every make target sets `PDK=ihp-sg13g2` and
+`KLAYOUT_PATH` to the kit's KLayout folder, whatever the shell has.
+
+## Sign-off
+
+`signoff` is a tool the project needs and does not carry. It judges the built views
+against the locked limits in `signoff/NAME.limits.toml` and prints one verdict as its
+last line. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every item
+that failed is listed in `signoff/pending`, which holds every row, cell and fault of
+the specification not met or not built yet.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Python 3.11 with hdl21, ihp-hdl21, numpy, pytest, klayout (`requirements.txt`) | netlists, checks, tests |
+| KLayout 0.30 with the SG13_dev PCell library of the kit | layouts (`klayout -zz -r layout/build.py`) |
+| ngspice 45 | benches |
+| Magic and Netgen | extraction and LVS inside `signoff` |
+| signoff | sign-off of every configuration |
+| IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) | models, PCells, rule decks |
+
+The packages named in the plan (hdl21 and ihp-hdl21, both 7.0.0) are served by PyPI
+and are used as named.
+
+## Drawing a primitive
+
+The generators run inside KLayout, because only its interpreter registers the
+SG13_dev PCells. The example below draws an NMOS 1:2 mirror in a ptap ring.
+
+```python
+# klayout -zz -r mirror_1to2.py   (KLAYOUT_PATH set to the kit's klayout folder)
+import sys
+import pya
+
+sys.path.insert(0, "/path/to/tafloc")
+from tafloc.layout import current_mirror
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+current_mirror.draw(layout, "sink_mirror", "lv_nmos", w=1.5, l=1.0, fingers=2, ratio=2)
+layout.write("sink_mirror.gds")
+```
+
+The matching netlist comes from `tafloc.netlist.hdl.current_mirror` with the same
+parameters. Datasheets are in `doc/`.
