@@ -72,3 +72,29 @@ def test_wrong_fingers():
 def test_wrong_flavour():
     with pytest.raises(kit.SizeError, match="unknown device flavour 'lv_npn'"):
         kit.check_device("lv_npn", 1.0, 0.13)
+
+
+# ----------------------------------------------------------------------------
+# One grid step either side of each limit
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("key, w, l, fingers", [
+    ("lv_nmos", 0.15,  0.13,  1),
+    ("lv_pmos", 10.0,  10.0,  1),
+    ("hv_pmos", 0.3,   0.4,   1),
+    ("lv_nmos", 1.0,   0.13,  100),
+])
+def test_size_at_limit_passes(key, w, l, fingers):
+    kit.check_device(key, w, l, fingers)
+
+
+@pytest.mark.parametrize("key, w, l, fingers, message", [
+    ("lv_nmos", 0.145,  0.13,   1,   r"w = 0.145 um per finger is outside"),
+    ("lv_pmos", 10.005, 1.0,    1,   r"w = 10.005 um per finger is outside"),
+    ("lv_nmos", 1.0,    0.125,  1,   r"l = 0.125 um per finger is outside"),
+    ("lv_pmos", 1.0,    10.005, 1,   r"l = 10.005 um per finger is outside"),
+    ("hv_pmos", 0.3,    0.395,  1,   r"l = 0.395 um per finger is outside"),
+    ("lv_nmos", 1.0,    0.13,   101, r"fingers must be a whole number from 1 to 100, not 101"),
+])
+def test_size_just_past_limit_fails(key, w, l, fingers, message):
+    with pytest.raises(kit.SizeError, match=message):
+        kit.check_device(key, w, l, fingers)

@@ -38,6 +38,7 @@ REFUSALS = {
     "unknown_flavour":          ({"flavour": "lv_pnp"},  EXIT_REFUSED,  r"unknown device flavour 'lv_pnp'"),
     "fractional_ratio":         ({"ratio": 1.5},         EXIT_REFUSED,  r"ratio must be a whole number of at least 1, not 1\.5"),
     "width_under_drain_tracks": ({"w": 1.0},             EXIT_REFUSED,  r"finger width 1(\.0)? um leaves no room for two drain tracks \(1\.25 um at least\)"),
+    "width_just_under_tracks":  ({"w": 1.245},           EXIT_REFUSED,  r"finger width 1\.245 um leaves no room for two drain tracks"),
     "unreadable_argument":      ({"fingers": "two"},     EXIT_ARGUMENT, r"-rd fingers=two is not a whole number"),
 }
 
@@ -45,7 +46,7 @@ REFUSALS = {
 VARIANTS = {
     "nmos_ratio_two":  {"flavour": "lv_nmos", "w": 1.5, "l": 1,   "fingers": 2, "ratio": 2, "dummies": 1, "ring": "ptap"},
     "hv_nmos_unity":   {"flavour": "hv_nmos", "w": 2,   "l": 1,   "fingers": 4, "ratio": 1, "dummies": 1},
-    "pmos_no_dummies": {"flavour": "lv_pmos", "w": 1.5, "l": 0.5, "fingers": 4, "ratio": 1, "dummies": 0, "ring": "ntap"},
+    "pmos_no_dummies": {"flavour": "lv_pmos", "w": 1.25, "l": 0.5, "fingers": 4, "ratio": 1, "dummies": 0, "ring": "ntap"},
 }
 
 SIGNED_OFF_DEVICE_GATES = 8
