@@ -46,7 +46,7 @@ check-parts: $(PY)
 signoff:
 	@status=0; for config in $(BUILT); do \
 	  start=$$(date +%s); \
-	  signoff run signoff/$$config.toml || status=1; \
+	  signoff run -v signoff/$$config.toml || status=1; \
 	  echo "signoff $$config took $$(( $$(date +%s) - start )) s"; \
 	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
