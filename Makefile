@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------------
 export PDK         := ihp-sg13g2
 export PDK_ROOT    ?= /opt/pdk
-export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+unexport KLAYOUT_PATH
 
 PYTHON311 ?= $(firstword $(shell command -v python3.11) $(wildcard /root/.pyenv/versions/3.11*/bin/python3.11))
 VENV      := .venv
@@ -34,8 +35,12 @@ $(PY): requirements.txt
 netlists: $(PY)
 	$(PY) -m tafloc.netlist --out cells $(CELLS)
 
+# The kit's PCell library writes its preprocessed modules under fixed names
+# in the temporary folder, so every KLayout run gets a folder of its own.
 layouts:
-	klayout -zz -r layout/build.py
+	@scratch=$$(mktemp -d); \
+	KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$scratch klayout -zz -r layout/build.py; status=$$?; \
+	rm -rf $$scratch; exit $$status
 
 check-parts: $(PY)
 	$(PY) -m tafloc.checks.parts $(CELLS:%=build/gds/%.gds)

@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 import xml.etree.ElementTree as ElementTree
 from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
@@ -80,7 +81,14 @@ def klayout_run(script, settings, environment):
     command = ["klayout", "-zz", "-r", str(script)]
     for key, value in settings.items():
         command += ["-rd", f"{key}={value}"]
-    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=DRAW_TIMEOUT)
+
+    # The kit's PCell library writes its preprocessed modules under fixed
+    # names in the temporary folder, so parallel runs need one each.
+    with tempfile.TemporaryDirectory() as scratch:
+        return subprocess.run(
+            command, cwd=ROOT, env={**environment, "TMPDIR": scratch},
+            capture_output=True, text=True, timeout=DRAW_TIMEOUT,
+        )
 
 
 def output(result):
@@ -136,7 +144,10 @@ def run_drc(script, gds, top, run_dir):
         f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}",
         "--mp=1", "--density_thr=1", "--no_density",
     ]
-    return subprocess.run(command, cwd=run_dir, capture_output=True, text=True, timeout=DRC_TIMEOUT)
+    # Without KLAYOUT_PATH the deck's KLayout does not load the PCell library
+    # and its fixed temporary files, which parallel draws also write.
+    environment = {key: value for key, value in os.environ.items() if key != "KLAYOUT_PATH"}
+    return subprocess.run(command, cwd=run_dir, env=environment, capture_output=True, text=True, timeout=DRC_TIMEOUT)
 
 
 def drc_verdict(gds, top, run_dir, result):

@@ -17,8 +17,11 @@ After a clone, two commands are needed.
 | `make test` | creates the Python 3.11 venv `.venv` when it is missing, runs the same netlists, layouts and named-part check, then pytest and the same sign-off |
 
 CI runs `.ci/run`, which installs the missing Debian packages and calls `make test`
-with an empty `HOME`. Every make target sets `PDK=ihp-sg13g2` and
-`KLAYOUT_PATH` to the kit's KLayout folder, whatever the shell has.
+with an empty `HOME`. Every make target sets `PDK=ihp-sg13g2`, whatever
+the shell has, and the layout target gives KLayout the kit's folder in
+`KLAYOUT_PATH` and a temporary folder of its own. The kit's PCell library
+writes its preprocessed modules under fixed names in the temporary folder,
+so KLayout runs side by side must not share one.
 
 ## Sign-off
 
