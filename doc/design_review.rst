@@ -244,15 +244,15 @@ mean plus and minus 3 sigma that signoff reports for each corner.
      - 3 sigma
      - Limit
    * - tt
-     - -0.32 %
+     - -0.17 %
      - 1.12 %
      - within 2 %
    * - slow_cold
-     - -0.49 %
+     - -0.31 %
      - 1.28 %
      - within 2 %
    * - fast_hot
-     - -0.17 %
+     - -0.03 %
      - 1.03 %
      - within 2 %
 

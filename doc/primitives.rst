@@ -174,22 +174,22 @@ reports for each corner.
      - Limit
    * - tt
      - tt, typ, 27 C
-     - -0.32 %
+     - -0.17 %
      - 1.12 %
      - within 2 %
    * - slow_cold
      - ss, wcs, -40 C
-     - -0.49 %
+     - -0.31 %
      - 1.28 %
      - within 2 %
    * - fast_hot
      - ff, bcs, 85 C
-     - -0.17 %
+     - -0.03 %
      - 1.03 %
      - within 2 %
 
-The worst edge is -1.77 % at slow_cold. The extracted wiring capacitance
-is 50.5 fF.
+The worst edge is -1.59 % at slow_cold. The extracted wiring capacitance
+is 48.8 fF.
 
 4 Named-part check
 ==================
