@@ -34,6 +34,9 @@ def build(name, folder):
 names = [name for name in globals().get("cells", "").split(",") if name] or list(GENERATORS)
 folder = Path(globals().get("out", ROOT / "build" / "gds"))
 for name in names:
+    # KLayout ends with status 0 on sys.exit with a message, so the message
+    # is printed and the status given as a number.
     if name not in GENERATORS:
-        sys.exit(f"no layout generator for cell '{name}' (cells: {', '.join(GENERATORS)})")
+        print(f"no layout generator for cell '{name}' (cells: {', '.join(GENERATORS)})", file=sys.stderr)
+        sys.exit(1)
     build(name, folder)

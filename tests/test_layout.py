@@ -298,3 +298,10 @@ def test_signed_off_mirror_gates(tmp_path):
     # whole cell, flattened
     top.flatten(True)
     assert gate_count(layout, top) == SIGNED_OFF_DEVICE_GATES + SIGNED_OFF_DUMMY_GATES
+
+
+def test_build_refuses_unknown_cell(tmp_path):
+    result = klayout_run(BUILD, {"cells": "nokit_cell", "out": tmp_path}, klayout_environment())
+    assert result.returncode != 0, f"build passed an unknown cell\n{tail(result)}"
+    assert "no layout generator for cell 'nokit_cell'" in output(result)
+    assert not list(tmp_path.glob("*.gds"))
