@@ -33,15 +33,68 @@ CELLS = {
         "primitive": "current_mirror",
         "ports": ["IN", "OUT", "VDD"],
         "flavour": "lv_pmos",
-        "w": 2.0,
+        "w": 4.0,
         "l": 10.0,
-        "fingers": 4,
+        "fingers": 2,
         "ratio": 1,
         "dummies": 1,
         "ring": "ntap",
         "ring_width": 1.0,
+        "rows": 2,
+        "cascode": 1.0,
         "iref_ua": 1.0,
         "vout": 0.8,
         "parts": ["guard_ring", "dummy_left", "dummy_right"],
     },
 }
+
+# ----------------------------------------------------------------------------
+# Generator variants
+# ----------------------------------------------------------------------------
+# Drawn, netlisted and signed off like the cells above, so that every
+# arrangement the mirror generator offers is shown clean in DRC and LVS.
+VARIANTS = {
+    "mirror_nmos_ratio_two": {
+        "primitive": "current_mirror",
+        "ports": ["IN", "OUT", "VSS"],
+        "flavour": "lv_nmos", "w": 1.5, "l": 1.0, "fingers": 2, "ratio": 2,
+        "dummies": 1, "ring": "ptap", "ring_width": 1.0, "rows": 1, "cascode": 0.0,
+        "parts": ["guard_ring", "dummy_left", "dummy_right"],
+    },
+    "mirror_hv_nmos_unity": {
+        "primitive": "current_mirror",
+        "ports": ["IN", "OUT", "VSS"],
+        "flavour": "hv_nmos", "w": 2.0, "l": 1.0, "fingers": 4, "ratio": 1,
+        "dummies": 1, "ring": "ptap", "ring_width": 1.0, "rows": 1, "cascode": 0.0,
+        "parts": ["guard_ring", "dummy_left", "dummy_right"],
+    },
+    "mirror_pmos_no_dummies": {
+        "primitive": "current_mirror",
+        "ports": ["IN", "OUT", "VDD"],
+        "flavour": "lv_pmos", "w": 1.25, "l": 0.5, "fingers": 4, "ratio": 1,
+        "dummies": 0, "ring": "ntap", "ring_width": 1.0, "rows": 1, "cascode": 0.0,
+        "parts": ["guard_ring"],
+    },
+    "mirror_pmos_two_rows": {
+        "primitive": "current_mirror",
+        "ports": ["IN", "OUT", "VDD"],
+        "flavour": "lv_pmos", "w": 2.0, "l": 2.0, "fingers": 4, "ratio": 2,
+        "dummies": 1, "ring": "ntap", "ring_width": 1.0, "rows": 2, "cascode": 0.0,
+        "parts": ["guard_ring", "dummy_left", "dummy_right"],
+    },
+    "mirror_nmos_cascode_one_row": {
+        "primitive": "current_mirror",
+        "ports": ["IN", "OUT", "VSS"],
+        "flavour": "lv_nmos", "w": 3.0, "l": 4.0, "fingers": 2, "ratio": 1,
+        "dummies": 1, "ring": "ptap", "ring_width": 1.0, "rows": 1, "cascode": 0.5,
+        "parts": ["guard_ring", "dummy_left", "dummy_right"],
+    },
+}
+
+ALL = {**CELLS, **VARIANTS}
+
+
+def entry(name):
+    if name not in ALL:
+        raise KeyError(f"unknown cell '{name}': use one of {', '.join(ALL)}")
+    return ALL[name]

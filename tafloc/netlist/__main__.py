@@ -15,11 +15,11 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", metavar="CELL", help="cell names (default: every cell of tafloc/sizing.py)")
     arguments = parser.parse_args(argv)
 
-    unknown = [name for name in arguments.cells if name not in sizing.CELLS]
+    unknown = [name for name in arguments.cells if name not in sizing.ALL]
     if unknown:
-        parser.error(f"unknown cell {', '.join(unknown)}: use one of {', '.join(sizing.CELLS)}")
+        parser.error(f"unknown cell {', '.join(unknown)}: use one of {', '.join(sizing.ALL)}")
 
-    for name in arguments.cells or sizing.CELLS:
+    for name in arguments.cells or sizing.ALL:
         print(hdl.write(name, arguments.out))
     return 0
 

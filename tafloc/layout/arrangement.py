@@ -1,0 +1,83 @@
+# ----------------------------------------------------------------------------
+# arrangement.py   unit order and rows of the current mirror
+# ----------------------------------------------------------------------------
+# Standard library only, so that the netlist writer places the end dummies
+# on the same nets as the KLayout generator does.
+
+from .. import kit
+
+
+def pattern(units_in, units_out):
+    """Mirror-symmetric order of units, input device A and output device B.
+
+    A device with an odd number of units puts one of them in the centre,
+    so at most one of the two counts may be odd.
+    """
+    if units_in % 2 and units_out % 2:
+        raise kit.SizeError(
+            f"{units_in} input and {units_out} output units have no symmetric order: make one count even"
+        )
+    counts = {"A": units_in // 2, "B": units_out // 2}
+    placed = {"A": 0, "B": 0}
+    half = []
+    for _ in range(counts["A"] + counts["B"]):
+        device = min(
+            (key for key in counts if placed[key] < counts[key]),
+            key=lambda key: ((placed[key] + 0.5) / counts[key], key),
+        )
+        placed[device] += 1
+        half.append(device)
+    centre = ["A"] if units_in % 2 else ["B"] if units_out % 2 else []
+    return half + centre + half[::-1]
+
+
+def rows(order, count):
+    """Split a symmetric order into rows about the centre of the array.
+
+    With two rows the upper row takes the first half and the lower row the
+    second, so that every device has its centroid in the middle of the
+    array in both directions.
+    """
+    if count == 1:
+        return [list(order)]
+    if count != 2:
+        raise kit.SizeError(f"rows must be 1 or 2, not {count}")
+    if len(order) % 2:
+        raise kit.SizeError(f"{len(order)} units do not split into two equal rows: make both unit counts even")
+    middle = len(order) // 2
+    return [list(order[:middle]), list(order[middle:])]
+
+
+# ----------------------------------------------------------------------------
+# Self-cascoded units
+# ----------------------------------------------------------------------------
+# A cascoded unit is one mirror finger and two cascode fingers. Facing
+# units alternate, so that neighbours share either their rail strip or the
+# node X between mirror and cascode, which only units of one device can.
+def cascode_strips(row):
+    """Nets of the diffusion strips of one row of cascoded units, end to end."""
+    strips = []
+    for index, device in enumerate(row):
+        inner = f"X{device}"
+        drain = "IN" if device == "A" else "OUT"
+        unit = [inner, drain, inner, "RAIL"]
+        if index % 2:
+            unit = unit[::-1]
+        if strips:
+            if strips[-1] != unit[0]:
+                raise kit.SizeError(
+                    f"units {row[index - 1]} and {device} of row {''.join(row)} would share a strip: "
+                    "a cascoded mirror needs an order in which every second pair is one device"
+                )
+            unit = unit[1:]
+        strips += unit
+    return strips
+
+
+def cascode_ends(order, count):
+    """Nets at the two ends of every row, where the end dummies sit."""
+    ends = []
+    for row in rows(order, count):
+        strips = cascode_strips(row)
+        ends += [strips[0], strips[-1]]
+    return ends
