@@ -147,7 +147,7 @@ def test_guard_rings_cell(tmp_path):
 # Cells without promised parts
 # ----------------------------------------------------------------------------
 def test_cell_promising_no_parts_passes(tmp_path, monkeypatch, capsys):
-    monkeypatch.setitem(sizing.CELLS, "bare_cell", {"parts": []})
+    monkeypatch.setitem(sizing.ALL, "bare_cell", {"parts": []})
     path = draw_cell(tmp_path / "bare_cell.gds", "bare_cell", [])
     assert parts.missing_parts(path) == []
     assert parts.main([str(path)]) == parts.EXIT_PASS
@@ -162,19 +162,29 @@ def test_fixture_table_is_used(tmp_path):
 
 
 def test_entry_without_parts_list_is_an_error(tmp_path, monkeypatch):
-    monkeypatch.setitem(sizing.CELLS, "bare_cell", {"primitive": "bare_cell"})
+    monkeypatch.setitem(sizing.ALL, "bare_cell", {"primitive": "bare_cell"})
     path = draw_cell(tmp_path / "bare_cell.gds", "bare_cell", [])
     with pytest.raises(parts.PartCheckError, match="no parts list"):
         parts.missing_parts(path)
     assert parts.main([str(path)]) == parts.EXIT_ERROR
 
 
+def test_variant_parts_come_from_sizing(tmp_path):
+    name = next(iter(sizing.VARIANTS))
+    promised = [f"{name}_{part}" for part in sizing.VARIANTS[name]["parts"]]
+    path = draw_cell(tmp_path / f"{name}.gds", name, promised)
+    assert parts.missing_parts(path) == []
+
+    path = draw_cell(tmp_path / f"{name}.gds", name, promised[1:])
+    assert parts.missing_parts(path) == promised[:1]
+
+
 def test_cell_not_in_sizing_is_an_error(tmp_path, capsys):
     path = draw_cell(tmp_path / "nokit_cell.gds", "nokit_cell", [])
-    with pytest.raises(parts.PartCheckError, match="not in sizing.CELLS"):
+    with pytest.raises(parts.PartCheckError, match="not in sizing.ALL"):
         parts.missing_parts(path)
     assert parts.main([str(path)]) == parts.EXIT_ERROR
-    assert "nokit_cell: error: cell nokit_cell is not in sizing.CELLS" in capsys.readouterr().out
+    assert "nokit_cell: error: cell nokit_cell is not in sizing.ALL" in capsys.readouterr().out
 
 
 # ----------------------------------------------------------------------------

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # parts.py   named-part check of guard rings and dummies
 # ----------------------------------------------------------------------------
-# Every part PART that sizing.CELLS[NAME]["parts"] promises must be a child
+# Every part PART that sizing.ALL[NAME]["parts"] promises must be a child
 # cell NAME_PART placed directly in the top cell NAME and holding shapes.
 
 import argparse
@@ -30,22 +30,22 @@ class PartCheckError(Exception):
 # Promised parts
 # ----------------------------------------------------------------------------
 def promised_parts(name, cells=None):
-    """Return the part names that cell NAME promises in sizing.CELLS."""
-    cells = sizing.CELLS if cells is None else cells
+    """Return the part names that cell NAME promises in sizing.ALL."""
+    cells = sizing.ALL if cells is None else cells
 
     if name not in cells:
-        raise PartCheckError(f"cell {name} is not in sizing.CELLS")
+        raise PartCheckError(f"cell {name} is not in sizing.ALL")
     entry = cells[name]
 
     # A missing key is treated as an error rather than as an empty list, to
     # avoid passing a cell whose entry was never filled in.
     if "parts" not in entry:
-        raise PartCheckError(f"sizing.CELLS[{name!r}] has no parts list")
+        raise PartCheckError(f"sizing.ALL[{name!r}] has no parts list")
     parts = entry["parts"]
     if not isinstance(parts, (list, tuple)) or not all(isinstance(part, str) and part for part in parts):
-        raise PartCheckError(f"sizing.CELLS[{name!r}]['parts'] is not a list of names")
+        raise PartCheckError(f"sizing.ALL[{name!r}]['parts'] is not a list of names")
     if len(set(parts)) != len(parts):
-        raise PartCheckError(f"sizing.CELLS[{name!r}]['parts'] repeats a name")
+        raise PartCheckError(f"sizing.ALL[{name!r}]['parts'] repeats a name")
 
     return list(parts)
 
