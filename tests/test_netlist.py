@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 
 from tafloc import kit, sizing
+from tafloc.layout import arrangement
 from tafloc.netlist import hdl
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -76,32 +77,57 @@ def device(flavour, w, l, fingers, nodes):
 
 
 def expected(name):
-    spec = sizing.CELLS[name]
-    if name == "guard_rings":
+    spec = sizing.entry(name)
+    if spec["primitive"] == "guard_rings":
         mn, mp = spec["devices"]["mn"], spec["devices"]["mp"]
         return {
             "xmn": device(mn["flavour"], mn["w"], mn["l"], mn["fingers"], ["DN", "GN", "VSS", "VSS"]),
             "xmp": device(mp["flavour"], mp["w"], mp["l"], mp["fingers"], ["DP", "GP", "VDD", "VDD"]),
         }
-    if name == "current_mirror":
-        output = spec["fingers"] * spec["ratio"]
-        return {
-            "xa": device(spec["flavour"], spec["w"], spec["l"], spec["fingers"], ["IN", "IN", "VDD", "VDD"]),
-            "xb": device(spec["flavour"], spec["w"], spec["l"], output, ["OUT", "IN", "VDD", "VDD"]),
-        }
+    if spec["primitive"] == "current_mirror":
+        return expected_mirror(spec)
     raise AssertionError(f"no expected devices for cell {name}")
+
+
+def expected_mirror(spec):
+    flavour, w, l, cascode = spec["flavour"], spec["w"], spec["l"], spec["cascode"]
+    rail = "VDD" if sizing.FLAVOURS[flavour]["polarity"] == "p" else "VSS"
+    units_in = spec["fingers"]
+    units_out = spec["fingers"] * spec["ratio"]
+
+    if not cascode:
+        return {
+            "xa": device(flavour, w, l, units_in, ["IN", "IN", rail, rail]),
+            "xb": device(flavour, w, l, units_out, ["OUT", "IN", rail, rail]),
+        }
+
+    devices = {
+        "xa":  device(flavour, w, l, units_in, ["XA", "IN", rail, rail]),
+        "xac": device(flavour, w, cascode, 2 * units_in, ["IN", "IN", "XA", rail]),
+        "xb":  device(flavour, w, l, units_out, ["XB", "IN", rail, rail]),
+        "xbc": device(flavour, w, cascode, 2 * units_out, ["OUT", "IN", "XB", rail]),
+    }
+
+    # end dummies on the nodes that the row ends carry
+    if spec["dummies"]:
+        ends = arrangement.cascode_ends(arrangement.pattern(units_in, units_out), spec["rows"])
+        for net in ("XA", "XB"):
+            count = ends.count(net)
+            if count:
+                devices[f"xd{net[1].lower()}"] = device(flavour, w, cascode, count, [net, rail, rail, rail])
+    return devices
 
 
 # ----------------------------------------------------------------------------
 # Written netlists
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("name", sizing.CELLS)
+@pytest.mark.parametrize("name", sizing.ALL)
 def test_devices_nets_and_sizes(name):
     text = (CELLS / f"{name}.spice").read_text()
     subckt, ports, devices = read(text)
 
     assert subckt == name
-    assert ports == sizing.CELLS[name]["ports"]
+    assert ports == sizing.entry(name)["ports"]
     assert devices.keys() == expected(name).keys()
     for label, wanted in expected(name).items():
         found = devices[label]
@@ -111,7 +137,7 @@ def test_devices_nets_and_sizes(name):
             assert found[key] == pytest.approx(wanted[key], rel=1e-9), f"{label} {key}"
 
 
-@pytest.mark.parametrize("name", sizing.CELLS)
+@pytest.mark.parametrize("name", sizing.ALL)
 def test_header_and_contents(name):
     text = (CELLS / f"{name}.spice").read_text()
     first = text.splitlines()[0]
@@ -132,7 +158,9 @@ def test_command_matches_committed_netlists(tmp_path):
         cwd=ROOT, capture_output=True, text=True,
     )
     assert result.returncode == 0, result.stderr
-    for name in sizing.CELLS:
+    assert sorted(path.stem for path in tmp_path.glob("*.spice")) == sorted(sizing.ALL)
+    assert sorted(path.stem for path in CELLS.glob("*.spice")) == sorted(sizing.ALL)
+    for name in sizing.ALL:
         written = (tmp_path / f"{name}.spice").read_text()
         assert written == (CELLS / f"{name}.spice").read_text(), f"cells/{name}.spice is stale, rerun python -m tafloc.netlist"
 
@@ -178,7 +206,7 @@ def test_wrong_ratio():
 
 
 def test_wrong_kit():
-    for name in sizing.CELLS:
+    for name in sizing.ALL:
         with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):
             hdl.cell(name, kit_name="nokit")
 
