@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# build.py   draw every signed-off cell into build/gds
+# build.py   draw every cell and variant into build/gds
 # ----------------------------------------------------------------------------
 # Run as: klayout -zz -r layout/build.py [-rd cells=NAME,NAME] [-rd out=DIR]
 # with KLAYOUT_PATH set to the kit's klayout folder.
@@ -14,10 +14,12 @@ sys.path.insert(0, str(ROOT))
 from tafloc import kit, sizing  # noqa: E402
 from tafloc.layout import current_mirror, guard_rings  # noqa: E402
 
-GENERATORS = {
-    "guard_rings": guard_rings.signed_off,
+PRIMITIVES = {
+    "guard_rings":    guard_rings.signed_off,
     "current_mirror": current_mirror.signed_off,
 }
+
+GENERATORS = {name: PRIMITIVES[entry["primitive"]] for name, entry in sizing.ALL.items()}
 
 
 def build(name, folder):
