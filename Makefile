@@ -11,7 +11,10 @@ VENV      := .venv
 PY        := $(VENV)/bin/python
 CONFIGS   := $(patsubst signoff/%.limits.toml,%,$(wildcard signoff/*.limits.toml))
 BUILT     := $(filter $(CONFIGS),$(basename $(notdir $(wildcard signoff/*.toml))))
-CELLS     := guard_rings current_mirror
+
+# Every cell and variant of tafloc/sizing.py. Expanded where it is used, so
+# that the venv exists by then.
+CELLS     = $(shell $(PY) -c 'from tafloc import sizing; print(*sizing.ALL)')
 
 .PHONY: all netlists layouts check-parts signoff test probes venv clean
 
@@ -43,6 +46,7 @@ layouts:
 	rm -rf $$scratch; exit $$status
 
 check-parts: $(PY)
+	@test -n "$(CELLS)" || { echo "no cell names read from tafloc/sizing.py"; exit 1; }
 	$(PY) -m tafloc.checks.parts $(CELLS:%=build/gds/%.gds)
 
 # ----------------------------------------------------------------------------
