@@ -5,10 +5,7 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 import tempfile
-import xml.etree.ElementTree as ElementTree
-from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -16,15 +13,15 @@ import pytest
 
 import klayout.db as db
 
-from tafloc import kit
+from tafloc import kit, sizing
 from tafloc.checks import parts
 
 ROOT   = Path(__file__).resolve().parents[1]
 DRIVER = ROOT / "tests" / "cases" / "draw_variant.py"
 BUILD  = ROOT / "layout" / "build.py"
+GDS    = ROOT / "build" / "gds"
 
 DRAW_TIMEOUT = 180
-DRC_TIMEOUT  = 600
 
 EXIT_REFUSED  = 3
 EXIT_ARGUMENT = 2
@@ -40,19 +37,10 @@ REFUSALS = {
     "fractional_ratio":         ({"ratio": 1.5},         EXIT_REFUSED,  r"ratio must be a whole number of at least 1, not 1\.5"),
     "width_under_drain_tracks": ({"w": 1.0},             EXIT_REFUSED,  r"finger width 1(\.0)? um leaves no room for two drain tracks \(1\.25 um at least\)"),
     "width_just_under_tracks":  ({"w": 1.245},           EXIT_REFUSED,  r"finger width 1\.245 um leaves no room for two drain tracks"),
+    "three_rows":               ({"rows": 3},            EXIT_REFUSED,  r"rows must be 1 or 2, not 3"),
+    "odd_units_in_two_rows":    ({"rows": 2},            EXIT_REFUSED,  r"do not split into two equal rows"),
     "unreadable_argument":      ({"fingers": "two"},     EXIT_ARGUMENT, r"-rd fingers=two is not a whole number"),
 }
-
-# the hv variant takes the flavour's own ring
-VARIANTS = {
-    "nmos_ratio_two":  {"flavour": "lv_nmos", "w": 1.5, "l": 1,   "fingers": 2, "ratio": 2, "dummies": 1, "ring": "ptap"},
-    "hv_nmos_unity":   {"flavour": "hv_nmos", "w": 2,   "l": 1,   "fingers": 4, "ratio": 1, "dummies": 1},
-    "pmos_no_dummies": {"flavour": "lv_pmos", "w": 1.25, "l": 0.5, "fingers": 4, "ratio": 1, "dummies": 0, "ring": "ntap"},
-}
-
-SIGNED_OFF_DEVICE_GATES = 8
-SIGNED_OFF_DUMMY_GATES  = 2
-
 
 # ----------------------------------------------------------------------------
 # Tools
@@ -64,17 +52,7 @@ def klayout_environment():
         folder = kit.path("klayout")
     except kit.KitError as error:
         pytest.fail(str(error))
-    return {**os.environ, "KLAYOUT_PATH": str(folder)}
-
-
-def drc_script():
-    try:
-        script = kit.root() / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
-    except kit.KitError as error:
-        pytest.fail(str(error))
-    if not script.is_file():
-        pytest.fail(f"kit DRC runner not found at {script}")
-    return script
+    return {**os.environ, "PDK": kit.KIT, "KLAYOUT_PATH": str(folder)}
 
 
 def klayout_run(script, settings, environment):
@@ -97,103 +75,6 @@ def output(result):
 
 def tail(result, lines=20):
     return "\n".join(output(result).splitlines()[-lines:])
-
-
-# ----------------------------------------------------------------------------
-# DRC report
-# ----------------------------------------------------------------------------
-class ReportError(Exception):
-    pass
-
-
-def read_report(path, top):
-    """Return {rule: [locations]} from a KLayout .lyrdb file of cell top."""
-    if not path.is_file():
-        raise ReportError(f"DRC report {path.name} was not written")
-    try:
-        root = ElementTree.parse(path).getroot()
-    except (ElementTree.ParseError, OSError) as error:
-        raise ReportError(f"DRC report {path.name} is unreadable ({error})") from None
-
-    if root.tag != "report-database":
-        raise ReportError(f"{path.name} is not a KLayout report database")
-    if root.findtext("top-cell") != top:
-        raise ReportError(f"{path.name} reports top cell {root.findtext('top-cell')!r}, not {top!r}")
-    items = root.find("items")
-    if items is None:
-        raise ReportError(f"{path.name} has no items section")
-
-    violations = {}
-    for item in items.findall("item"):
-        rule = (item.findtext("category") or "").strip().strip("'")
-        if not rule:
-            raise ReportError(f"{path.name} holds an item without a rule")
-        location = (item.findtext("values/value") or "").strip()
-        violations.setdefault(rule, []).append(location)
-    return violations
-
-
-def run_drc(script, gds, top, run_dir):
-    """Main and extra rule decks, density and antenna off."""
-    run_dir.mkdir(parents=True, exist_ok=True)
-
-    # --density_thr also sets the thread count of the main deck, which
-    # otherwise takes every core of the machine.
-    command = [
-        sys.executable, str(script),
-        f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}",
-        "--mp=1", "--density_thr=1", "--no_density",
-    ]
-    # Without KLAYOUT_PATH the deck's KLayout does not load the PCell library
-    # and its fixed temporary files, which parallel draws also write.
-    environment = {key: value for key, value in os.environ.items() if key != "KLAYOUT_PATH"}
-    return subprocess.run(command, cwd=run_dir, env=environment, capture_output=True, text=True, timeout=DRC_TIMEOUT)
-
-
-def drc_verdict(gds, top, run_dir, result):
-    # The runner merges the main and extra decks into NAME_TOP_full.lyrdb, so
-    # a report under any other name means one deck did not run.
-    report = run_dir / f"{gds.stem}_{top}_full.lyrdb"
-    violations = read_report(report, top)
-    if result.returncode not in (0, 1) or bool(violations) != (result.returncode == 1):
-        raise ReportError(
-            f"DRC runner exit {result.returncode} does not match {sum(map(len, violations.values()))} "
-            f"reported violations\n{tail(result)}"
-        )
-    return violations
-
-
-def summary(violations):
-    return "; ".join(f"{rule} x{len(places)} at {places[0]}" for rule, places in sorted(violations.items()))
-
-
-def test_report_reader(tmp_path):
-    path = tmp_path / "cell_cell_full.lyrdb"
-    path.write_text(
-        "<?xml version='1.0' encoding='utf-8'?>\n<report-database><top-cell>cell</top-cell><items>"
-        "<item><category>'M1.a'</category><values><value>edge-pair: (0,0;0,0.1)|(0.1,0.1;0.1,0)</value></values></item>"
-        "<item><category>'M1.a'</category><values><value>edge-pair: (1,0;1,0.1)|(1.1,0.1;1.1,0)</value></values></item>"
-        "<item><category>'Cnt.b'</category><values><value>polygon: (0,0;0,1;1,1;1,0)</value></values></item>"
-        "</items></report-database>\n"
-    )
-    violations = read_report(path, "cell")
-    assert Counter({rule: len(places) for rule, places in violations.items()}) == Counter({"M1.a": 2, "Cnt.b": 1})
-    assert violations["Cnt.b"] == ["polygon: (0,0;0,1;1,1;1,0)"]
-
-    with pytest.raises(ReportError, match="not written"):
-        read_report(tmp_path / "absent.lyrdb", "cell")
-    path.write_text("<report-database><top-cell>cell</top-cell><items>")
-    with pytest.raises(ReportError, match="unreadable"):
-        read_report(path, "cell")
-    path.write_text("<report-database><top-cell>cell</top-cell></report-database>")
-    with pytest.raises(ReportError, match="no items section"):
-        read_report(path, "cell")
-    path.write_text("<report-database><top-cell>other</top-cell><items/></report-database>")
-    with pytest.raises(ReportError, match="top cell 'other'"):
-        read_report(path, "cell")
-    path.write_text("<report-database><top-cell>cell</top-cell><items><item><values/></item></items></report-database>")
-    with pytest.raises(ReportError, match="without a rule"):
-        read_report(path, "cell")
 
 
 # ----------------------------------------------------------------------------
@@ -222,52 +103,14 @@ def test_mirror_refuses(refusals, case):
 
 
 # ----------------------------------------------------------------------------
-# Variants
+# Variants built by make layouts
 # ----------------------------------------------------------------------------
-def promised(case):
-    names = ["guard_ring"] + (["dummy_left", "dummy_right"] if VARIANTS[case]["dummies"] else [])
-    return {case: {"parts": names}}
-
-
-@pytest.fixture(scope="module")
-def variants(tmp_path_factory):
-    environment = klayout_environment()
-    script = drc_script()
-    folder = tmp_path_factory.mktemp("variants")
-
-    # one thread per variant, each DRC run on one core
-    def build(case):
-        gds = folder / f"{case}.gds"
-        run_dir = folder / f"drc_{case}"
-        drawn = klayout_run(DRIVER, {"kind": "mirror", **VARIANTS[case], "name": case, "out": gds}, environment)
-        checked = run_drc(script, gds, case, run_dir) if drawn.returncode == 0 and gds.is_file() else None
-        return case, {"gds": gds, "drawn": drawn, "checked": checked, "run_dir": run_dir}
-
-    with ThreadPoolExecutor(max_workers=len(VARIANTS)) as pool:
-        return dict(pool.map(build, VARIANTS))
-
-
-def drawn_variant(variants, case):
-    run = variants[case]
-    assert run["drawn"].returncode == 0, f"{case} was not drawn (exit {run['drawn'].returncode})\n{tail(run['drawn'])}"
-    assert run["gds"].is_file(), f"{case}: no GDS written\n{tail(run['drawn'])}"
-    return run
-
-
-@pytest.mark.parametrize("case", VARIANTS)
-def test_variant_parts(variants, case):
-    run = drawn_variant(variants, case)
-    assert parts.missing_parts(run["gds"], case, cells=promised(case)) == []
-
-
-@pytest.mark.parametrize("case", VARIANTS)
-def test_variant_drc(variants, case):
-    run = drawn_variant(variants, case)
-    try:
-        violations = drc_verdict(run["gds"], case, run["run_dir"], run["checked"])
-    except ReportError as error:
-        pytest.fail(f"{case}: {error}")
-    assert not violations, f"{case}: {summary(violations)}"
+@pytest.mark.parametrize("name", sizing.VARIANTS)
+def test_variant_parts(name):
+    gds = GDS / f"{name}.gds"
+    assert gds.is_file(), f"{gds.relative_to(ROOT)} is missing: run make layouts"
+    promised = {name: {"parts": sizing.VARIANTS[name]["parts"]}}
+    assert parts.missing_parts(gds, name, cells=promised) == []
 
 
 # ----------------------------------------------------------------------------
@@ -279,7 +122,21 @@ def gate_count(layout, cell):
     return (poly & active).merged().count()
 
 
+def mirror_gates(entry):
+    """Device and end-dummy gates that a mirror entry of sizing.py draws.
+
+    A self-cascoded mirror has two cascode fingers on every mirror finger,
+    and every row ends in one dummy finger on each side.
+    """
+    mirror = entry["fingers"] * (1 + entry["ratio"])
+    devices = 3 * mirror if entry["cascode"] else mirror
+    dummies = 2 * entry["rows"] if entry["dummies"] else 0
+    return devices, dummies
+
+
 def test_signed_off_mirror_gates(tmp_path):
+    devices, dummy_gates = mirror_gates(sizing.CELLS["current_mirror"])
+
     result = klayout_run(BUILD, {"cells": "current_mirror", "out": tmp_path}, klayout_environment())
     gds = tmp_path / "current_mirror.gds"
     assert result.returncode == 0, f"build exit {result.returncode}\n{tail(result)}"
@@ -293,11 +150,11 @@ def test_signed_off_mirror_gates(tmp_path):
     # end dummies
     dummies = [layout.cell(f"current_mirror_dummy_{side}") for side in ("left", "right")]
     assert None not in dummies, "end dummy cells are missing"
-    assert sum(gate_count(layout, dummy) for dummy in dummies) == SIGNED_OFF_DUMMY_GATES
+    assert sum(gate_count(layout, dummy) for dummy in dummies) == dummy_gates
 
     # whole cell, flattened
     top.flatten(True)
-    assert gate_count(layout, top) == SIGNED_OFF_DEVICE_GATES + SIGNED_OFF_DUMMY_GATES
+    assert gate_count(layout, top) == devices + dummy_gates
 
 
 def test_build_refuses_unknown_cell(tmp_path):

@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------------
 # Run as: klayout -zz -r tests/cases/draw_variant.py -rd kind=mirror
 #         -rd flavour=lv_nmos -rd w=1.5 -rd l=1 -rd fingers=2 -rd ratio=2
-#         -rd dummies=1 -rd ring=ptap -rd out=DIR/variant.gds -rd name=variant
+#         -rd dummies=1 -rd ring=ptap -rd rows=1 -rd cascode=0
+#         -rd out=DIR/variant.gds -rd name=variant
 # with KLAYOUT_PATH set to the kit's klayout folder. Exit 3 means the
 # generator or the kit refused the sizes, 2 a bad argument, 1 a crash.
 import sys
@@ -72,6 +73,8 @@ def draw_mirror(layout, cell_name):
         dummies=whole("dummies", 1),
         ring_kind=setting("ring"),
         ring_width=number("ring_width", 1.0),
+        rows=whole("rows", 1),
+        cascode=number("cascode", 0),
     )
 
 
