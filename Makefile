@@ -16,7 +16,7 @@ BUILT     := $(filter $(CONFIGS),$(basename $(notdir $(wildcard signoff/*.toml))
 # that the venv exists by then.
 CELLS     = $(shell $(PY) -c 'from tafloc import sizing; print(*sizing.ALL)')
 
-.PHONY: all netlists layouts check-parts signoff test probes venv clean
+.PHONY: all netlists layouts check-parts example signoff test probes venv clean
 
 all: netlists layouts check-parts signoff
 
@@ -43,6 +43,11 @@ netlists: $(PY)
 layouts:
 	@scratch=$$(mktemp -d); \
 	KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$scratch klayout -zz -r layout/build.py; status=$$?; \
+	rm -rf $$scratch; exit $$status
+
+example:
+	@scratch=$$(mktemp -d); \
+	KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$scratch klayout -zz -r examples/sink_mirror.py; status=$$?; \
 	rm -rf $$scratch; exit $$status
 
 check-parts: $(PY)

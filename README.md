@@ -31,6 +31,12 @@ last line. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every
 that failed is listed in `signoff/pending`, which holds every row, cell and fault of
 the specification not met or not built yet.
 
+`signoff/primitives.toml` lists every cell and every generator variant of
+`tafloc/sizing.py`. Each layout that a test uses to show a generator clean is
+one of them, drawn by `make layouts` from the entry that also gives its netlist,
+so that signoff runs DRC, LVS and extraction on it. The project runs no rule
+deck of its own.
+
 ## Tools
 
 | tool | used for |
@@ -48,22 +54,16 @@ and are used as named.
 ## Drawing a primitive
 
 The generators run inside KLayout, because only its interpreter registers the
-SG13_dev PCells. The example below draws an NMOS 1:2 mirror in a ptap ring.
+SG13_dev PCells. The script `examples/sink_mirror.py` draws an NMOS 1:2 mirror
+`sink_mirror` in a ptap ring with `current_mirror.draw` and writes it to
+`build/examples/sink_mirror.gds`. Run it from the root of the clone:
 
-```python
-# klayout -zz -r mirror_1to2.py   (KLAYOUT_PATH set to the kit's klayout folder)
-import sys
-import pya
-
-sys.path.insert(0, "/path/to/tafloc")
-from tafloc.layout import current_mirror
-
-layout = pya.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-current_mirror.draw(layout, "sink_mirror", "lv_nmos", w=1.5, l=1.0, fingers=2, ratio=2)
-layout.write("sink_mirror.gds")
+```sh
+PDK=ihp-sg13g2 KLAYOUT_PATH=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout TMPDIR=$(mktemp -d) klayout -zz -r examples/sink_mirror.py
 ```
+
+`-rd out=PATH` writes the GDS elsewhere, and `make example` runs the same script
+in a temporary folder that it removes afterwards.
 
 The matching netlist comes from `tafloc.netlist.hdl.current_mirror` with the same
 parameters. Datasheets are in `doc/`.
