@@ -6,6 +6,9 @@
 .param iref = 1u
 .param vout = 0.8
 
+* The control block sees a .param only as a vector made by .csparam.
+.csparam iref = {iref}
+
 vdd  vdd 0 {vdd}
 iin  in  0 {iref}
 vout out 0 {vout}
@@ -14,7 +17,7 @@ xdut in out vdd current_mirror
 .control
 set num_threads=1
 op
-let ratio_error_pct = 100 * (i(vout) / 1e-6 - 1)
+let ratio_error_pct = 100 * (i(vout) / iref - 1)
 print ratio_error_pct
 .endc
 .end

@@ -289,3 +289,28 @@ def test_operating_point(name, tmp_path):
         assert values["iout"] == pytest.approx(MIRROR["iref_ua"] * 1e-6, rel=0.05)
     else:
         raise AssertionError(f"no operating-point check for cell {name}")
+
+
+# ----------------------------------------------------------------------------
+# Mirror bench of the sign-off
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("iref", ["1u", "2u"])
+def test_mirror_bench_divides_by_iref(iref, tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    shutil.copy(kit.path("spiceinit"), tmp_path / ".spiceinit")
+
+    # signoff gives the bench its models, the cell and vdd
+    title, *body = (ROOT / "benches" / "mirror.sp").read_text().splitlines()
+    assert any(line.startswith(".param iref =") for line in body), "benches/mirror.sp sets no .param iref"
+    body = [f".param iref = {iref}" if line.startswith(".param iref =") else line for line in body]
+    deck = [title, ".lib cornerMOSlv.lib mos_tt", f".include {CELLS / 'current_mirror.spice'}", ".param vdd = 1.2", *body, ""]
+    (tmp_path / "deck.sp").write_text("\n".join(deck))
+
+    environment = dict(os.environ, PDK=kit.KIT, PDK_ROOT=str(kit.root().parent))
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, env=environment, capture_output=True, text=True, timeout=300)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+
+    found = re.search(r"^ratio_error_pct = (\S+)", output, re.MULTILINE)
+    assert found, f"no ratio_error_pct in ngspice output:\n{output}"
+    assert abs(float(found.group(1))) < 5, f"ratio error {found.group(1)} % at iref = {iref}"
