@@ -231,7 +231,8 @@ of them. CI runs the same configuration on every submission.
      - 85 C
 
 The mirror_ratio results of the signoff run of signoff/primitives.toml
-(signoff 1.6c, 40 samples at each corner, fixed seeds) are given below.
+(signoff 1.6c, 40 samples at each corner, fixed seeds) on the
+self-cascoded two-row mirror are given below.
 The mean and the 3 sigma spread are read from the low and high ends of the
 mean plus and minus 3 sigma that signoff reports for each corner.
 
@@ -244,16 +245,16 @@ mean plus and minus 3 sigma that signoff reports for each corner.
      - 3 sigma
      - Limit
    * - tt
-     - -0.17 %
-     - 1.12 %
+     - -0.06 %
+     - 0.78 %
      - within 2 %
    * - slow_cold
-     - -0.31 %
-     - 1.28 %
+     - -0.10 %
+     - 0.89 %
      - within 2 %
    * - fast_hot
-     - -0.03 %
-     - 1.03 %
+     - -0.05 %
+     - 0.71 %
      - within 2 %
 
 4 Cases of the second review
