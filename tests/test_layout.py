@@ -39,6 +39,9 @@ REFUSALS = {
     "width_just_under_tracks":  ({"w": 1.245},           EXIT_REFUSED,  r"finger width 1\.245 um leaves no room for two drain tracks"),
     "three_rows":               ({"rows": 3},            EXIT_REFUSED,  r"rows must be 1 or 2, not 3"),
     "odd_units_in_two_rows":    ({"rows": 2},            EXIT_REFUSED,  r"do not split into two equal rows"),
+    "cascode_just_under_tracks": ({"cascode": 0.5, "w": 1.995, "ratio": 1}, EXIT_REFUSED, r"finger width 1\.995 um leaves no room for four drain tracks"),
+    "cascode_under_kit_minimum": ({"cascode": 0.125, "w": 2, "ratio": 1},  EXIT_REFUSED, r"l = 0\.125 um per finger is outside the kit's 0\.13"),
+    "cascode_shared_node":       ({"cascode": 0.5, "w": 2},                EXIT_REFUSED, r"units A and B of row BABBAB would share a strip"),
     "unreadable_argument":      ({"fingers": "two"},     EXIT_ARGUMENT, r"-rd fingers=two is not a whole number"),
 }
 

@@ -100,7 +100,7 @@ def boxes(cell):
     with tempfile.TemporaryDirectory() as scratch:
         result = subprocess.run(
             ["klayout", "-zz", "-r", str(BOXES), "-rd", f"cell={cell}"],
-            cwd=ROOT, env={**os.environ, "KLAYOUT_PATH": str(folder), "TMPDIR": scratch},
+            cwd=ROOT, env={**os.environ, "PDK": kit.KIT, "KLAYOUT_PATH": str(folder), "TMPDIR": scratch},
             capture_output=True, text=True, timeout=DRAW_TIMEOUT,
         )
     text = result.stdout + result.stderr
