@@ -1,11 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_layout.py   mirror generator refusals, variants and gate count
 # ----------------------------------------------------------------------------
-import os
 import re
-import shutil
-import subprocess
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -13,6 +9,7 @@ import pytest
 
 import klayout.db as db
 
+from klayout_runs import klayout_environment, klayout_run, output, tail
 from tafloc import kit, sizing
 from tafloc.checks import parts
 
@@ -20,8 +17,6 @@ ROOT   = Path(__file__).resolve().parents[1]
 DRIVER = ROOT / "tests" / "cases" / "draw_variant.py"
 BUILD  = ROOT / "layout" / "build.py"
 GDS    = ROOT / "build" / "gds"
-
-DRAW_TIMEOUT = 180
 
 EXIT_REFUSED  = 3
 EXIT_ARGUMENT = 2
@@ -44,41 +39,6 @@ REFUSALS = {
     "cascode_shared_node":       ({"cascode": 0.5, "w": 2},                EXIT_REFUSED, r"units A and B of row BABBAB would share a strip"),
     "unreadable_argument":      ({"fingers": "two"},     EXIT_ARGUMENT, r"-rd fingers=two is not a whole number"),
 }
-
-# ----------------------------------------------------------------------------
-# Tools
-# ----------------------------------------------------------------------------
-def klayout_environment():
-    if shutil.which("klayout") is None:
-        pytest.fail("klayout is not on PATH")
-    try:
-        folder = kit.path("klayout")
-    except kit.KitError as error:
-        pytest.fail(str(error))
-    return {**os.environ, "PDK": kit.KIT, "KLAYOUT_PATH": str(folder)}
-
-
-def klayout_run(script, settings, environment):
-    command = ["klayout", "-zz", "-r", str(script)]
-    for key, value in settings.items():
-        command += ["-rd", f"{key}={value}"]
-
-    # The kit's PCell library writes its preprocessed modules under fixed
-    # names in the temporary folder, so parallel runs need one each.
-    with tempfile.TemporaryDirectory() as scratch:
-        return subprocess.run(
-            command, cwd=ROOT, env={**environment, "TMPDIR": scratch},
-            capture_output=True, text=True, timeout=DRAW_TIMEOUT,
-        )
-
-
-def output(result):
-    return (result.stdout + result.stderr).strip()
-
-
-def tail(result, lines=20):
-    return "\n".join(output(result).splitlines()[-lines:])
-
 
 # ----------------------------------------------------------------------------
 # Refused sizes

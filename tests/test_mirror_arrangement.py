@@ -1,22 +1,17 @@
 # ----------------------------------------------------------------------------
 # test_mirror_arrangement.py   unit order, rows and the chosen arrangement
 # ----------------------------------------------------------------------------
-import os
 import re
-import shutil
-import subprocess
-import tempfile
 from pathlib import Path
 
 import pytest
 
+from klayout_runs import klayout_run
 from tafloc import kit, sizing
 from tafloc.layout import arrangement
 
 ROOT  = Path(__file__).resolve().parents[1]
 BOXES = ROOT / "tests" / "cases" / "mirror_boxes.py"
-
-DRAW_TIMEOUT = 180
 
 
 # ----------------------------------------------------------------------------
@@ -91,18 +86,7 @@ def test_cascode_ends(rows, ends):
 # Arrangement of the signed-off mirror
 # ----------------------------------------------------------------------------
 def boxes(cell):
-    if shutil.which("klayout") is None:
-        pytest.fail("klayout is not on PATH")
-    try:
-        folder = kit.path("klayout")
-    except kit.KitError as error:
-        pytest.fail(str(error))
-    with tempfile.TemporaryDirectory() as scratch:
-        result = subprocess.run(
-            ["klayout", "-zz", "-r", str(BOXES), "-rd", f"cell={cell}"],
-            cwd=ROOT, env={**os.environ, "PDK": kit.KIT, "KLAYOUT_PATH": str(folder), "TMPDIR": scratch},
-            capture_output=True, text=True, timeout=DRAW_TIMEOUT,
-        )
+    result = klayout_run(BOXES, {"cell": cell})
     text = result.stdout + result.stderr
     assert result.returncode == 0, text
     found = {}
