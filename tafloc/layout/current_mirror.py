@@ -50,6 +50,52 @@ def tracks(nets, height):
     return {net: grid(height - step * (index + 0.5)) for index, net in enumerate(order)}
 
 
+class Piece:
+    """One PCell of a row and where it sits."""
+
+    def __init__(self, layout, cell, x, dummy):
+        self.cell = cell
+        self.x = x
+        self.dummy = dummy
+        self.shape = Geometry(layout, cell, x)
+
+
+class Row:
+    """PCells of one row, abutted on shared strips, with the net of each strip."""
+
+    def __init__(self, layout, flavour, w, units, l, cascode, dummy_length, base):
+        self.base = base
+        self.strips, lengths = fingers_of(units, l, cascode)
+        cells = [(pcell(layout, flavour, w, length, count), False) for length, count in segments(lengths)]
+        if dummy_length:
+            dummy = pcell(layout, flavour, w, dummy_length, 1)
+            cells = [(dummy, True)] + cells + [(dummy, True)]
+            self.strips = ["RAIL"] + self.strips + ["RAIL"]
+
+        self.pieces = []
+        for cell, dummy in cells:
+            x = self.pieces[-1].shape.after(Geometry(layout, cell)) if self.pieces else 0.0
+            self.pieces.append(Piece(layout, cell, x, dummy))
+
+        # neighbours share a strip, which is counted once
+        self.geometry = []
+        self.gates = []
+        for piece in self.pieces:
+            self.geometry += piece.shape.strips[1 if self.geometry else 0:]
+            if not piece.dummy:
+                self.gates += piece.shape.gates
+        if len(self.geometry) != len(self.strips):
+            raise kit.KitError(f"{len(self.geometry)} drawn strips for {len(self.strips)} planned")
+
+    @property
+    def left(self):
+        return self.pieces[0].shape.activ.left
+
+    @property
+    def right(self):
+        return self.pieces[-1].shape.activ.right
+
+
 # ----------------------------------------------------------------------------
 # Generator
 # ----------------------------------------------------------------------------
@@ -95,46 +141,15 @@ def draw(layout, name, flavour, w, l, fingers, ratio=1, dummies=1, ring_kind=Non
     order = split_rows(pattern(*units), rows)
 
     # rows from the top down, each with its bus below and gate strap above
-    placed_rows = []
     pitch = w + 2 * (offset + strap) + ROW_GAP
-    for index, row in enumerate(order):
-        base = -index * pitch
-        strips, lengths = fingers_of(row, l, cascode)
-        cells = [(pcell(layout, flavour, w, length, count), count) for length, count in segments(lengths)]
-        if dummies:
-            dummy = pcell(layout, flavour, w, dummy_length, 1)
-            cells = [(dummy, 0)] + cells + [(dummy, 0)]
-            strips = ["RAIL"] + strips + ["RAIL"]
-        x = 0.0
-        shapes = []
-        for cell, count in cells:
-            if shapes:
-                x = shapes[-1].after(Geometry(layout, cell))
-            shape = Geometry(layout, cell, x)
-            shape.cell, shape.count, shape.x = cell, count, x
-            shapes.append(shape)
-        placed_rows.append({"base": base, "strips": strips, "shapes": shapes})
-
-    # strips and gates of every row
-    for row in placed_rows:
-        base = row["base"]
-        bus = (base - offset - strap, base - offset)
-        geometry = []
-        gates = []
-        for shape in row["shapes"]:
-            if shape.count == 0:
-                continue
-            top.place(shape.cell, shape.x, base)
-        for shape in row["shapes"]:
-            skip = 1 if geometry else 0
-            geometry += shape.strips[skip:]
-            if shape.count:
-                gates += shape.gates
-        row["geometry"] = geometry
-        row["gates"] = gates
-        row["bus"] = bus
-        if len(geometry) != len(row["strips"]):
-            raise kit.KitError(f"{name}: {len(geometry)} drawn strips for {len(row['strips'])} planned")
+    placed_rows = []
+    for index, units_of_row in enumerate(order):
+        row = Row(layout, flavour, w, units_of_row, l, cascode, dummy_length if dummies else 0.0, -index * pitch)
+        row.bus = (row.base - offset - strap, row.base - offset)
+        for piece in row.pieces:
+            if not piece.dummy:
+                top.place(piece.cell, piece.x, row.base)
+        placed_rows.append(row)
 
     # end dummies, gate and outer strip tied to the rail bus
     if dummies:
@@ -142,71 +157,66 @@ def draw(layout, name, flavour, w, l, fingers, ratio=1, dummies=1, ring_kind=Non
         for side, pick in (("left", 0), ("right", -1)):
             part = Canvas(layout, f"{name}_dummy_{side}")
             for row in placed_rows:
-                shape = row["shapes"][pick]
-                bottom, bus_top = row["bus"]
-                base = row["base"]
-                part.place(shape.cell, shape.x, base)
+                piece = row.pieces[pick]
+                shape = piece.shape
+                bottom, bus_top = row.bus
+                part.place(piece.cell, piece.x, row.base)
                 tie = shape.gates[0]
-                part.box("GatPoly.drawing", tie[0], bottom, tie[1], base)
+                part.box("GatPoly.drawing", tie[0], bottom, tie[1], row.base)
                 contacts(part, tie[0] + cut, bottom + cut, tie[1] - cut, bus_top - cut)
                 outer = shape.strips[0] if side == "left" else shape.strips[-1]
-                part.box("Metal1.drawing", outer[0], bottom, outer[1], base)
+                part.box("Metal1.drawing", outer[0], bottom, outer[1], row.base)
                 part.box("Metal1.drawing", shape.activ.left, bottom, shape.activ.right, bus_top)
             top.place(part.cell)
 
     # rail strips to the bus, others onto Metal2 tracks
-    nets = {net for row in placed_rows for net in row["strips"]} - {"RAIL"}
+    nets = {net for row in placed_rows for net in row.strips} - {"RAIL"}
     levels = tracks(nets, w)
     spans = {}
     for number, row in enumerate(placed_rows):
-        base = row["base"]
-        bottom, bus_top = row["bus"]
-        left = row["shapes"][0].activ.left
-        right = row["shapes"][-1].activ.right
-        top.box("Metal1.drawing", left, bottom, right, bus_top)
-        for net, strip in zip(row["strips"], row["geometry"]):
+        bottom, bus_top = row.bus
+        top.box("Metal1.drawing", row.left, bottom, row.right, bus_top)
+        for net, strip in zip(row.strips, row.geometry):
             if net == "RAIL":
-                top.box("Metal1.drawing", strip[0], bottom, strip[1], base)
+                top.box("Metal1.drawing", strip[0], bottom, strip[1], row.base)
                 continue
             centre = Geometry.centre(strip)
-            via_stack(top, centre, base + levels[net])
+            via_stack(top, centre, row.base + levels[net])
             low, high = spans.get((number, net), (centre, centre))
             spans[(number, net)] = (min(low, centre), max(high, centre))
 
     # gate strap over the active fingers, diode to the strap
     cut = kit.rule("Cnt_d")
-    for number, row in enumerate(placed_rows):
-        base = row["base"]
-        height = base + w
-        first, last = row["gates"][0][0], row["gates"][-1][1]
-        for span in row["gates"]:
+    for row in placed_rows:
+        height = row.base + w
+        first, last = row.gates[0][0], row.gates[-1][1]
+        for span in row.gates:
             top.box("GatPoly.drawing", span[0], height, span[1], height + offset)
         top.box("GatPoly.drawing", first, height + offset, last, height + offset + strap)
         contacts(top, first + cut, height + offset + cut, last - cut, height + offset + strap - cut)
         top.box("Metal1.drawing", first, height + offset, last, height + offset + strap)
-        diode = Geometry.centre(row["geometry"][row["strips"].index("IN")])
+        row.diode = Geometry.centre(row.geometry[row.strips.index("IN")])
         strap_centre = height + offset + strap / 2
-        top.box("Metal2.drawing", diode - pad, base + levels["IN"], diode + pad, strap_centre)
-        via_stack(top, diode, strap_centre)
-        row["diode"] = diode
+        top.box("Metal2.drawing", row.diode - pad, row.base + levels["IN"], row.diode + pad, strap_centre)
+        via_stack(top, row.diode, strap_centre)
 
     # rows joined on Metal3, one column per net
     if len(placed_rows) > 1:
-        shared = sorted(net for net in nets if all(net in row["strips"] for row in placed_rows))
-        middle = grid((placed_rows[0]["shapes"][0].activ.left + placed_rows[0]["shapes"][-1].activ.right) / 2)
+        shared = sorted(net for net in nets if all(net in row.strips for row in placed_rows))
+        middle = grid((placed_rows[0].left + placed_rows[0].right) / 2)
         column = snap_up(2 * pad + kit.rule("Mn_b"))
         for index, net in enumerate(shared):
             x = grid(middle + (index - (len(shared) - 1) / 2) * column)
             ends = []
             for number, row in enumerate(placed_rows):
-                y = row["base"] + levels[net]
+                y = row.base + levels[net]
                 low, high = spans[(number, net)]
                 spans[(number, net)] = (min(low, x), max(high, x))
                 via2(top, x, y, pad)
                 ends.append(y)
             top.box("Metal3.drawing", x - pad, min(ends) - pad, x + pad, max(ends) + pad)
     for (number, net), (low, high) in spans.items():
-        level = placed_rows[number]["base"] + levels[net]
+        level = placed_rows[number].base + levels[net]
         top.box("Metal2.drawing", low - pad, level - pad, high + pad, level + pad)
 
     # guard ring and the buses out to it
@@ -216,16 +226,17 @@ def draw(layout, name, flavour, w, l, fingers, ratio=1, dummies=1, ring_kind=Non
     guard = ring(layout, f"{name}_guard_ring", ring_kind, inner, ring_width)
     top.place(guard)
     for row in placed_rows:
-        bottom, bus_top = row["bus"]
+        bottom, bus_top = row.bus
         top.box("Metal1.drawing", inner.left - ring_width / 2, bottom, inner.right + ring_width / 2, bus_top)
 
     # pins
     upper = placed_rows[0]
-    level_in = upper["base"] + levels["IN"]
-    level_out = upper["base"] + levels["OUT"]
-    out_centre = Geometry.centre(upper["geometry"][len(upper["strips"]) - 1 - upper["strips"][::-1].index("OUT")])
-    bottom, bus_top = upper["bus"]
-    top.label("Metal2", "IN", upper["diode"] - pad, level_in - pad, upper["diode"] + pad, level_in + pad)
+    level_in = upper.base + levels["IN"]
+    level_out = upper.base + levels["OUT"]
+    last_out = len(upper.strips) - 1 - upper.strips[::-1].index("OUT")
+    out_centre = Geometry.centre(upper.geometry[last_out])
+    bottom, bus_top = upper.bus
+    top.label("Metal2", "IN", upper.diode - pad, level_in - pad, upper.diode + pad, level_in + pad)
     top.label("Metal2", "OUT", out_centre - pad, level_out - pad, out_centre + pad, level_out + pad)
     top.label("Metal1", rail, inner.left - ring_width, bottom, inner.left, bus_top)
     return top.cell

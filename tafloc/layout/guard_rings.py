@@ -42,9 +42,9 @@ def ringed_device(layout, top, name, device, drain, gate, rail, x):
     margin = clearance(info["ring"]) + (kit.rule("NW_c") if info["polarity"] == "p" else 0.0)
     inner = pya.DBox(grid(core.left - margin), grid(core.bottom - margin), snap_up(core.right + margin), snap_up(core.top + margin))
     part = "ptap_ring" if info["ring"] == "ptap" else "ntap_ring"
-    guard = ring(layout, f"{top.cell.name}_{part}", info["ring"], inner, sizing.CELLS[name]["ring_width"])
+    guard = ring(layout, f"{top.cell.name}_{part}", info["ring"], inner, sizing.entry(name)["ring_width"])
     top.place(guard)
-    width = sizing.CELLS[name]["ring_width"]
+    width = sizing.entry(name)["ring_width"]
     top.box("Metal1.drawing", inner.left - width / 2, -offset - strap, source[1], -offset)
 
     # pins
@@ -56,11 +56,11 @@ def ringed_device(layout, top, name, device, drain, gate, rail, x):
 
 
 def signed_off(layout, name="guard_rings"):
-    devices = sizing.CELLS[name]["devices"]
+    devices = sizing.entry(name)["devices"]
     top = Canvas(layout, name)
     right = ringed_device(layout, top, name, devices["mn"], "DN", "GN", "VSS", 0.0)
     spacing = snap_up(kit.rule("NBL_c"))
-    width = sizing.CELLS[name]["ring_width"]
+    width = sizing.entry(name)["ring_width"]
     start = right + spacing + kit.rule("NW_e") + width + clearance("ntap") + kit.rule("NW_c")
     ringed_device(layout, top, name, devices["mp"], "DP", "GP", "VDD", grid(start))
     return top.cell
