@@ -172,7 +172,10 @@ signoff/thermal_sensor.toml unless stated otherwise.
        Small unit capacitors with strip dummies are used, and the detector
        is equalised instead of biased through resistors.
      - area row, and the floorplan in the sensor datasheet. The sensor
-       layout is not built yet.
+       layout is not built yet. The charge-pump mirror is held within
+       500 um2 at 1:4 by the rows mirror_area, mirror_width and
+       mirror_height and the goal mirror_aspect of
+       signoff/primitives.toml (481.2 um2 in the sign-off run).
    * - 11
      - With the driver current counted, the supply current reaches 45 to
        47 uA at fast, -40 C, and the wider drivers of finding 2 push it
