@@ -16,6 +16,9 @@ BUILT     := $(filter $(CONFIGS),$(basename $(notdir $(wildcard signoff/*.toml))
 # that the venv exists by then.
 CELLS     = $(shell $(PY) -c 'from tafloc import sizing; print(*sizing.ALL)')
 
+# Netlist writer, hdl21 or plain
+NETLIST   ?= hdl21
+
 .PHONY: all netlists layouts check-parts example signoff test probes venv clean
 
 all: netlists layouts check-parts signoff
@@ -36,7 +39,8 @@ $(PY): requirements.txt
 # Views
 # ----------------------------------------------------------------------------
 netlists: $(PY)
-	$(PY) -m tafloc.netlist --out cells $(CELLS)
+	@test "$(NETLIST)" = hdl21 || test "$(NETLIST)" = plain || { echo "NETLIST is '$(NETLIST)': use hdl21 or plain"; exit 1; }
+	$(PY) -m tafloc.netlist $(if $(filter plain,$(NETLIST)),--plain )--out cells $(CELLS)
 
 # The kit's PCell library writes its preprocessed modules under fixed names
 # in the temporary folder, so every KLayout run gets a folder of its own.

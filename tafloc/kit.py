@@ -21,6 +21,7 @@ KITS = {
         "klayout": "libs.tech/klayout",
         "spiceinit": "libs.tech/ngspice/.spiceinit",
         "models": "libs.tech/ngspice/models",
+        "netgen": "libs.tech/netgen/ihp-sg13g2_setup.tcl",
         "technology": "sg13g2",
         "pcell_library": "SG13_dev",
     },

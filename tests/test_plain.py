@@ -1,0 +1,289 @@
+# ----------------------------------------------------------------------------
+# test_plain.py   plain netlists against Hdl21 in Netgen
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from tafloc import kit, sizing
+from tafloc.netlist import compare, hdl, plain
+
+ROOT = Path(__file__).resolve().parents[1]
+
+GUARD = sizing.CELLS["guard_rings"]["devices"]
+
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+def write_both(name, folder):
+    return hdl.write(name, folder / "hdl"), plain.write(name, folder / "plain")
+
+
+def write_changed(found, folder):
+    target = folder / "changed" / f"{found.name}.spice"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(plain.spice(found))
+    return target
+
+
+def fingers(text):
+    counts = {}
+    for statement in text.replace("\n+", " ").splitlines():
+        fields = statement.split()
+        if fields and fields[0].lower().startswith("x"):
+            values = dict(field.split("=", 1) for field in fields if "=" in field)
+            counts[fields[0].lower()] = int(values["ng"].strip("'\""))
+    return counts
+
+
+def refusal(generator, args, kwargs):
+    with pytest.raises((kit.KitError, kit.SizeError, KeyError, ValueError)) as caught:
+        generator(*args, **kwargs)
+    return type(caught.value), str(caught.value)
+
+
+# ----------------------------------------------------------------------------
+# Plain writer
+# ----------------------------------------------------------------------------
+def test_plain_command_runs_without_hdl21(tmp_path):
+    blocker = tmp_path / "blocker"
+    blocker.mkdir()
+    for module in ("hdl21", "ihp_hdl21"):
+        (blocker / f"{module}.py").write_text(f'raise ImportError("{module} is blocked in this test")\n')
+    search = [str(blocker)] + [part for part in os.environ.get("PYTHONPATH", "").split(os.pathsep) if part]
+    environment = dict(os.environ, PYTHONPATH=os.pathsep.join(search))
+
+    def run(*arguments):
+        return subprocess.run([sys.executable, *arguments], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
+
+    # the blocker stops Hdl21 and the default path
+    blocked = run("-c", "import hdl21")
+    assert blocked.returncode != 0 and "hdl21 is blocked in this test" in blocked.stderr
+    default = run("-m", "tafloc.netlist", "--out", str(tmp_path / "hdl"))
+    assert default.returncode != 0 and "is blocked in this test" in default.stderr
+
+    result = run("-m", "tafloc.netlist", "--plain", "--out", str(tmp_path / "plain"))
+    assert result.returncode == 0, result.stderr
+    assert sorted(path.stem for path in (tmp_path / "plain").glob("*.spice")) == sorted(sizing.ALL)
+    for name in sizing.ALL:
+        assert (tmp_path / "plain" / f"{name}.spice").read_text() == plain.spice(plain.cell(name)), name
+
+
+@pytest.mark.parametrize("name", sizing.ALL)
+def test_ports_and_fingers_as_hdl21(name):
+    # The kit's Netgen setup deletes ng before comparing, so the finger
+    # counts are compared here.
+    assert list(plain.cell(name).ports) == list(hdl.cell(name).ports) == sizing.entry(name)["ports"]
+    assert fingers(plain.spice(plain.cell(name))) == fingers(hdl.spice(hdl.cell(name)))
+
+
+REFUSALS = {
+    "unknown flavour":          ("current_mirror", ("lv_pnp", 2.0, 0.13, 2), {}),
+    "ratio not whole":          ("current_mirror", ("lv_pmos", 2.0, 0.13, 2), {"ratio": 1.5}),
+    "ratio under one":          ("current_mirror", ("lv_pmos", 2.0, 0.13, 2), {"ratio": 0}),
+    "w under minimum":          ("current_mirror", ("lv_pmos", 0.145, 0.13, 2), {}),
+    "w over maximum":           ("current_mirror", ("lv_nmos", 10.005, 0.13, 1), {}),
+    "l under minimum":          ("current_mirror", ("lv_nmos", 1.0, 0.125, 2), {}),
+    "w off grid":               ("current_mirror", ("lv_nmos", 1.002, 0.13, 2), {}),
+    "fingers over maximum":     ("current_mirror", ("lv_nmos", 1.0, 0.13, 101), {}),
+    "cascode two odd counts":   ("current_mirror", ("lv_nmos", 1.0, 0.5, 1), {"ratio": 3, "cascode": 0.5}),
+    "cascode three rows":       ("current_mirror", ("lv_nmos", 1.0, 0.5, 2), {"rows": 3, "cascode": 0.5}),
+    "pmos as mn":               ("guard_rings", ({"mn": GUARD["mp"], "mp": GUARD["mp"]},), {}),
+    "nmos as mp":               ("guard_rings", ({"mn": GUARD["mn"], "mp": GUARD["mn"]},), {}),
+    "pair odd fingers":         ("differential_pair", ("lv_nmos", 2.0, 0.5, 3), {}),
+    "pair negative dummies":    ("differential_pair", ("lv_nmos", 2.0, 0.5, 4), {"dummies": -1}),
+    "pair unknown pattern":     ("differential_pair", ("lv_nmos", 2.0, 0.5, 4), {"pattern": "spiral"}),
+    "pair odd centroid units":  ("differential_pair", ("lv_nmos", 2.0, 0.5, 2), {"pattern": "common_centroid"}),
+    "pair unknown flavour":     ("differential_pair", ("lv_npn", 2.0, 0.5, 4), {}),
+    "pair hv l under minimum":  ("differential_pair", ("hv_nmos", 2.0, 0.445, 4), {}),
+}
+
+
+@pytest.mark.parametrize("case", REFUSALS)
+def test_refuses_what_hdl21_refuses(case):
+    generator, args, kwargs = REFUSALS[case]
+    expected = refusal(getattr(hdl, generator), args, kwargs)
+    assert refusal(getattr(plain, generator), args, kwargs) == expected
+
+
+@pytest.mark.parametrize("name", sizing.ALL)
+def test_wrong_kit(name):
+    with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):
+        plain.cell(name, kit_name="nokit")
+    assert refusal(plain.cell, (name,), {"kit_name": "nokit"}) == refusal(hdl.cell, (name,), {"kit_name": "nokit"})
+
+
+# ----------------------------------------------------------------------------
+# Netgen comparison with Hdl21
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("name", sizing.ALL)
+def test_plain_matches_hdl21(name, tmp_path):
+    first, second = write_both(name, tmp_path)
+    result = compare.netlists(first, second, name)
+    assert result["devices"] == len(plain.cell(name).devices)
+    assert result["pins"] == sorted(sizing.entry(name)["ports"])
+
+
+@pytest.mark.parametrize("name", sizing.ALL)
+def test_wider_device_fails(name, tmp_path):
+    first, _ = write_both(name, tmp_path)
+    found = plain.cell(name)
+    changed = dataclasses.replace(found.devices[0], w=found.devices[0].w * 1.03)
+    second = write_changed(dataclasses.replace(found, devices=(changed, *found.devices[1:])), tmp_path)
+    with pytest.raises(compare.Mismatch, match="Property errors were found"):
+        compare.netlists(first, second, name)
+
+
+@pytest.mark.parametrize("factor, matches", [(1.005, True), (1.02, False)])
+def test_width_about_the_kit_tolerance(factor, matches, tmp_path):
+    first, _ = write_both("differential_pair", tmp_path)
+    found = plain.cell("differential_pair")
+    changed = dataclasses.replace(found.devices[0], w=found.devices[0].w * factor)
+    second = write_changed(dataclasses.replace(found, devices=(changed, *found.devices[1:])), tmp_path)
+    if matches:
+        compare.netlists(first, second, "differential_pair")
+    else:
+        with pytest.raises(compare.Mismatch, match="Property errors were found"):
+            compare.netlists(first, second, "differential_pair")
+
+
+@pytest.mark.parametrize("name", sizing.ALL)
+def test_moved_drain_fails(name, tmp_path):
+    first, _ = write_both(name, tmp_path)
+    found = plain.cell(name)
+    device = found.devices[0]
+    other = next(port for port in found.ports if port not in device.nodes)
+    changed = dataclasses.replace(device, nodes=(other, *device.nodes[1:]))
+    second = write_changed(dataclasses.replace(found, devices=(changed, *found.devices[1:])), tmp_path)
+    with pytest.raises(compare.Mismatch, match="do not match|failed pin matching"):
+        compare.netlists(first, second, name)
+
+
+@pytest.mark.parametrize("name", sizing.ALL)
+def test_removed_device_fails(name, tmp_path):
+    first, _ = write_both(name, tmp_path)
+    found = plain.cell(name)
+    second = write_changed(dataclasses.replace(found, devices=found.devices[:-1]), tmp_path)
+    with pytest.raises(compare.Mismatch, match="do not match|failed pin matching"):
+        compare.netlists(first, second, name)
+
+
+# ----------------------------------------------------------------------------
+# Comparison function
+# ----------------------------------------------------------------------------
+MATCHED = 'Final result: \nCircuits match uniquely.\n.\nLogging to file "report.txt" disabled\nLVS Done.\n'
+
+
+def report(**changes):
+    top = {
+        "name": ["cell", "cell"],
+        "devices": [[["sg13_lv_nmos", 2]], [["sg13_lv_nmos", 2]]],
+        "nets": [4, 4],
+        "badnets": [],
+        "badelements": [],
+        "pins": [["A", "B"], ["B", "A"]],
+    }
+    top.update(changes)
+    top = {key: value for key, value in top.items() if value is not None}
+    return json.dumps([{"pins": [["1", "2"], ["1", "2"]]}, top])
+
+
+def test_verdict_of_a_match():
+    assert compare.verdict(MATCHED, report(), "cell") == {"devices": 2, "nets": 4, "pins": ["A", "B"]}
+
+
+GARBLED = {
+    "empty output":         ("", report()),
+    "no final result":      ("Circuits match uniquely.\nLVS Done.\n", report()),
+    "two final results":    (MATCHED + MATCHED, report()),
+    "empty final result":   ("Final result:\n.\nLVS Done.\n", report()),
+    "other final result":   ("Final result: \nCircuits match.\n.\nLVS Done.\n", report()),
+    "property errors":      ("Final result: \nCircuits match uniquely.\nProperty errors were found.\n\nLVS Done.\n", report()),
+    "empty report":         (MATCHED, ""),
+    "truncated report":     (MATCHED, report()[:-20]),
+    "report not a list":    (MATCHED, "{}"),
+    "no circuit":           (MATCHED, "[]"),
+    "other cell":           (MATCHED, report(name=["other", "other"])),
+    "no badnets":           (MATCHED, report(badnets=None)),
+    "garbled devices":      (MATCHED, report(devices="x")),
+    "garbled nets":         (MATCHED, report(nets=["x", 4])),
+    "one circuit":          (MATCHED, report(devices=[[["sg13_lv_nmos", 2]]])),
+    "property in report":   (MATCHED, report(properties=[[["sg13_lv_nmos:a", [["w", "2e-5"]]], ["sg13_lv_nmos:a", [["w", "2.1e-5"]]]]])),
+    "bad net in report":    (MATCHED, report(badnets=[[["A", []]], [["A", []]]])),
+    "device counts differ": (MATCHED, report(devices=[[["sg13_lv_nmos", 2]], [["sg13_lv_nmos", 1]]])),
+    "no devices":           (MATCHED, report(devices=[[], []])),
+    "unmatched pin":        (MATCHED, report(pins=[["A", "B"], ["A", "(no matching pin)"]])),
+    "garbled pins":         (MATCHED, report(pins=[["A", 1], ["B", "A"]])),
+}
+
+
+@pytest.mark.parametrize("case", GARBLED)
+def test_garbled_netgen_output_fails(case):
+    output, text = GARBLED[case]
+    with pytest.raises(compare.ComparisonError):
+        compare.verdict(output, text, "cell")
+
+
+def fake_netgen(folder, body, monkeypatch):
+    binary = folder / "bin"
+    binary.mkdir()
+    (binary / "netgen").write_text(f"#!/bin/sh\n{body}\n")
+    (binary / "netgen").chmod(0o755)
+    monkeypatch.setenv("PATH", os.pathsep.join([str(binary), os.environ["PATH"]]))
+
+
+def test_missing_netgen_fails(tmp_path, monkeypatch):
+    netlist = plain.write("guard_rings", tmp_path)
+    (tmp_path / "empty").mkdir()
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(compare.ComparisonError, match="netgen is not on PATH"):
+        compare.netlists(netlist, netlist, "guard_rings")
+
+
+FAKES = {
+    "garbage":          ('echo "no comparison here"', "stopped before the end"),
+    "match, no report": ('printf "Final result: \\nCircuits match uniquely.\\n.\\nLVS Done.\\n"', "wrote no JSON report"),
+    "crash":            ("kill -SEGV $$", "exited with"),
+    "error exit":       ('echo "LVS Done."; exit 3', "exited with 3"),
+}
+
+
+@pytest.mark.parametrize("case", FAKES)
+def test_broken_netgen_fails(case, tmp_path, monkeypatch):
+    body, message = FAKES[case]
+    netlist = plain.write("guard_rings", tmp_path)
+    fake_netgen(tmp_path, body, monkeypatch)
+    with pytest.raises(compare.ComparisonError, match=message):
+        compare.netlists(netlist, netlist, "guard_rings")
+
+
+def test_netgen_time_out_fails(tmp_path, monkeypatch):
+    netlist = plain.write("guard_rings", tmp_path)
+    fake_netgen(tmp_path, "sleep 60", monkeypatch)
+    with pytest.raises(compare.ComparisonError, match="did not finish within 2 s"):
+        compare.netlists(netlist, netlist, "guard_rings", timeout=2)
+
+
+def test_missing_netlist_fails(tmp_path):
+    netlist = plain.write("guard_rings", tmp_path)
+    with pytest.raises(compare.ComparisonError, match="no netlist at"):
+        compare.netlists(netlist, tmp_path / "none.spice", "guard_rings")
+
+
+def test_unknown_cell_fails(tmp_path):
+    netlist = plain.write("guard_rings", tmp_path)
+    with pytest.raises(compare.ComparisonError, match="stopped before the end"):
+        compare.netlists(netlist, netlist, "nocell")
+
+
+def test_wrong_kit_of_comparison(tmp_path):
+    netlist = plain.write("guard_rings", tmp_path)
+    with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):
+        compare.netlists(netlist, netlist, "guard_rings", kit_name="nokit")

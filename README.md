@@ -23,6 +23,25 @@ the shell has, and the layout target gives KLayout the kit's folder in
 writes its preprocessed modules under fixed names in the temporary folder,
 so KLayout runs side by side must not share one.
 
+## Netlists
+
+`make netlists` writes `cells/NAME.spice` for every cell and variant of
+`tafloc/sizing.py` through Hdl21 and ihp-hdl21, and the committed `cells/` are
+that output. The writer `tafloc.netlist.plain` gives the same circuits from the
+standard library alone, which is useful where Hdl21 is not installed. It is
+selected with
+
+```sh
+make NETLIST=plain netlists
+```
+
+and, without make or the venv, `python3 -m tafloc.netlist --plain` run from the
+root of the clone writes the same files. The first line of every netlist names
+its writer, and `tests/test_netlist.py` requires `cells/` to match that writer.
+`tests/test_plain.py` compares both writers cell by cell in Netgen with the
+kit's LVS setup, which holds w and l to 1 % and ignores ng, so the test compares
+the finger counts itself.
+
 ## Sign-off
 
 `signoff` is a tool the project needs and does not carry. It judges the built views
