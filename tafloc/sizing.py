@@ -46,13 +46,30 @@ CELLS = {
         "vout": 0.8,
         "parts": ["guard_ring", "dummy_left", "dummy_right"],
     },
+    "differential_pair": {
+        "primitive": "differential_pair",
+        "ports": ["GA", "GB", "DA", "DB", "TAIL", "VSS"],
+        "flavour": "hv_nmos",
+        "w": 6.5,
+        "l": 3.0,
+        "fingers": 4,
+        "pattern": "common_centroid",
+        "dummies": 1,
+        "ring": "ptap",
+        "ring_width": 1.0,
+        "vgate": 0.9,
+        "itail_ua": 4.0,
+        "vdrain": 0.7,
+        "parts": ["guard_ring", "dummy_left", "dummy_right"],
+    },
 }
 
 # ----------------------------------------------------------------------------
 # Generator variants
 # ----------------------------------------------------------------------------
 # Drawn, netlisted and signed off like the cells above, so that every
-# arrangement the mirror generator offers is shown clean in DRC and LVS.
+# arrangement the mirror and pair generators offer is shown clean in DRC
+# and LVS.
 VARIANTS = {
     "mirror_nmos_ratio_two": {
         "primitive": "current_mirror",
@@ -88,6 +105,27 @@ VARIANTS = {
         "flavour": "lv_nmos", "w": 3.0, "l": 4.0, "fingers": 2, "ratio": 1,
         "dummies": 1, "ring": "ptap", "ring_width": 1.0, "rows": 1, "cascode": 0.5,
         "parts": ["guard_ring", "dummy_left", "dummy_right"],
+    },
+    "pair_lv_nmos_interdigitated": {
+        "primitive": "differential_pair",
+        "ports": ["GA", "GB", "DA", "DB", "TAIL", "VSS"],
+        "flavour": "lv_nmos", "w": 2.0, "l": 0.5, "fingers": 4, "pattern": "interdigitated",
+        "dummies": 1, "ring": "ptap", "ring_width": 1.0,
+        "parts": ["guard_ring", "dummy_left", "dummy_right"],
+    },
+    "pair_hv_pmos_two_dummies": {
+        "primitive": "differential_pair",
+        "ports": ["GA", "GB", "DA", "DB", "TAIL", "VDD"],
+        "flavour": "hv_pmos", "w": 3.0, "l": 1.0, "fingers": 8, "pattern": "common_centroid",
+        "dummies": 2, "ring": "ntap", "ring_width": 1.0,
+        "parts": ["guard_ring", "dummy_left", "dummy_right"],
+    },
+    "pair_lv_pmos_no_dummies": {
+        "primitive": "differential_pair",
+        "ports": ["GA", "GB", "DA", "DB", "TAIL", "VDD"],
+        "flavour": "lv_pmos", "w": 1.5, "l": 0.5, "fingers": 2, "pattern": "interdigitated",
+        "dummies": 0, "ring": "ntap", "ring_width": 1.0,
+        "parts": ["guard_ring"],
     },
 }
 

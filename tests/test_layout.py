@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_layout.py   mirror generator refusals, variants and gate count
+# test_layout.py   generator refusals, variants and gate counts
 # ----------------------------------------------------------------------------
 import re
 from concurrent.futures import ThreadPoolExecutor
@@ -40,6 +40,21 @@ REFUSALS = {
     "unreadable_argument":      ({"fingers": "two"},     EXIT_ARGUMENT, r"-rd fingers=two is not a whole number"),
 }
 
+PAIR = {"kind": "pair", "flavour": "lv_nmos", "w": 2, "l": 0.5, "fingers": 4, "pattern": "common_centroid", "dummies": 1, "ring": "ptap"}
+
+PAIR_REFUSALS = {
+    "pair_odd_fingers":             ({"fingers": 3},                 r"fingers per device must be even, two per unit, not 3"),
+    "pair_fractional_fingers":      ({"fingers": 4.5},               r"fingers per device must be even, two per unit, not 4\.5"),
+    "pair_one_unit_centroid":       ({"fingers": 2},                 r"an odd number of units per device \(1\) has no common centroid"),
+    "pair_three_units_centroid":    ({"fingers": 6},                 r"an odd number of units per device \(3\) has no common centroid"),
+    "pair_unknown_pattern":         ({"pattern": "abab"},            r"unknown pair pattern 'abab'"),
+    "pair_pmos_in_ptap_ring":       ({"flavour": "hv_pmos"},         r"a hv_pmos pair needs a ntap ring, not ptap"),
+    "pair_width_just_under_tracks": ({"w": 1.495},                   r"finger width 1\.495 um leaves no room for three drain and tail tracks \(1\.5 um at least\)"),
+    "pair_negative_dummies":        ({"dummies": -1},                r"dummies per side must be a whole number, not -1"),
+    "pair_fractional_dummies":      ({"dummies": 0.5},               r"dummies per side must be a whole number, not 0\.5"),
+    "pair_length_under_kit":        ({"flavour": "hv_nmos", "l": 0.445}, r"l = 0\.445 um per finger is outside the kit's 0\.45"),
+}
+
 # ----------------------------------------------------------------------------
 # Refused sizes
 # ----------------------------------------------------------------------------
@@ -52,8 +67,22 @@ def refusals(tmp_path_factory):
         settings = {**BASE, **REFUSALS[case][0], "name": case, "out": folder / f"{case}.gds"}
         return case, klayout_run(DRIVER, settings, environment), folder / f"{case}.gds"
 
-    with ThreadPoolExecutor(max_workers=len(REFUSALS)) as pool:
+    with ThreadPoolExecutor(max_workers=8) as pool:
         return {case: (result, gds) for case, result, gds in pool.map(attempt, REFUSALS)}
+
+
+@pytest.fixture(scope="module")
+def pair_refusals(tmp_path_factory):
+    environment = klayout_environment()
+    folder = tmp_path_factory.mktemp("pair_refusals")
+
+    def attempt(case):
+        change = PAIR_REFUSALS[case][0] if case in PAIR_REFUSALS else {}
+        settings = {**PAIR, **change, "name": case, "out": folder / f"{case}.gds"}
+        return case, klayout_run(DRIVER, settings, environment), folder / f"{case}.gds"
+
+    with ThreadPoolExecutor(max_workers=8) as pool:
+        return {case: (result, gds) for case, result, gds in pool.map(attempt, [*PAIR_REFUSALS, "pair_base"])}
 
 
 @pytest.mark.parametrize("case", REFUSALS)
@@ -63,6 +92,22 @@ def test_mirror_refuses(refusals, case):
     assert result.returncode == status, f"exit {result.returncode}, expected {status}\n{tail(result)}"
     assert re.search(message, output(result)), f"message not found: {message}\n{tail(result)}"
     assert not gds.exists(), f"{gds.name} was written although the sizes were refused"
+
+
+@pytest.mark.parametrize("case", PAIR_REFUSALS)
+def test_pair_refuses(pair_refusals, case):
+    result, gds = pair_refusals[case]
+    message = PAIR_REFUSALS[case][1]
+    assert result.returncode == EXIT_REFUSED, f"exit {result.returncode}, expected {EXIT_REFUSED}\n{tail(result)}"
+    assert re.search(message, output(result)), f"message not found: {message}\n{tail(result)}"
+    assert not gds.exists(), f"{gds.name} was written although the sizes were refused"
+
+
+def test_pair_base_draws(pair_refusals):
+    # the sizes every refusal starts from, so that each refusal comes from its one change
+    result, gds = pair_refusals["pair_base"]
+    assert result.returncode == 0, tail(result)
+    assert gds.is_file()
 
 
 # ----------------------------------------------------------------------------
@@ -118,6 +163,28 @@ def test_signed_off_mirror_gates(tmp_path):
     # whole cell, flattened
     top.flatten(True)
     assert gate_count(layout, top) == devices + dummy_gates
+
+
+# ----------------------------------------------------------------------------
+# Signed-off pair
+# ----------------------------------------------------------------------------
+def test_signed_off_pair_gates(tmp_path):
+    entry = sizing.CELLS["differential_pair"]
+
+    result = klayout_run(BUILD, {"cells": "differential_pair", "out": tmp_path}, klayout_environment())
+    gds = tmp_path / "differential_pair.gds"
+    assert result.returncode == 0, f"build exit {result.returncode}\n{tail(result)}"
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    dummies = [layout.cell(f"differential_pair_dummy_{side}") for side in ("left", "right")]
+    assert None not in dummies, "end dummy cells are missing"
+    for dummy in dummies:
+        assert gate_count(layout, dummy) == entry["dummies"]
+
+    top = layout.cell("differential_pair")
+    top.flatten(True)
+    assert gate_count(layout, top) == 2 * entry["fingers"] + 2 * entry["dummies"]
 
 
 def test_build_refuses_unknown_cell(tmp_path):

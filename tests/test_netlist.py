@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_netlist.py   Hdl21 netlists of the signed-off cells
+# test_netlist.py   netlists of the signed-off cells
 # ----------------------------------------------------------------------------
 
 import os
@@ -13,12 +13,16 @@ import pytest
 
 from tafloc import kit, sizing
 from tafloc.layout import arrangement
-from tafloc.netlist import hdl
+from tafloc.netlist import hdl, plain
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
 
 SUFFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+
+# writers by header line, with the command options that select them
+WRITERS = {hdl.HEADER: hdl, plain.HEADER: plain}
+OPTIONS = {hdl.HEADER: [], plain.HEADER: ["--plain"]}
 
 
 # ----------------------------------------------------------------------------
@@ -86,6 +90,8 @@ def expected(name):
         }
     if spec["primitive"] == "current_mirror":
         return expected_mirror(spec)
+    if spec["primitive"] == "differential_pair":
+        return expected_pair(spec)
     raise AssertionError(f"no expected devices for cell {name}")
 
 
@@ -118,9 +124,29 @@ def expected_mirror(spec):
     return devices
 
 
+def expected_pair(spec):
+    flavour, w, l, fingers = spec["flavour"], spec["w"], spec["l"], spec["fingers"]
+    rail = "VDD" if sizing.FLAVOURS[flavour]["polarity"] == "p" else "VSS"
+    devices = {
+        "xa": device(flavour, w, l, fingers, ["DA", "GA", "TAIL", rail]),
+        "xb": device(flavour, w, l, fingers, ["DB", "GB", "TAIL", rail]),
+    }
+
+    # one off dummy of two fingers, whatever the dummies per side
+    if spec["dummies"]:
+        devices["xd"] = device(flavour, w, l, 2, ["TAIL", rail, rail, rail])
+    return devices
+
+
 # ----------------------------------------------------------------------------
 # Written netlists
 # ----------------------------------------------------------------------------
+def header(name):
+    first = (CELLS / f"{name}.spice").read_text().splitlines()[0]
+    assert first in WRITERS, f"cells/{name}.spice names neither tafloc.netlist.hdl nor tafloc.netlist.plain: {first!r}"
+    return first
+
+
 @pytest.mark.parametrize("name", sizing.ALL)
 def test_devices_nets_and_sizes(name):
     text = (CELLS / f"{name}.spice").read_text()
@@ -141,8 +167,10 @@ def test_devices_nets_and_sizes(name):
 def test_header_and_contents(name):
     text = (CELLS / f"{name}.spice").read_text()
     first = text.splitlines()[0]
-    assert first.startswith("*") and "tafloc.netlist.hdl" in first and "tafloc/sizing.py" in first
+    assert first.startswith("*") and "tafloc/sizing.py" in first
     assert "not edit by hand" in first
+    writer = WRITERS[header(name)]
+    assert text == writer.spice(writer.cell(name)), f"cells/{name}.spice differs from what {writer.__name__} writes"
 
     models = {entry["model"] for entry in sizing.FLAVOURS.values()}
     for line in statements(text)[1:-1]:
@@ -153,16 +181,32 @@ def test_header_and_contents(name):
 
 
 def test_command_matches_committed_netlists(tmp_path):
-    result = subprocess.run(
-        [sys.executable, "-m", "tafloc.netlist", "--out", str(tmp_path)],
-        cwd=ROOT, capture_output=True, text=True,
-    )
-    assert result.returncode == 0, result.stderr
-    assert sorted(path.stem for path in tmp_path.glob("*.spice")) == sorted(sizing.ALL)
     assert sorted(path.stem for path in CELLS.glob("*.spice")) == sorted(sizing.ALL)
+    groups = {}
     for name in sizing.ALL:
-        written = (tmp_path / f"{name}.spice").read_text()
-        assert written == (CELLS / f"{name}.spice").read_text(), f"cells/{name}.spice is stale, rerun python -m tafloc.netlist"
+        groups.setdefault(header(name), []).append(name)
+
+    # every path that wrote a cell writes all of them again
+    for first, names in groups.items():
+        folder = tmp_path / WRITERS[first].__name__.rsplit(".", 1)[-1]
+        result = subprocess.run(
+            [sys.executable, "-m", "tafloc.netlist", *OPTIONS[first], "--out", str(folder)],
+            cwd=ROOT, capture_output=True, text=True,
+        )
+        assert result.returncode == 0, result.stderr
+        assert sorted(path.stem for path in folder.glob("*.spice")) == sorted(sizing.ALL)
+        rerun = " ".join(["python -m tafloc.netlist", *OPTIONS[first]])
+        for name in names:
+            written = (folder / f"{name}.spice").read_text()
+            assert written == (CELLS / f"{name}.spice").read_text(), f"cells/{name}.spice is stale, rerun {rerun}"
+
+
+def test_header_of_neither_writer_fails(tmp_path, monkeypatch):
+    text = (CELLS / "guard_rings.spice").read_text().splitlines()
+    (tmp_path / "guard_rings.spice").write_text("\n".join(["* Written by hand from tafloc/sizing.py.", *text[1:]]) + "\n")
+    monkeypatch.setitem(globals(), "CELLS", tmp_path)
+    with pytest.raises(AssertionError, match="names neither tafloc.netlist.hdl nor tafloc.netlist.plain"):
+        header("guard_rings")
 
 
 def test_command_rejects_unknown_cell(tmp_path):
@@ -215,6 +259,7 @@ def test_wrong_kit():
 # Operating point in ngspice
 # ----------------------------------------------------------------------------
 MIRROR = sizing.CELLS["current_mirror"]
+PAIR   = sizing.CELLS["differential_pair"]
 
 BENCHES = {
     "guard_rings": {
@@ -238,6 +283,16 @@ BENCHES = {
         "instance": "X1 in out vdd current_mirror",
         "probes": {"iout": "i(vout)"},
     },
+    "differential_pair": {
+        "sources": [
+            f"VG g 0 {PAIR['vgate']}",
+            f"ITAIL tail 0 {PAIR['itail_ua']}u",
+            f"VDA da 0 {PAIR['vdrain']}",
+            f"VDB db 0 {PAIR['vdrain']}",
+        ],
+        "instance": "X1 g g da db tail 0 differential_pair",
+        "probes": {"ida": "-i(vda)", "idb": "-i(vdb)", "vtail": "v(tail)"},
+    },
 }
 
 
@@ -251,6 +306,7 @@ def operating_point(name, folder):
         f"* {name} operating point",
         f".include {CELLS / (name + '.spice')}",
         ".lib cornerMOSlv.lib mos_tt",
+        ".lib cornerMOShv.lib mos_tt",
         ".option seed=1",
         *bench["sources"],
         bench["instance"],
@@ -287,6 +343,12 @@ def test_operating_point(name, tmp_path):
         assert 50e-6 < values["idp"] < 1e-3, values
     elif name == "current_mirror":
         assert values["iout"] == pytest.approx(MIRROR["iref_ua"] * 1e-6, rel=0.05)
+    elif name == "differential_pair":
+        # each side takes half the tail, less the off dummies' leakage
+        half = PAIR["itail_ua"] * 1e-6 / 2
+        assert values["ida"] == pytest.approx(half, rel=0.01), values
+        assert values["idb"] == pytest.approx(half, rel=0.01), values
+        assert 0.0 < values["vtail"] < PAIR["vgate"], values
     else:
         raise AssertionError(f"no operating-point check for cell {name}")
 

@@ -16,6 +16,7 @@ from tafloc.checks import parts
 REPOSITORY = Path(__file__).resolve().parents[1]
 
 MIRROR_PARTS = ["current_mirror_guard_ring", "current_mirror_dummy_left", "current_mirror_dummy_right"]
+PAIR_PARTS   = ["differential_pair_guard_ring", "differential_pair_dummy_left", "differential_pair_dummy_right"]
 
 
 # ----------------------------------------------------------------------------
@@ -141,6 +142,48 @@ def test_guard_rings_cell(tmp_path):
 
     path = draw_cell(tmp_path / "guard_rings.gds", "guard_rings", ["guard_rings_ptap_ring"])
     assert parts.missing_parts(path) == ["guard_rings_ntap_ring"]
+
+
+# ----------------------------------------------------------------------------
+# Differential pair
+# ----------------------------------------------------------------------------
+def test_pair_parts_present_pass(tmp_path, capsys):
+    path = draw_cell(tmp_path / "differential_pair.gds", "differential_pair", PAIR_PARTS)
+    assert parts.main([str(path)]) == parts.EXIT_PASS
+    assert capsys.readouterr().out.strip() == "differential_pair: parts ok (guard_ring, dummy_left, dummy_right)"
+
+
+def test_pair_missing_dummy_is_named(tmp_path, capsys):
+    path = draw_cell(tmp_path / "differential_pair.gds", "differential_pair", [PAIR_PARTS[0], PAIR_PARTS[2]])
+    assert parts.main([str(path)]) == parts.EXIT_FAIL
+    assert capsys.readouterr().out.strip() == "differential_pair: missing part differential_pair_dummy_left"
+
+
+@pytest.mark.parametrize("stand_in", ["differential_pair_dummy_l", "differential_pair_left_dummy", "pair_dummy_left"])
+def test_pair_dummy_under_other_name_fails(tmp_path, capsys, stand_in):
+    path = draw_cell(tmp_path / "differential_pair.gds", "differential_pair", [PAIR_PARTS[0], stand_in, PAIR_PARTS[2]])
+    assert parts.missing_parts(path) == ["differential_pair_dummy_left"]
+    assert parts.main([str(path)]) == parts.EXIT_FAIL
+    assert "missing part differential_pair_dummy_left" in capsys.readouterr().out
+
+
+def test_pair_without_dummies_promises_ring_only(tmp_path, capsys):
+    name = "pair_lv_pmos_no_dummies"
+    assert sizing.entry(name)["parts"] == ["guard_ring"]
+    path = draw_cell(tmp_path / f"{name}.gds", name, [f"{name}_guard_ring"])
+    assert parts.main([str(path)]) == parts.EXIT_PASS
+    assert capsys.readouterr().out.strip() == f"{name}: parts ok (guard_ring)"
+
+    path = draw_cell(tmp_path / f"{name}.gds", name, [f"{name}_dummy_left", f"{name}_dummy_right"])
+    assert parts.missing_parts(path) == [f"{name}_guard_ring"]
+
+
+@pytest.mark.parametrize("name", [name for name, entry in sizing.ALL.items() if "dummies" in entry])
+def test_promised_dummies_follow_sizes(name):
+    entry = sizing.entry(name)
+    dummies = {"dummy_left", "dummy_right"} & set(entry["parts"])
+    assert dummies == ({"dummy_left", "dummy_right"} if entry["dummies"] else set())
+    assert "guard_ring" in entry["parts"]
 
 
 # ----------------------------------------------------------------------------

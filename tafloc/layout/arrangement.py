@@ -81,3 +81,33 @@ def cascode_ends(order, count):
         strips = cascode_strips(row)
         ends += [strips[0], strips[-1]]
     return ends
+
+
+# ----------------------------------------------------------------------------
+# Differential pair
+# ----------------------------------------------------------------------------
+PAIR_PATTERNS = ("common_centroid", "interdigitated")
+
+
+def pair_order(units, kind):
+    """Order of the two-finger units of devices A and B along the row."""
+    if kind not in PAIR_PATTERNS:
+        raise kit.SizeError(f"unknown pair pattern '{kind}': use {' or '.join(PAIR_PATTERNS)}")
+    if int(units) != units or units < 1:
+        raise kit.SizeError(f"units per device must be a whole number of at least 1, not {units}")
+    if kind == "interdigitated":
+        return ["A", "B"] * int(units)
+    if units % 2:
+        raise kit.SizeError(
+            f"an odd number of units per device ({int(units)}) has no common centroid in one row: "
+            "use a multiple of four fingers or the interdigitated pattern"
+        )
+    return pattern(int(units), int(units))
+
+
+def pair_strips(order):
+    """Nets of the diffusion strips, with the shared source TAIL at both ends of every unit."""
+    strips = ["TAIL"]
+    for device in order:
+        strips += [f"D{device}", "TAIL"]
+    return strips

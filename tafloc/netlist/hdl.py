@@ -108,6 +108,29 @@ def current_mirror(flavour, w, l, fingers, ratio=1, rows=1, cascode=0.0, dummies
     return module
 
 
+def differential_pair(flavour, w, l, fingers, pattern="common_centroid", dummies=1, name="differential_pair", kit_name=kit.KIT):
+    if int(fingers) != fingers or fingers < 2 or fingers % 2:
+        raise kit.SizeError(f"differential_pair: fingers per device must be even, two per unit, not {fingers}")
+    if int(dummies) != dummies or dummies < 0:
+        raise kit.SizeError(f"differential_pair: dummies per side must be a whole number, not {dummies}")
+    arrangement.pair_order(fingers // 2, pattern)
+    rail = RAILS[kit.flavour(flavour)["polarity"]]
+
+    module = h.Module(name=name)
+    GA, GB, DA, DB, TAIL, RAIL = (module.add(h.Port(name=port)) for port in ("GA", "GB", "DA", "DB", "TAIL", rail))
+    device = mos(flavour, w, l, fingers, kit_name)
+    module.add(device(d=DA, g=GA, s=TAIL, b=RAIL), name="a")
+    module.add(device(d=DB, g=GB, s=TAIL, b=RAIL), name="b")
+
+    # The innermost dummy finger of each side sits between TAIL and the
+    # rail, off. Further dummy fingers have every terminal on the rail and
+    # stay out of the schematic, because the sign-off LVS drops them.
+    if dummies:
+        dummy = mos(flavour, w, l, 2, kit_name)
+        module.add(dummy(d=TAIL, g=RAIL, s=RAIL, b=RAIL), name="d")
+    return module
+
+
 # ----------------------------------------------------------------------------
 # Signed-off cells
 # ----------------------------------------------------------------------------
@@ -121,6 +144,11 @@ def cell(name, kit_name=kit.KIT):
             spec["flavour"], spec["w"], spec["l"], spec["fingers"], spec["ratio"],
             rows=spec["rows"], cascode=spec["cascode"], dummies=spec["dummies"],
             name=name, kit_name=kit_name,
+        )
+    elif spec["primitive"] == "differential_pair":
+        module = differential_pair(
+            spec["flavour"], spec["w"], spec["l"], spec["fingers"], spec["pattern"],
+            dummies=spec["dummies"], name=name, kit_name=kit_name,
         )
     else:
         raise KeyError(f"{name}: no Hdl21 generator for primitive '{spec['primitive']}'")

@@ -5,6 +5,8 @@
 #         -rd flavour=lv_nmos -rd w=1.5 -rd l=1 -rd fingers=2 -rd ratio=2
 #         -rd dummies=1 -rd ring=ptap -rd rows=1 -rd cascode=0
 #         -rd out=DIR/variant.gds -rd name=variant
+# or with -rd kind=pair and -rd pattern=common_centroid|interdigitated
+# in place of ratio, rows and cascode.
 # with KLAYOUT_PATH set to the kit's klayout folder. Exit 3 means the
 # generator or the kit refused the sizes, 2 a bad argument, 1 a crash.
 import sys
@@ -17,13 +19,13 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from tafloc import kit  # noqa: E402
-from tafloc.layout import current_mirror  # noqa: E402
+from tafloc.layout import current_mirror, differential_pair  # noqa: E402
 
 EXIT_ARGUMENT = 2
 EXIT_REFUSED  = 3
 EXIT_CRASH    = 1
 
-KINDS = ("mirror",)
+KINDS = ("mirror", "pair")
 
 
 # ----------------------------------------------------------------------------
@@ -78,6 +80,20 @@ def draw_mirror(layout, cell_name):
     )
 
 
+def draw_pair(layout, cell_name):
+    return differential_pair.draw(
+        layout, cell_name,
+        setting("flavour", required=True),
+        number("w", required=True),
+        number("l", required=True),
+        number("fingers", required=True),
+        pattern=setting("pattern", "common_centroid"),
+        dummies=number("dummies", 1),
+        ring_kind=setting("ring"),
+        ring_width=number("ring_width", 1.0),
+    )
+
+
 def main():
     kind = setting("kind", "mirror")
     if kind not in KINDS:
@@ -88,7 +104,7 @@ def main():
     layout = pya.Layout()
     layout.dbu = 0.001
     layout.technology_name = kit.entry()["technology"]
-    draw_mirror(layout, cell_name)
+    (draw_pair if kind == "pair" else draw_mirror)(layout, cell_name)
 
     target.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(target))
