@@ -79,7 +79,12 @@ signoff/thermal_sensor.toml unless stated otherwise.
        auto-zeroing. Auto-zeroing comes last because it would hide the
        half-W fault.
      - supply_sensitivity_mc row, and the zc_offset row with the
-       zc_half_width fault. The detector is not built yet.
+       zc_half_width fault. The detector is not built yet. Its input pair
+       is built as the primitive differential_pair, sized for zc_offset
+       with the own row pair_offset_detector (5 mV at the gates, 10 mV at
+       the detector input). Its 3 sigma of 3.5 mV at the gates is about
+       1.4 C/V, so a pair of this size needs the cancellation that the
+       detector study chooses (*Tafloc primitives*, Section 4.2).
    * - 4
      - A resistor-biased AC coupling adds a high-pass phase lead (period
        -4.1 % at a time constant of 4T). rhigh and rsil differ in
@@ -108,8 +113,8 @@ signoff/thermal_sensor.toml unless stated otherwise.
        fast.
      - serious
      - Every Monte Carlo row of the locked limits names its corners.
-     - Covered in release 1 for mirror_ratio (Section 3). The sensor's
-       Monte Carlo rows (zc_offset, the inaccuracy rows and
+     - Covered in release 1 for mirror_ratio and pair_offset (Section
+       3). The sensor's Monte Carlo rows (zc_offset, the inaccuracy rows and
        supply_sensitivity_mc) name their corners in the locked limits,
        and their benches are not built yet.
    * - 6
@@ -175,7 +180,10 @@ signoff/thermal_sensor.toml unless stated otherwise.
        layout is not built yet. The charge-pump mirror is held within
        500 um2 at 1:4 by the rows mirror_area, mirror_width and
        mirror_height and the goal mirror_aspect of
-       signoff/primitives.toml (481.2 um2 in the sign-off run).
+       signoff/primitives.toml (481.2 um2 in the sign-off run). The
+       detector's input pair is held within 500 um2, a third of the
+       floorplan line for the detector, by the row pair_area (490.75 um2
+       in the sign-off run).
    * - 11
      - With the driver current counted, the supply current reaches 45 to
        47 uA at fast, -40 C, and the wider drivers of finding 2 push it
@@ -207,10 +215,11 @@ signoff/thermal_sensor.toml unless stated otherwise.
 3 Monte Carlo corners in release 1
 ==================================
 
-Finding 5 is the only one covered by a part built in release 1. The
-mirror_ratio row of signoff/primitives.toml runs its 40 samples at the
-three corners given below, and the sign-off report shows a result at each
-of them. CI runs the same configuration on every submission.
+Finding 5 is the only one covered by parts built in release 1. The
+mirror_ratio and pair_offset rows of signoff/primitives.toml run their
+40 samples at the three corners given below, and the sign-off report
+shows a result at each of them. CI runs the same configuration on every
+submission.
 
 .. list-table::
    :header-rows: 1
@@ -259,6 +268,30 @@ mean plus and minus 3 sigma that signoff reports for each corner.
      - -0.05 %
      - 0.71 %
      - within 2 %
+
+The pair_offset results of the same run on the differential pair are
+given below in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Corner
+     - Mean
+     - 3 sigma
+     - Limit
+   * - tt
+     - 0.06 mV
+     - 3.31 mV
+     - within 10 mV
+   * - slow_cold
+     - 0.06 mV
+     - 3.30 mV
+     - within 10 mV
+   * - fast_hot
+     - 0.06 mV
+     - 3.31 mV
+     - within 10 mV
 
 4 Cases of the second review
 ============================

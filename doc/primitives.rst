@@ -12,10 +12,16 @@ tafloc/sizing.py. Every guard ring and dummy that a primitive promises is
 drawn as a subcell named CELL_PART and placed directly in the top cell, so
 that the named-part check can find it in the GDS.
 
-Release 1 contains the guard rings and the guard-ringed current mirror,
-with five variants of the mirror generator that are signed off beside it.
-The differential pair, the resistor pair and the capacitor array are not
-drawn yet and stand on signoff/pending.
+Release 1 contains the guard rings, the guard-ringed current mirror and
+the differential pair, with five variants of the mirror generator and
+three of the pair generator that are signed off beside them. The resistor
+pair and the capacitor array are not drawn yet and stand on
+signoff/pending.
+
+The netlists in cells/ are written through Hdl21. The writer
+tafloc.netlist.plain gives the same subcircuits from the standard library
+alone (``make NETLIST=plain netlists``), and tests/test_plain.py compares
+the two for every cell in Netgen with the kit's LVS setup.
 
 2 Guard rings
 =============
@@ -334,13 +340,243 @@ table of tafloc/sizing.py. They have no bench.
      - 0.5
      - yes
 
-4 Named-part check
+4 Differential pair
+===================
+
+4.1 Generator
+-------------
+
+The pair is drawn in one row of units. A unit is two fingers of one device
+around its drain strip, so neighbouring units share a source strip, which
+is the common source TAIL. The common-centroid pattern puts the units in a
+mirror-symmetric order (ABBA with two units per device, ABABBABA with
+four), so each device needs an even number of units. The interdigitated
+pattern alternates them (ABAB) and takes any number.
+
+The gates of A are joined by a poly strap above the row and those of B by
+one below it. Each strap keeps the poly space from the end caps of the
+other device's fingers. A rail bus lies beyond each strap, so that both
+gates see the same wiring. Drains and TAIL run on three Metal2 tracks
+across the row, and both drain tracks span the whole row for the same
+reason.
+
+The end dummies are as long as the active fingers. Their gates and every
+strip but the innermost go to both rail buses, so a dummy is off. Its
+innermost strip is TAIL, which makes one finger on each side an off device
+from TAIL to the rail, and the netlist carries the two as the device xd.
+Further dummy fingers have every terminal on the rail and are dropped from
+LVS as shorted devices. The parameters are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Parameter
+     - Meaning
+     - Signed-off value
+   * - flavour
+     - lv_nmos, lv_pmos, hv_nmos or hv_pmos
+     - hv_nmos
+   * - w
+     - finger width, at least 1.5 um for the three tracks
+     - 6.5 um
+   * - l
+     - gate length
+     - 3 um
+   * - fingers
+     - fingers per device, even, and a multiple of four for the
+       common-centroid pattern
+     - 4
+   * - pattern
+     - common_centroid or interdigitated
+     - common_centroid
+   * - dummies
+     - dummy fingers at each end, 0 or more
+     - 1
+   * - ring
+     - ptap for NMOS, ntap for PMOS
+     - ptap, 1.0 um wide
+
+The ports are listed below. The rail is VSS for an NMOS pair and VDD for a
+PMOS pair. It carries the guard ring and the bulk of both devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Port
+     - Function
+   * - GA, GB
+     - gates of devices A and B
+   * - DA, DB
+     - drains of devices A and B
+   * - TAIL
+     - common source
+   * - VSS or VDD
+     - bulk, guard ring and dummies
+
+4.2 Signed-off cell differential_pair
+-------------------------------------
+
+The signed-off cell is the hv NMOS input pair of the zero-crossing
+detector (*Tafloc architecture*, Section 5.4). Its gates are AC-coupled to
+the filter outputs through a capacitive divider of about 0.5 and
+equalised to about 0.9 V once every drive period, so the pair works with
+both gates near 0.9 V. The pair bench (benches/pair.sp) holds the gates
+at 0.9 V, the drains at 0.7 V and sinks 4 uA from TAIL. The tail current
+and the drain voltage are assumptions of the bench, to be replaced by the
+values of the detector study.
+
+The locked row zc_offset allows the detector 15 mV (3 sigma) at its
+input. The divider doubles an offset of the gates at the input, so the
+pair is sized for 5 mV at its gates, which leaves 5 mV of the input for
+the lv gain stage and the latch. The own row pair_offset_detector holds
+that figure. The 3.5 mV that the pair reaches at its gates (Section 4.3)
+is 7 mV at the input. At 0.2 C/V per mV (*Tafloc architecture*, Section
+5.4) that is 1.4 C/V, more than the 1 C/V of supply_sensitivity_mc.
+Holding that row with the pair alone would take at least twice the gate
+area, whose capacitance the filter would then carry through the coupling
+capacitors. The pair is therefore sized for zc_offset, and the
+cancellation that the detector study chooses must cover
+supply_sensitivity_mc.
+
+Each device has four fingers of 6.5 um by 3 um (78 um2 of gate) in one
+ABBA row. With the kit's threshold mismatch of 7 mV um for sg13_hv_nmos
+(sg13g2_hv_nmos_delvto_mm), the hand value of the 3 sigma offset is
+3 x sqrt(2) x 7 mV um / sqrt(78 um2) = 3.36 mV. tests/test_pair_bench.py
+requires the 3 sigma of 200 schematic samples at tt to lie within 25 % of
+this value, and it plants an offset of +3 and -3 mV on the gate of A,
+which the bench must return with its sign within 0.03 mV.
+
+The cell is 38.40 um by 12.78 um (490.75 um2), within the own row
+pair_area of 500 um2, a third of the floorplan line for the detector's
+couplers, pair, latch and switches.
+
+4.3 Offset
+----------
+
+The table below gives pair.offset_mv, V(GA) - V(GB) at equal drain
+currents, from ``signoff run signoff/primitives.toml`` (signoff 1.6c,
+extracted netlist, 40 samples at each corner with fixed seeds). The mean
+and the 3 sigma spread are taken from the mean plus and minus 3 sigma
+that signoff reports for each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 15 25 25
+
+   * - Corner
+     - Mean
+     - 3 sigma
+     - Edges
+     - Limits
+   * - tt
+     - 0.06 mV
+     - 3.31 mV
+     - -3.25 mV, 3.36 mV
+     - within 10 mV, own row 5 mV
+   * - slow_cold
+     - 0.06 mV
+     - 3.30 mV
+     - -3.25 mV, 3.36 mV
+     - within 10 mV, own row 5 mV
+   * - fast_hot
+     - 0.06 mV
+     - 3.31 mV
+     - -3.25 mV, 3.36 mV
+     - within 10 mV, own row 5 mV
+
+The offset hardly changes with the corner, because threshold mismatch
+dominates it and the seeds are the same at each corner. With 300 samples
+(``signoff sim signoff/primitives.toml pair --corner CORNER --samples
+300`` on the extracted netlist) the edges are given below, and they are
+the figures to design with. Their 3 sigma is 1.04 times the hand value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Mean
+     - 3 sigma
+     - Edges
+   * - tt
+     - -0.11 mV
+     - 3.51 mV
+     - -3.62 mV, 3.41 mV
+   * - slow_cold
+     - -0.11 mV
+     - 3.51 mV
+     - -3.62 mV, 3.41 mV
+   * - fast_hot
+     - -0.11 mV
+     - 3.51 mV
+     - -3.62 mV, 3.41 mV
+
+The 300-sample edges leave 28 % of the own row's 5 mV, so other seeds are
+not expected to fail it.
+
+4.4 Variants
+------------
+
+The variants below are cells of signoff/primitives.toml, drawn and
+signed off like those of the mirror. They have no bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 14 12 10 18 14
+
+   * - Cell
+     - Flavour
+     - w, l (um)
+     - Fingers
+     - Pattern
+     - Dummies
+   * - pair_lv_nmos_interdigitated
+     - lv_nmos
+     - 2, 0.5
+     - 4
+     - interdigitated
+     - 1
+   * - pair_hv_pmos_two_dummies
+     - hv_pmos
+     - 3, 1
+     - 8
+     - common_centroid
+     - 2
+   * - pair_lv_pmos_no_dummies
+     - lv_pmos
+     - 1.5, 0.5
+     - 2
+     - interdigitated
+     - none
+
+5 Named-part check
 ==================
 
 The check reads a cell's GDS and fails, naming the part, when a guard ring
 or dummy promised by the cell's entry in tafloc/sizing.py is missing, is
 placed below the top cell only, or is empty. It runs as
-``make check-parts`` on every drawn cell and variant. Two planted faults
-in signoff/primitives.toml make the mirror generator leave out its guard
-ring and its right dummies, and the check must fail on each with the name
-of the missing part of current_mirror.
+``make check-parts`` on every drawn cell and variant. A dummy drawn under
+another name counts as missing, and a cell that promises no dummies (such
+as pair_lv_pmos_no_dummies) is checked for its guard ring alone. Three
+planted faults in signoff/primitives.toml make the generators leave out a
+part, and the check must fail on each with the name of that part, as
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Fault
+     - Change to the generator
+     - Part named
+   * - missing_guard_ring
+     - the mirror is drawn without its guard ring
+     - current_mirror_guard_ring
+   * - missing_dummy
+     - the mirror is drawn with its left dummies only
+     - current_mirror_dummy_right
+   * - missing_pair_dummy
+     - the pair is drawn with its right dummy only
+     - differential_pair_dummy_left

@@ -89,6 +89,15 @@ def cascode_ends(order, count):
 PAIR_PATTERNS = ("common_centroid", "interdigitated")
 
 
+def pair_units(fingers, kind, dummies):
+    """Order of the units of a pair of FINGERS per device, with its dummy count checked."""
+    if int(fingers) != fingers or fingers < 2 or fingers % 2:
+        raise kit.SizeError(f"fingers per device must be even, two per unit, not {fingers}")
+    if int(dummies) != dummies or dummies < 0:
+        raise kit.SizeError(f"dummies per side must be a whole number, not {dummies}")
+    return pair_order(int(fingers) // 2, kind)
+
+
 def pair_order(units, kind):
     """Order of the two-finger units of devices A and B along the row."""
     if kind not in PAIR_PATTERNS:

@@ -4,7 +4,7 @@
 import pya
 
 from .. import kit, sizing
-from .arrangement import pair_order, pair_strips
+from .arrangement import pair_strips, pair_units
 from .draw import Canvas, contacts, grid, snap_up, via_stack
 from .guard_ring import clearance, ring
 from .mos import Geometry, gate_height, pcell, strap_offset
@@ -45,7 +45,7 @@ def gate_devices(strips):
     return devices
 
 
-def tie_to_buses(canvas, shape, inner, buses, height):
+def tie_to_buses(canvas, shape, inner, buses):
     """Every gate and every strip but the inner one of a dummy to both rail buses."""
     cut = kit.rule("Cnt_d")
     least = kit.rule("Cnt_a") + 2 * cut
@@ -79,13 +79,9 @@ def draw(layout, name, flavour, w, l, fingers, pattern="common_centroid", dummie
     ring_kind = ring_kind or info["ring"]
     if ring_kind != info["ring"]:
         raise kit.SizeError(f"a {flavour} pair needs a {info['ring']} ring, not {ring_kind}")
-    if int(fingers) != fingers or fingers < 2 or fingers % 2:
-        raise kit.SizeError(f"fingers per device must be even, two per unit, not {fingers}")
-    if int(dummies) != dummies or dummies < 0:
-        raise kit.SizeError(f"dummies per side must be a whole number, not {dummies}")
+    order = pair_units(fingers, pattern, dummies)
     if w < minimum_width() - 1e-9:
         raise kit.SizeError(f"finger width {w} um leaves no room for three drain and tail tracks ({minimum_width()} um at least)")
-    order = pair_order(int(fingers) // 2, pattern)
     strips = pair_strips(order)
     rail = "VDD" if info["polarity"] == "p" else "VSS"
 
@@ -102,10 +98,8 @@ def draw(layout, name, flavour, w, l, fingers, pattern="common_centroid", dummie
         dummy = pcell(layout, flavour, w, l, int(dummies))
         pieces = [(dummy, "left")] + pieces + [(dummy, "right")]
     placed = []
-    x = 0.0
     for cell, side in pieces:
-        if placed:
-            x = placed[-1][1].after(Geometry(layout, cell))
+        x = placed[-1][1].after(Geometry(layout, cell)) if placed else 0.0
         placed.append((cell, Geometry(layout, cell, x), side, x))
     shape = next(geometry for cell, geometry, side, _ in placed if side is None)
     if len(shape.strips) != len(strips):
@@ -118,7 +112,7 @@ def draw(layout, name, flavour, w, l, fingers, pattern="common_centroid", dummie
             continue
         part = Canvas(layout, f"{name}_dummy_{side}")
         part.place(cell, at, 0.0)
-        tie_to_buses(part, geometry, len(geometry.strips) - 1 if side == "left" else 0, buses, w)
+        tie_to_buses(part, geometry, len(geometry.strips) - 1 if side == "left" else 0, buses)
         top.place(part.cell)
 
     # gates to the straps, A above and B below
@@ -149,7 +143,7 @@ def draw(layout, name, flavour, w, l, fingers, pattern="common_centroid", dummie
     for net, (low, high) in spans.items():
         top.box("Metal2.drawing", low - pad, height[net] - pad, high + pad, height[net] + pad)
 
-    # guard ring, with the rail bus out to it
+    # guard ring, with the rail buses out to it
     core = top.bbox()
     margin = clearance(ring_kind)
     inner = pya.DBox(grid(core.left - margin), grid(core.bottom - margin), snap_up(core.right + margin), snap_up(core.top + margin))

@@ -97,11 +97,7 @@ def current_mirror(flavour, w, l, fingers, ratio=1, rows=1, cascode=0.0, dummies
 
 
 def differential_pair(flavour, w, l, fingers, pattern="common_centroid", dummies=1, name="differential_pair", kit_name=kit.KIT):
-    if int(fingers) != fingers or fingers < 2 or fingers % 2:
-        raise kit.SizeError(f"differential_pair: fingers per device must be even, two per unit, not {fingers}")
-    if int(dummies) != dummies or dummies < 0:
-        raise kit.SizeError(f"differential_pair: dummies per side must be a whole number, not {dummies}")
-    arrangement.pair_order(fingers // 2, pattern)
+    arrangement.pair_units(fingers, pattern, dummies)
     rail = RAILS[kit.flavour(flavour)["polarity"]]
 
     devices = [
