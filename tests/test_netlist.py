@@ -376,3 +376,27 @@ def test_mirror_bench_divides_by_iref(iref, tmp_path):
     found = re.search(r"^ratio_error_pct = (\S+)", output, re.MULTILINE)
     assert found, f"no ratio_error_pct in ngspice output:\n{output}"
     assert abs(float(found.group(1))) < 5, f"ratio error {found.group(1)} % at iref = {iref}"
+
+
+# ----------------------------------------------------------------------------
+# Entries that no writer can serve
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("writer", ["hdl", "plain"])
+def test_unknown_primitive_is_refused(writer, monkeypatch):
+    from tafloc.netlist import plain
+
+    monkeypatch.setitem(sizing.ALL, "nokit_cell", {"primitive": "nokit_primitive", "ports": ["A"]})
+    module = hdl if writer == "hdl" else plain
+    with pytest.raises(KeyError, match="nokit_cell: no netlist generator for primitive 'nokit_primitive'"):
+        module.cell("nokit_cell")
+
+
+@pytest.mark.parametrize("writer", ["hdl", "plain"])
+def test_port_order_against_sizing(writer, monkeypatch):
+    from tafloc.netlist import plain
+
+    entry = dict(sizing.entry("differential_pair"), ports=["GB", "GA", "DA", "DB", "TAIL", "VSS"])
+    monkeypatch.setitem(sizing.ALL, "differential_pair", entry)
+    module = hdl if writer == "hdl" else plain
+    with pytest.raises(ValueError, match=r"differential_pair: generator ports \['GA', 'GB'"):
+        module.cell("differential_pair")
