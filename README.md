@@ -60,10 +60,10 @@ deck of its own.
 
 | tool | used for |
 |---|---|
-| Python 3.11 with hdl21, ihp-hdl21, numpy, pytest, klayout (`requirements.txt`) | netlists, checks, tests |
+| Python 3.11 with hdl21, ihp-hdl21, numpy, pytest, klayout (`requirements.txt`) | netlists (the plain writer needs only the standard library), checks, tests |
 | KLayout 0.30 with the SG13_dev PCell library of the kit | layouts (`klayout -zz -r layout/build.py`) |
 | ngspice 45 | benches |
-| Magic and Netgen | extraction and LVS inside `signoff` |
+| Magic and Netgen | extraction and LVS inside `signoff`, and Netgen compares the two netlist writers in `tests/test_plain.py` |
 | signoff | sign-off of every configuration |
 | IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) | models, PCells, rule decks |
 
