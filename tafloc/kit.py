@@ -118,6 +118,16 @@ def flavour(key):
     return sizing.FLAVOURS[key]
 
 
+def require_polarity(key, wanted, role):
+    if flavour(key)["polarity"] != wanted:
+        raise SizeError(f"{role}: flavour '{key}' is not {wanted}mos")
+
+
+def rail(key):
+    """Supply that carries the bulk and guard ring of a device flavour."""
+    return "VDD" if flavour(key)["polarity"] == "p" else "VSS"
+
+
 def check_device(key, w, l, fingers=1, name=KIT):
     entry(name)
     pcell = flavour(key)["pcell"]

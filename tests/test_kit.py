@@ -98,3 +98,19 @@ def test_size_at_limit_passes(key, w, l, fingers):
 def test_size_just_past_limit_fails(key, w, l, fingers, message):
     with pytest.raises(kit.SizeError, match=message):
         kit.check_device(key, w, l, fingers)
+
+
+@pytest.mark.parametrize("key, rail", [("lv_nmos", "VSS"), ("hv_nmos", "VSS"), ("lv_pmos", "VDD"), ("hv_pmos", "VDD")])
+def test_rail_of_flavour(key, rail):
+    assert kit.rail(key) == rail
+
+
+def test_rail_of_unknown_flavour_fails():
+    with pytest.raises(kit.SizeError, match="unknown device flavour 'lv_pnp'"):
+        kit.rail("lv_pnp")
+
+
+def test_polarity_required():
+    kit.require_polarity("hv_pmos", "p", "mp")
+    with pytest.raises(kit.SizeError, match="mp: flavour 'hv_nmos' is not pmos"):
+        kit.require_polarity("hv_nmos", "p", "mp")

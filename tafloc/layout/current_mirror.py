@@ -131,7 +131,7 @@ def draw(layout, name, flavour, w, l, fingers, ratio=1, dummies=1, ring_kind=Non
         if w < 1.25:
             raise kit.SizeError(f"finger width {w} um leaves no room for two drain tracks (1.25 um at least)")
         units = (fingers // 2, int(fingers * ratio) // 2)
-    rail = "VDD" if info["polarity"] == "p" else "VSS"
+    rail = kit.rail(flavour)
     dummy_length = cascode or l
 
     top = Canvas(layout, name)

@@ -83,7 +83,7 @@ def draw(layout, name, flavour, w, l, fingers, pattern="common_centroid", dummie
     if w < minimum_width() - 1e-9:
         raise kit.SizeError(f"finger width {w} um leaves no room for three drain and tail tracks ({minimum_width()} um at least)")
     strips = pair_strips(order)
-    rail = "VDD" if info["polarity"] == "p" else "VSS"
+    rail = kit.rail(flavour)
 
     top = Canvas(layout, name)
     gap = strap_gap()
