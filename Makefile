@@ -15,13 +15,14 @@ BUILT     := $(filter $(CONFIGS),$(basename $(notdir $(wildcard signoff/*.toml))
 # Every cell and variant of tafloc/sizing.py. Expanded where it is used, so
 # that the venv exists by then.
 CELLS     = $(shell $(PY) -c 'from tafloc import sizing; print(*sizing.ALL)')
+RESISTOR_CELLS = $(shell $(PY) -c 'from tafloc import sizing; print(*(name for name, cell in sizing.ALL.items() if cell["primitive"] == "resistor_pair"))')
 
 # Netlist writer, hdl21 or plain
 NETLIST   ?= hdl21
 
-.PHONY: all netlists layouts check-parts example signoff test probes venv clean
+.PHONY: all netlists layouts check-parts check-resistors example signoff test probes venv clean
 
-all: netlists layouts check-parts signoff
+all: netlists layouts check-parts check-resistors signoff
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -58,6 +59,13 @@ check-parts: $(PY)
 	@test -n "$(CELLS)" || { echo "no cell names read from tafloc/sizing.py"; exit 1; }
 	$(PY) -m tafloc.checks.parts $(CELLS:%=build/gds/%.gds)
 
+# signoff's LVS compares no resistor size or bulk, so the segments of the
+# extracted resistor pairs are compared with the schematic here.
+check-resistors: $(PY)
+	@test -n "$(RESISTOR_CELLS)" || { echo "no resistor cells read from tafloc/sizing.py"; exit 1; }
+	signoff extract signoff/primitives.toml $(RESISTOR_CELLS)
+	$(PY) -m tafloc.checks.resistors $(RESISTOR_CELLS)
+
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
@@ -69,7 +77,7 @@ signoff:
 	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-test: $(PY) netlists layouts check-parts
+test: $(PY) netlists layouts check-parts check-resistors
 	$(PY) -m pytest -q tests
 	$(MAKE) --no-print-directory signoff
 

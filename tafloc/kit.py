@@ -146,3 +146,25 @@ def check_device(key, w, l, fingers=1, name=KIT):
     for label, value in (("w", w), ("l", l)):
         if abs(round(value / grid) * grid - value) > 1e-9:
             raise SizeError(f"{key}: {label} = {value} um is off the {grid} um grid")
+
+
+def resistor(kind):
+    if kind not in sizing.RESISTORS:
+        raise SizeError(f"unknown resistor '{kind}': use one of {', '.join(sizing.RESISTORS)}")
+    return sizing.RESISTORS[kind]
+
+
+def check_resistor(kind, w, l, name=KIT):
+    entry(name)
+    pcell = resistor(kind)["pcell"]
+    limits = {
+        "w": (rule(f"{pcell}_minW", name), rule(f"{pcell}_maxW", name)),
+        "l": (rule(f"{pcell}_minL", name), rule(f"{pcell}_maxL", name)),
+    }
+    grid = rule("grid", name)
+    for label, value in (("w", w), ("l", l)):
+        low, high = limits[label]
+        if not low - 1e-9 <= value <= high + 1e-9:
+            raise SizeError(f"{kind}: {label} = {value} um is outside the kit's {low} to {high} um")
+        if abs(round(value / grid) * grid - value) > 1e-9:
+            raise SizeError(f"{kind}: {label} = {value} um is off the {grid} um grid")

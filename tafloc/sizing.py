@@ -15,6 +15,11 @@ FLAVOURS = {
     "hv_pmos": {"model": "sg13_hv_pmos", "pcell": "pmosHV", "polarity": "p", "ring": "ntap"},
 }
 
+RESISTORS = {
+    "rsil": {"model": "rsil", "pcell": "rsil"},
+    "rppd": {"model": "rppd", "pcell": "rppd"},
+}
+
 # ----------------------------------------------------------------------------
 # Signed-off cells
 # ----------------------------------------------------------------------------
@@ -61,6 +66,24 @@ CELLS = {
         "itail_ua": 4.0,
         "vdrain": 0.7,
         "parts": ["guard_ring", "dummy_left", "dummy_right"],
+    },
+    # Sensing resistors of the poly-phase filter, 80 kOhm each at 27 C typical.
+    # The well fraction is drawn to the nearest unit, 10 of 34 (29.4 %) at
+    # the output end of each resistor, over an n-well of its own that the
+    # filter ties to the anti-phase drive node.
+    "resistor_pair": {
+        "primitive": "resistor_pair",
+        "ports": ["IA", "OA", "IB", "OB", "WA", "WB", "VSS"],
+        "resistor": "rsil",
+        "w": 0.5,
+        "l": 86.0,
+        "segments": 68,
+        "pattern": "interdigitated",
+        "dummies": 1,
+        "well_fraction": 0.3,
+        "ring": "ptap",
+        "ring_width": 1.0,
+        "parts": ["guard_ring", "dummy_left", "dummy_right", "well_a", "well_b"],
     },
 }
 
@@ -126,6 +149,27 @@ VARIANTS = {
         "flavour": "lv_pmos", "w": 1.5, "l": 0.5, "fingers": 2, "pattern": "interdigitated",
         "dummies": 0, "ring": "ntap", "ring_width": 1.0,
         "parts": ["guard_ring"],
+    },
+    "resistors_rppd_common_centroid": {
+        "primitive": "resistor_pair",
+        "ports": ["IA", "OA", "IB", "OB", "VSS"],
+        "resistor": "rppd", "w": 0.5, "l": 4.0, "segments": 8, "pattern": "common_centroid",
+        "dummies": 1, "well_fraction": 0.0, "ring": "ptap", "ring_width": 1.0,
+        "parts": ["guard_ring", "dummy_left", "dummy_right"],
+    },
+    "resistors_rsil_full_well": {
+        "primitive": "resistor_pair",
+        "ports": ["IA", "OA", "IB", "OB", "WA", "WB", "VSS"],
+        "resistor": "rsil", "w": 0.5, "l": 8.0, "segments": 8, "pattern": "common_centroid",
+        "dummies": 2, "well_fraction": 1.0, "ring": "ptap", "ring_width": 1.0,
+        "parts": ["guard_ring", "dummy_left", "dummy_right", "well_a", "well_b"],
+    },
+    "resistors_rsil_half_well_no_dummies": {
+        "primitive": "resistor_pair",
+        "ports": ["IA", "OA", "IB", "OB", "WA", "WB", "VSS"],
+        "resistor": "rsil", "w": 1.31, "l": 6.0, "segments": 8, "pattern": "interdigitated",
+        "dummies": 0, "well_fraction": 0.5, "ring": "ptap", "ring_width": 1.0,
+        "parts": ["guard_ring", "well_a", "well_b"],
     },
 }
 

@@ -55,6 +55,38 @@ PAIR_REFUSALS = {
     "pair_length_under_kit":        ({"flavour": "hv_nmos", "l": 0.445}, r"l = 0\.445 um per finger is outside the kit's 0\.45"),
 }
 
+RESISTORS = {"kind": "resistors", "resistor": "rsil", "w": 0.5, "l": 4, "segments": 8, "pattern": "interdigitated", "dummies": 1, "well_fraction": 0.5, "ring": "ptap"}
+
+# One unit of w = 1.31 um makes a 2.98 um well and one of 1.32 um 3.00 um. In
+# the common-centroid order two units of B share a well, 2.92 um at w = 0.55
+# and 3.12 um at w = 0.6.
+RESISTOR_REFUSALS = {
+    "resistors_odd_segments":        ({"segments": 7},              r"segments per resistor must be even, two per unit, not 7"),
+    "resistors_no_segments":         ({"segments": 0},              r"segments per resistor must be even, two per unit, not 0"),
+    "resistors_fractional_dummies":  ({"dummies": 1.5},             r"dummy segments per side must be a whole number, not 1\.5"),
+    "resistors_negative_dummies":    ({"dummies": -1},              r"dummy segments per side must be a whole number, not -1"),
+    "resistors_fraction_over_one":   ({"well_fraction": 1.01},      r"well fraction must lie from 0 to 1, not 1\.01"),
+    "resistors_negative_fraction":   ({"well_fraction": -0.01},     r"well fraction must lie from 0 to 1, not -0\.01"),
+    "resistors_width_under_kit":     ({"w": 0.495},                 r"rsil: w = 0\.495 um is outside the kit's 0\.5"),
+    "resistors_length_under_kit":    ({"l": 0.495},                 r"rsil: l = 0\.495 um is outside the kit's 0\.5"),
+    "resistors_rppd_width_under_kit": ({"resistor": "rppd", "w": 0.495}, r"rppd: w = 0\.495 um is outside the kit's 0\.5"),
+    "resistors_off_grid":            ({"l": 4.002},                 r"rsil: l = 4\.002 um is off the 0\.005 um grid"),
+    "resistors_unknown_resistor":    ({"resistor": "rhigh"},        r"unknown resistor 'rhigh'"),
+    "resistors_unknown_pattern":     ({"pattern": "abab"},          r"unknown pair pattern 'abab'"),
+    "resistors_odd_units_centroid":  ({"pattern": "common_centroid", "segments": 6}, r"an odd number of units per device \(3\) has no common centroid"),
+    "resistors_ntap_ring":           ({"ring": "ntap"},             r"a resistor pair sits on the substrate and needs a ptap ring, not ntap"),
+    "resistors_well_over_nbulay":    ({"w": 1.32},                  r"well of 3\.00 um under units of A would get nBuLay"),
+    "resistors_merged_over_nbulay":  ({"w": 0.6, "well_fraction": 1.0, "pattern": "common_centroid"}, r"well of 3\.12 um under units of B would get nBuLay"),
+}
+
+RESISTOR_DRAWS = {
+    "resistors_base":               {},
+    "resistors_widest_well":        {"w": 1.31},
+    "resistors_widest_merged_well": {"w": 0.55, "well_fraction": 1.0, "pattern": "common_centroid"},
+    "resistors_rppd_full_well":     {"resistor": "rppd", "well_fraction": 1.0, "pattern": "common_centroid"},
+    "resistors_no_well":            {"well_fraction": 0.0, "dummies": 0},
+}
+
 # ----------------------------------------------------------------------------
 # Refused sizes
 # ----------------------------------------------------------------------------
@@ -85,6 +117,20 @@ def pair_refusals(tmp_path_factory):
         return {case: (result, gds) for case, result, gds in pool.map(attempt, [*PAIR_REFUSALS, "pair_base"])}
 
 
+@pytest.fixture(scope="module")
+def resistor_runs(tmp_path_factory):
+    environment = klayout_environment()
+    folder = tmp_path_factory.mktemp("resistor_refusals")
+    cases = {**{case: change for case, (change, _) in RESISTOR_REFUSALS.items()}, **RESISTOR_DRAWS}
+
+    def attempt(case):
+        settings = {**RESISTORS, **cases[case], "name": case, "out": folder / f"{case}.gds"}
+        return case, klayout_run(DRIVER, settings, environment), folder / f"{case}.gds"
+
+    with ThreadPoolExecutor(max_workers=8) as pool:
+        return {case: (result, gds) for case, result, gds in pool.map(attempt, cases)}
+
+
 @pytest.mark.parametrize("case", REFUSALS)
 def test_mirror_refuses(refusals, case):
     result, gds = refusals[case]
@@ -101,6 +147,22 @@ def test_pair_refuses(pair_refusals, case):
     assert result.returncode == EXIT_REFUSED, f"exit {result.returncode}, expected {EXIT_REFUSED}\n{tail(result)}"
     assert re.search(message, output(result)), f"message not found: {message}\n{tail(result)}"
     assert not gds.exists(), f"{gds.name} was written although the sizes were refused"
+
+
+@pytest.mark.parametrize("case", RESISTOR_REFUSALS)
+def test_resistors_refuse(resistor_runs, case):
+    result, gds = resistor_runs[case]
+    message = RESISTOR_REFUSALS[case][1]
+    assert result.returncode == EXIT_REFUSED, f"exit {result.returncode}, expected {EXIT_REFUSED}\n{tail(result)}"
+    assert re.search(message, output(result)), f"message not found: {message}\n{tail(result)}"
+    assert not gds.exists(), f"{gds.name} was written although the sizes were refused"
+
+
+@pytest.mark.parametrize("case", RESISTOR_DRAWS)
+def test_resistors_draw(resistor_runs, case):
+    result, gds = resistor_runs[case]
+    assert result.returncode == 0, tail(result)
+    assert gds.is_file()
 
 
 def test_pair_base_draws(pair_refusals):

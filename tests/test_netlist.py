@@ -92,7 +92,29 @@ def expected(name):
         return expected_mirror(spec)
     if spec["primitive"] == "differential_pair":
         return expected_pair(spec)
+    if spec["primitive"] == "resistor_pair":
+        return expected_resistors(spec)
     raise AssertionError(f"no expected devices for cell {name}")
+
+
+def expected_resistors(spec):
+    # Each resistor is a chain from its input port to its output port, and
+    # the last well units of it, two segments each, have the well as bulk.
+    segments = spec["segments"]
+    over = 2 * int(spec["well_fraction"] * segments / 2 + 0.5)
+    found = {}
+    for name in ("A", "B"):
+        nets = [f"I{name}", *(f"{name}{number}" for number in range(1, segments)), f"O{name}"]
+        for number in range(segments):
+            bulk = f"W{name}" if number >= segments - over else "VSS"
+            found[f"x{name.lower()}{number + 1}"] = {
+                "nodes": [nets[number], nets[number + 1], bulk],
+                "model": sizing.RESISTORS[spec["resistor"]]["model"],
+                "w":     spec["w"] * 1e-6,
+                "l":     spec["l"] * 1e-6,
+                "m":     1,
+            }
+    return found
 
 
 def expected_mirror(spec):
@@ -160,7 +182,9 @@ def test_devices_nets_and_sizes(name):
         assert found["nodes"] == wanted["nodes"], label
         assert found["model"] == wanted["model"], label
         for key in ("w", "l", "ng", "m"):
-            assert found[key] == pytest.approx(wanted[key], rel=1e-9), f"{label} {key}"
+            if key in wanted:
+                assert found[key] == pytest.approx(wanted[key], rel=1e-9), f"{label} {key}"
+        assert "ng" in found or "ng" not in wanted, label
 
 
 @pytest.mark.parametrize("name", sizing.ALL)
@@ -172,7 +196,7 @@ def test_header_and_contents(name):
     writer = WRITERS[header(name)]
     assert text == writer.spice(writer.cell(name)), f"cells/{name}.spice differs from what {writer.__name__} writes"
 
-    models = {entry["model"] for entry in sizing.FLAVOURS.values()}
+    models = {entry["model"] for entry in [*sizing.FLAVOURS.values(), *sizing.RESISTORS.values()]}
     for line in statements(text)[1:-1]:
         assert line[0].lower() == "x", f"element that is not a kit subcircuit: {line}"
     for label, found in read(text)[2].items():
@@ -258,8 +282,9 @@ def test_wrong_kit():
 # ----------------------------------------------------------------------------
 # Operating point in ngspice
 # ----------------------------------------------------------------------------
-MIRROR = sizing.CELLS["current_mirror"]
-PAIR   = sizing.CELLS["differential_pair"]
+MIRROR    = sizing.CELLS["current_mirror"]
+PAIR      = sizing.CELLS["differential_pair"]
+RESISTORS = sizing.CELLS["resistor_pair"]
 
 BENCHES = {
     "guard_rings": {
@@ -293,6 +318,16 @@ BENCHES = {
         "instance": "X1 g g da db tail 0 differential_pair",
         "probes": {"ida": "-i(vda)", "idb": "-i(vdb)", "vtail": "v(tail)"},
     },
+    "resistor_pair": {
+        "sources": [
+            "VIA ia 0 0.1",
+            "VIB ib 0 0.1",
+            "VWA wa 0 0.6",
+            "VWB wb 0 0.6",
+        ],
+        "instance": "X1 ia 0 ib 0 wa wb 0 resistor_pair",
+        "probes": {"ra": "-0.1 / i(via)", "rb": "-0.1 / i(vib)", "iwa": "i(vwa)"},
+    },
 }
 
 
@@ -307,6 +342,7 @@ def operating_point(name, folder):
         f".include {CELLS / (name + '.spice')}",
         ".lib cornerMOSlv.lib mos_tt",
         ".lib cornerMOShv.lib mos_tt",
+        ".lib cornerRES.lib res_typ",
         ".option seed=1",
         *bench["sources"],
         bench["instance"],
@@ -349,6 +385,12 @@ def test_operating_point(name, tmp_path):
         assert values["ida"] == pytest.approx(half, rel=0.01), values
         assert values["idb"] == pytest.approx(half, rel=0.01), values
         assert 0.0 < values["vtail"] < PAIR["vgate"], values
+    elif name == "resistor_pair":
+        # 7 Ohm/sq over the model's 0.52 um width and two 9 Ohm heads per segment
+        hand = RESISTORS["segments"] * (7.0 * RESISTORS["l"] / (RESISTORS["w"] + 0.02) + 2 * 9.0)
+        assert values["ra"] == pytest.approx(hand, rel=0.002), values
+        assert values["rb"] == pytest.approx(hand, rel=0.002), values
+        assert abs(values["iwa"]) < 1e-12, values
     else:
         raise AssertionError(f"no operating-point check for cell {name}")
 

@@ -39,8 +39,22 @@ def fingers(text):
         fields = statement.split()
         if fields and fields[0].lower().startswith("x"):
             values = dict(field.split("=", 1) for field in fields if "=" in field)
-            counts[fields[0].lower()] = int(values["ng"].strip("'\""))
+            key = "ng" if "ng" in values else "m"
+            counts[fields[0].lower()] = (key, int(values[key].strip("'\"")))
     return counts
+
+
+def merged(devices):
+    """Devices left once Netgen joins the series segments of one resistor on one bulk."""
+    runs = 0
+    for number, device in enumerate(devices):
+        previous = devices[number - 1] if number else None
+        joined = (
+            isinstance(device, plain.Resistor) and isinstance(previous, plain.Resistor)
+            and previous.nodes[1] == device.nodes[0] and previous.nodes[2] == device.nodes[2]
+        )
+        runs += not joined
+    return runs
 
 
 def refusal(generator, args, kwargs):
@@ -103,6 +117,11 @@ REFUSALS = {
     "pair odd centroid units":  ("differential_pair", ("lv_nmos", 2.0, 0.5, 2), {"pattern": "common_centroid"}),
     "pair unknown flavour":     ("differential_pair", ("lv_npn", 2.0, 0.5, 4), {}),
     "pair hv l under minimum":  ("differential_pair", ("hv_nmos", 2.0, 0.445, 4), {}),
+    "resistors odd segments":   ("resistor_pair", ("rsil", 0.5, 4.0, 7), {}),
+    "resistors unknown kind":   ("resistor_pair", ("rhigh", 0.5, 4.0, 8), {}),
+    "resistors w under kit":    ("resistor_pair", ("rsil", 0.495, 4.0, 8), {}),
+    "resistors fraction over":  ("resistor_pair", ("rsil", 0.5, 4.0, 8), {"well_fraction": 1.01}),
+    "resistors odd centroid":   ("resistor_pair", ("rppd", 0.5, 4.0, 6), {"pattern": "common_centroid"}),
 }
 
 
@@ -127,7 +146,7 @@ def test_wrong_kit(name):
 def test_plain_matches_hdl21(name, tmp_path):
     first, second = write_both(name, tmp_path)
     result = compare.netlists(first, second, name)
-    assert result["devices"] == len(plain.cell(name).devices)
+    assert result["devices"] == merged(plain.cell(name).devices)
     assert result["pins"] == sorted(sizing.entry(name)["ports"])
 
 
@@ -137,7 +156,13 @@ def test_wider_device_fails(name, tmp_path):
     found = plain.cell(name)
     changed = dataclasses.replace(found.devices[0], w=found.devices[0].w * 1.03)
     second = write_changed(dataclasses.replace(found, devices=(changed, *found.devices[1:])), tmp_path)
-    with pytest.raises(compare.Mismatch, match="Property errors were found"):
+
+    # A wider resistor segment no longer merges in series with its
+    # neighbour, so Netgen may see a different device count instead.
+    expected = "Property errors were found"
+    if isinstance(changed, plain.Resistor):
+        expected += "|failed pin matching"
+    with pytest.raises(compare.Mismatch, match=expected):
         compare.netlists(first, second, name)
 
 

@@ -120,3 +120,46 @@ def pair_strips(order):
     for device in order:
         strips += [f"D{device}", "TAIL"]
     return strips
+
+
+# ----------------------------------------------------------------------------
+# Resistor pair
+# ----------------------------------------------------------------------------
+# A unit is two adjacent segments of one resistor joined at one end. Resistor
+# A runs through its units from left to right and B from right to left, so
+# that the output ends, and the wells under them, lie at opposite sides.
+def resistor_units(segments, kind, dummies):
+    """Order of the two-segment units of resistors A and B, with the dummy count checked."""
+    if int(segments) != segments or segments < 2 or segments % 2:
+        raise kit.SizeError(f"segments per resistor must be even, two per unit, not {segments}")
+    if int(dummies) != dummies or dummies < 0:
+        raise kit.SizeError(f"dummy segments per side must be a whole number, not {dummies}")
+    return pair_order(int(segments) // 2, kind)
+
+
+def well_units(units, fraction):
+    """Units of one resistor over its well: the output-end fraction, to the nearest unit."""
+    if not 0.0 <= fraction <= 1.0:
+        raise kit.SizeError(f"well fraction must lie from 0 to 1, not {fraction}")
+    return int(fraction * units + 0.5)
+
+
+def resistor_chains(order, fraction):
+    """For A and B, the unit positions in the order of the current and whether each is over the well."""
+    chains = {}
+    for device, step in (("A", 1), ("B", -1)):
+        positions = [index for index, unit in enumerate(order) if unit == device][::step]
+        wells = well_units(len(positions), fraction)
+        chains[device] = [(position, number >= len(positions) - wells) for number, position in enumerate(positions)]
+    return chains
+
+
+def resistor_segments(segments, kind, dummies, fraction):
+    """Segments of A and B in the order of the current, as (from, to, bulk) nets."""
+    order = resistor_units(segments, kind, dummies)
+    found = {}
+    for device, chain in resistor_chains(order, fraction).items():
+        nets = [f"I{device}"] + [f"{device}{number}" for number in range(1, 2 * len(chain))] + [f"O{device}"]
+        bulks = [f"W{device}" if well else "VSS" for _, well in chain for _ in range(2)]
+        found[device] = [(nets[index], nets[index + 1], bulk) for index, bulk in enumerate(bulks)]
+    return found

@@ -23,7 +23,18 @@ def generate(writer, name, kit_name=kit.KIT):
             spec["flavour"], spec["w"], spec["l"], spec["fingers"], spec["pattern"],
             dummies=spec["dummies"], name=name, kit_name=kit_name,
         )
+    if spec["primitive"] == "resistor_pair":
+        return writer.resistor_pair(
+            spec["resistor"], spec["w"], spec["l"], spec["segments"], spec["pattern"],
+            dummies=spec["dummies"], well_fraction=spec["well_fraction"], name=name, kit_name=kit_name,
+        )
     raise KeyError(f"{name}: no netlist generator for primitive '{spec['primitive']}'")
+
+
+def resistor_ports(segments):
+    """Ports of a resistor pair, with the well terminals only where a well is drawn."""
+    wells = [f"W{device}" for device, found in segments.items() if any(bulk != "VSS" for _, _, bulk in found)]
+    return ["IA", "OA", "IB", "OB", *wells, "VSS"]
 
 
 def check_ports(name, ports):

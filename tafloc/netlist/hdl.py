@@ -50,6 +50,21 @@ def mos(flavour, w, l, fingers=1, kit_name=kit.KIT):
     return h.Mos(params)
 
 
+# The kit's symbols write the bend count b of rsil and rppd, and its Netgen
+# setup refuses an rppd without it. ihp_hdl21's resistor parameters have no
+# b, so the resistors get parameters of their own.
+@h.paramclass
+class ResistorParams:
+    w = h.Param(dtype=h.Scalar, desc="Width")
+    l = h.Param(dtype=h.Scalar, desc="Length")
+    m = h.Param(dtype=int, desc="Multiplier", default=1)
+    b = h.Param(dtype=int, desc="Bends", default=0)
+
+
+def resistor_module(kind):
+    return ihp_hdl21.res_module(kit.resistor(kind)["model"], 3, params=ResistorParams)
+
+
 # ----------------------------------------------------------------------------
 # Generators
 # ----------------------------------------------------------------------------
@@ -120,6 +135,25 @@ def differential_pair(flavour, w, l, fingers, pattern="common_centroid", dummies
     if dummies:
         dummy = mos(flavour, w, l, 2, kit_name)
         module.add(dummy(d=TAIL, g=RAIL, s=RAIL, b=RAIL), name="d")
+    return module
+
+
+def resistor_pair(kind, w, l, segments, pattern="interdigitated", dummies=1, well_fraction=0.0, name="resistor_pair", kit_name=kit.KIT):
+    kit.entry(kit_name)
+    kit.check_resistor(kind, w, l, kit_name)
+    found = arrangement.resistor_segments(segments, pattern, dummies, well_fraction)
+
+    # The end dummies have every terminal on VSS and stay out of the
+    # schematic, because the sign-off LVS drops them.
+    module = h.Module(name=name)
+    nets = {port: module.add(h.Port(name=port)) for port in entries.resistor_ports(found)}
+    device = resistor_module(kind)(ResistorParams(w=micro(w), l=micro(l)))
+    for resistor, chain in found.items():
+        for number, (start, stop, bulk) in enumerate(chain, start=1):
+            for net in (start, stop):
+                if net not in nets:
+                    nets[net] = module.add(h.Signal(name=net))
+            module.add(device(p=nets[start], n=nets[stop], b=nets[bulk]), name=f"{resistor.lower()}{number}")
     return module
 
 

@@ -28,6 +28,16 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Resistor:
+    name:  str
+    nodes: tuple
+    model: str
+    w:     float
+    l:     float
+    m:     int = 1
+
+
+@dataclass(frozen=True)
 class Cell:
     name:    str
     ports:   tuple
@@ -108,6 +118,21 @@ def differential_pair(flavour, w, l, fingers, pattern="common_centroid", dummies
     return Cell(name, ("GA", "GB", "DA", "DB", "TAIL", rail), tuple(devices))
 
 
+def resistor_pair(kind, w, l, segments, pattern="interdigitated", dummies=1, well_fraction=0.0, name="resistor_pair", kit_name=kit.KIT):
+    kit.entry(kit_name)
+    kit.check_resistor(kind, w, l, kit_name)
+    found = arrangement.resistor_segments(segments, pattern, dummies, well_fraction)
+    model = kit.resistor(kind)["model"]
+
+    # end dummies are not in the schematic
+    devices = [
+        Resistor(f"x{resistor.lower()}{number}", nodes, model, w, l)
+        for resistor, chain in found.items()
+        for number, nodes in enumerate(chain, start=1)
+    ]
+    return Cell(name, tuple(entries.resistor_ports(found)), tuple(devices))
+
+
 # ----------------------------------------------------------------------------
 # Signed-off cells
 # ----------------------------------------------------------------------------
@@ -127,6 +152,8 @@ def micro(value):
 
 
 def line(device):
+    if isinstance(device, Resistor):
+        return " ".join([device.name, *device.nodes, device.model, f"w={micro(device.w)}", f"l={micro(device.l)}", f"m={device.m}", "b=0"])
     return " ".join([
         device.name, *device.nodes, device.model,
         f"w={micro(device.w)}", f"l={micro(device.l)}", f"ng={device.ng}", f"m={device.m}",

@@ -6,7 +6,9 @@
 #         -rd dummies=1 -rd ring=ptap -rd rows=1 -rd cascode=0
 #         -rd out=DIR/variant.gds -rd name=variant
 # or with -rd kind=pair and -rd pattern=common_centroid|interdigitated
-# in place of ratio, rows and cascode.
+# in place of ratio, rows and cascode, or with -rd kind=resistors
+# -rd resistor=rsil -rd w=0.5 -rd l=4 -rd segments=8 -rd pattern=...
+# -rd dummies=1 -rd well_fraction=0.5 -rd ring=ptap.
 # with KLAYOUT_PATH set to the kit's klayout folder. Exit 3 means the
 # generator or the kit refused the sizes, 2 a bad argument, 1 a crash.
 import sys
@@ -19,13 +21,13 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from tafloc import kit  # noqa: E402
-from tafloc.layout import current_mirror, differential_pair  # noqa: E402
+from tafloc.layout import current_mirror, differential_pair, resistor_pair  # noqa: E402
 
 EXIT_ARGUMENT = 2
 EXIT_REFUSED  = 3
 EXIT_CRASH    = 1
 
-KINDS = ("mirror", "pair")
+KINDS = ("mirror", "pair", "resistors")
 
 
 # ----------------------------------------------------------------------------
@@ -94,6 +96,24 @@ def draw_pair(layout, cell_name):
     )
 
 
+def draw_resistors(layout, cell_name):
+    return resistor_pair.draw(
+        layout, cell_name,
+        setting("resistor", required=True),
+        number("w", required=True),
+        number("l", required=True),
+        number("segments", required=True),
+        pattern=setting("pattern", "interdigitated"),
+        dummies=number("dummies", 1),
+        well_fraction=number("well_fraction", 0.0),
+        ring_kind=setting("ring", "ptap"),
+        ring_width=number("ring_width", 1.0),
+    )
+
+
+DRAWERS = {"mirror": draw_mirror, "pair": draw_pair, "resistors": draw_resistors}
+
+
 def main():
     kind = setting("kind", "mirror")
     if kind not in KINDS:
@@ -104,7 +124,7 @@ def main():
     layout = pya.Layout()
     layout.dbu = 0.001
     layout.technology_name = kit.entry()["technology"]
-    (draw_pair if kind == "pair" else draw_mirror)(layout, cell_name)
+    DRAWERS[kind](layout, cell_name)
 
     target.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(target))
