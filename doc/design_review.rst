@@ -113,8 +113,9 @@ signoff/thermal_sensor.toml unless stated otherwise.
        fast.
      - serious
      - Every Monte Carlo row of the locked limits names its corners.
-     - Covered in release 1 for mirror_ratio and pair_offset (Section
-       3). The sensor's Monte Carlo rows (zc_offset, the inaccuracy rows and
+     - Covered in release 1 for mirror_ratio, pair_offset and
+       resistor_mismatch (Section 3). capacitor_mismatch names its
+       corners, and its bench is not built yet. The sensor's Monte Carlo rows (zc_offset, the inaccuracy rows and
        supply_sensitivity_mc) name their corners in the locked limits,
        and their benches are not built yet.
    * - 6
@@ -183,7 +184,11 @@ signoff/thermal_sensor.toml unless stated otherwise.
        signoff/primitives.toml (481.2 um2 in the sign-off run). The
        detector's input pair is held within 500 um2, a third of the
        floorplan line for the detector, by the row pair_area (490.75 um2
-       in the sign-off run).
+       in the sign-off run). The two sensing resistors are held to their
+       floorplan line of 8500 um2 by the row resistor_pair_area. The
+       resistor pair misses it by 4.7 % (8902.6 um2 in the sign-off run)
+       and stands on signoff/pending until the filter study trades R0
+       against area (*Tafloc primitives*, Section 5.2).
    * - 11
      - With the driver current counted, the supply current reaches 45 to
        47 uA at fast, -40 C, and the wider drivers of finding 2 push it
@@ -192,8 +197,10 @@ signoff/thermal_sensor.toml unless stated otherwise.
      - R0, C and the bootstrapped fraction of the resistor are traded in
        the filter study against supply current, area and lock time
        together.
-     - supply_current row at fast, -40 C. The filter and drivers are not
-       built yet.
+     - supply_current row at fast, -40 C. The resistor pair draws the
+       bootstrapped fraction as a parameter (*Tafloc primitives*, Section
+       5.1). The filter study, the filter and the drivers are not built
+       yet.
    * - 12
      - supply_current and lock_time had different temperature lists, so
        the loop bench ran twice for each point.
@@ -216,8 +223,9 @@ signoff/thermal_sensor.toml unless stated otherwise.
 ==================================
 
 Finding 5 is the only one covered by parts built in release 1. The
-mirror_ratio and pair_offset rows of signoff/primitives.toml run their
-40 samples at the three corners given below, and the sign-off report
+mirror_ratio, pair_offset and resistor_mismatch rows of
+signoff/primitives.toml run their 40 samples at the three corners given
+below, and the sign-off report
 shows a result at each of them. CI runs the same configuration on every
 submission.
 
@@ -292,6 +300,30 @@ given below in the same form.
      - 0.06 mV
      - 3.31 mV
      - within 10 mV
+
+The resistor_mismatch results of the same run on the resistor pair are
+given below in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Corner
+     - Mean
+     - 3 sigma
+     - Limit
+   * - tt
+     - -0.008 %
+     - 0.153 %
+     - within 0.5 %
+   * - slow_cold
+     - -0.008 %
+     - 0.154 %
+     - within 0.5 %
+   * - fast_hot
+     - -0.008 %
+     - 0.153 %
+     - within 0.5 %
 
 4 Cases of the second review
 ============================

@@ -12,10 +12,10 @@ tafloc/sizing.py. Every guard ring and dummy that a primitive promises is
 drawn as a subcell named CELL_PART and placed directly in the top cell, so
 that the named-part check can find it in the GDS.
 
-Release 1 contains the guard rings, the guard-ringed current mirror and
-the differential pair, with five variants of the mirror generator and
-three of the pair generator that are signed off beside them. The resistor
-pair and the capacitor array are not drawn yet and stand on
+Release 1 contains the guard rings, the guard-ringed current mirror, the
+differential pair and the resistor pair, with five variants of the mirror
+generator and three each of the pair and resistor pair generators that are
+signed off beside them. The capacitor array is not drawn yet and stands on
 signoff/pending.
 
 The netlists in cells/ are written through Hdl21. The writer
@@ -551,7 +551,298 @@ signed off like those of the mirror. They have no bench.
      - interdigitated
      - none
 
-5 Named-part check
+5 Resistor pair
+===============
+
+5.1 Generator
+-------------
+
+The pair holds two resistors A and B of equal segments, each a straight
+rsil or rppd PCell of the kit. Two neighbouring segments of one resistor,
+joined at one end by Metal1, form a unit, and the units of A and B are
+placed in one row, alternating (interdigitated, AABB by segment) or in a
+mirror-symmetric order (common_centroid, ABABBABA by unit with four units
+each). Every segment therefore has a segment of the other resistor on at
+least one side. A runs through its units from left to right and B from
+right to left, so the interdigitated pair is the same after a rotation by
+180 degrees with A and B exchanged. A has its open ends at the top and its
+bends at the bottom, and B the reverse. The open ends of one resistor are
+joined from unit to unit by Metal2, which passes over the bends of the
+other resistor.
+
+The last units of each resistor, counted from its input, lie over n-wells
+that are tied to WA for A and WB for B. The wells of A are therefore at the
+right of the row and those of B at the left. The well fraction is rounded
+to whole units. A well covers its unit with 0.09 um to spare, half the poly
+space, so that the neighbouring segments stay outside it, and it is tapped
+beyond the bends, where a Metal1 bus joins the taps. Wells of A and B that
+would be neighbours are kept 1.8 um apart (NW.b1), which widens the row
+where both resistors are over wells, and neighbouring wells of one
+resistor are merged. A well may not reach 2.99 um in width. The kit's rule
+deck generates nBuLay under any part of an n-well that survives an
+undersize of 1.495 um, outside the resistor marker, and the resistor
+models know of no buried layer. A probe of the generator with wider unit
+wells (3.00 um and 8.16 um) passed DRC, with nBuLay between the segments,
+and is not signed off.
+
+Dummy segments at both ends of the row have both heads tied to the ptap
+guard ring, and their bulk is the substrate. They are shorted devices,
+which the sign-off LVS drops, so the netlist leaves them out. The netlist
+carries each segment as one rsil or rppd with its bulk terminal on the net
+under it (WA, WB or VSS), as the kit's Magic extraction gives it, and with
+b = 0 as the kit's symbols write it. The parameters are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Parameter
+     - Meaning
+     - Signed-off value
+   * - resistor
+     - rsil or rppd
+     - rsil
+   * - w
+     - segment width, within the kit's limits, and narrow enough that a
+       well stays under 2.99 um
+     - 0.5 um
+   * - l
+     - segment length (the PCell's l, the length of the resistor marker)
+     - 86 um
+   * - segments
+     - segments per resistor, even, and a multiple of four for the
+       common-centroid pattern
+     - 68
+   * - pattern
+     - interdigitated or common_centroid
+     - interdigitated
+   * - dummies
+     - dummy segments at each end, 0 or more
+     - 1
+   * - well_fraction
+     - fraction of each resistor over its well, from the output end, 0 to 1
+     - 0.3, drawn as 10 of 34 units (29.4 %)
+   * - ring
+     - ptap only
+     - ptap, 1.0 um wide
+
+The ports are listed below. WA and WB exist only when the well fraction
+gives at least one unit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Port
+     - Function
+   * - IA, OA
+     - input and output end of resistor A, on Metal2 at the top
+   * - IB, OB
+     - input and output end of resistor B, on Metal2 at the bottom
+   * - WA
+     - n-well under the output end of A, on the Metal1 bus at the bottom
+       right
+   * - WB
+     - n-well under the output end of B, on the Metal1 bus at the top left
+   * - VSS
+     - substrate, guard ring and dummies
+
+5.2 Signed-off cell resistor_pair
+---------------------------------
+
+The signed-off cell holds the sensing resistors of the poly-phase filter
+(*Tafloc architecture*, Section 5.2). Each resistor is 68 segments of
+0.5 um by 86 um, 79.95 kOhm at 27 C typical. The model gives a segment
+7 Ohm/sq over an effective width of 0.52 um and 9 Ohm for each head, so
+the bodies are 5848 um long per resistor, about 3 % more than the 5700 um
+of the plan. The well under the last 10 units of each resistor is tied to
+the anti-phase drive node by the filter, so that the resistor's own
+capacitance adds to C instead of loading the output. The bootstrapped
+fraction is a parameter of the filter study.
+
+The cell is 97.36 um by 91.44 um (8902.6 um2). The own row
+resistor_pair_area holds the floorplan line of the two resistors with
+dummies and wells (8500 um2). The cell misses it by 4.7 % and the row
+stands on signoff/pending. The segment bodies alone take 7953 um2 at the
+0.68 um pitch, and the 1 um guard ring with its clearance takes about
+550 um2, which the floorplan counts on its own line. R0 and area are
+traded in the filter study.
+
+The sign-off LVS compares no resistor size and no resistor bulk terminal.
+A probe that changed one segment's l by 3.75 % and moved one bulk from WA
+to VSS in the schematic still matched. ``make check-resistors`` therefore
+runs ``signoff extract`` on every resistor pair and compares each
+resistor's segments in order from its input port, with w and l to half a
+grid step and the bulk net exactly (tafloc/checks/resistors.py). The item
+stands on signoff/pending as a fault of the tool.
+
+5.3 Value and bulk capacitance
+------------------------------
+
+The bench benches/resistors.sp applies 0.1 V across each resistor and
+prints its value, and from an AC run at 10 kHz with both ends of one
+resistor driven together it prints the resistor's bulk capacitance and the
+part of it that returns through the well. The values below come from the
+stretch rows resistor_value_a and resistor_value_b of ``signoff run
+signoff/primitives.toml`` (signoff 1.6c, extracted netlist). A and B agree
+to the last digit printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner (sheet resistance)
+     - -40 C
+     - 27 C
+     - 85 C
+   * - tt (7.00 Ohm/sq)
+     - 63.45 kOhm
+     - 79.95 kOhm
+     - 94.40 kOhm
+   * - slow_cold (7.98 Ohm/sq)
+     - 72.20 kOhm
+     - 90.97 kOhm
+     - 107.42 kOhm
+   * - fast_hot (6.02 Ohm/sq)
+     - 54.70 kOhm
+     - 68.93 kOhm
+     - 81.39 kOhm
+
+The ratios to 27 C at tt are 0.79365 at -40 C and 1.18081 at 85 C, which
+are 1 + TC1 dT + TC2 dT2 with the kit's TC1 of 3100 ppm/K and TC2 of
+0.3 ppm/K2. The bulk capacitance is 596.45 fF per resistor at every corner
+and temperature (rows resistor_bulk_a and resistor_bulk_b), or
+7.46 fF/kOhm, of which 170.22 fF returns through the well (rows
+resistor_well_a and resistor_well_b). The model's area and perimeter
+capacitance of 90 aF/um2 and 25 aF/um at each terminal give 562.8 fF for
+68 segments and 165.5 fF for the 20 over the well. The remaining 6 % is
+the capacitance of heads, bends and jumpers in the extraction.
+tests/test_resistor_bench.py holds the bench on the schematic to these hand
+values: the value within 0.3 %, the temperature ratios within 0.1 % and
+the capacitances within 5 %.
+
+Magic extracts every resistor body a second time as a floating net with
+its own capacitance. The body's capacitance to its bulk is carried by the
+model, so nothing is counted twice. The capacitance between neighbouring
+bodies, however, is left on these floating nets, where it loads nothing.
+In the extraction of resistor_pair it is 6.30 fF for each pair of
+neighbouring 86 um bodies, or about 0.07 fF/um, and the 67 faces between
+a segment of A and one of B add up to about 0.42 pF. No simulated netlist
+holds that coupling, so the filter study must add it to its decks, and the
+item stands on signoff/pending.
+
+5.4 Matching
+------------
+
+The table below gives resistors.mismatch_pct, R(A)/R(B) - 1, from the same
+signoff run (40 samples at each corner with fixed seeds). The mean and the
+3 sigma spread are taken from the mean plus and minus 3 sigma that signoff
+reports for each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 15 25 25
+
+   * - Corner
+     - Mean
+     - 3 sigma
+     - Edges
+     - Limit
+   * - tt
+     - -0.008 %
+     - 0.153 %
+     - -0.162 %, 0.145 %
+     - within 0.5 %
+   * - slow_cold
+     - -0.008 %
+     - 0.154 %
+     - -0.162 %, 0.145 %
+     - within 0.5 %
+   * - fast_hot
+     - -0.008 %
+     - 0.153 %
+     - -0.161 %, 0.145 %
+     - within 0.5 %
+
+With 300 samples (``signoff sim signoff/primitives.toml resistors --corner
+CORNER --samples 300`` on the extracted netlist) the edges are given below,
+and they are the figures to design with.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Mean
+     - 3 sigma
+     - Edges
+   * - tt
+     - 0.002 %
+     - 0.141 %
+     - -0.140 %, 0.143 %
+   * - slow_cold
+     - 0.002 %
+     - 0.141 %
+     - -0.140 %, 0.143 %
+   * - fast_hot
+     - 0.002 %
+     - 0.141 %
+     - -0.139 %, 0.142 %
+
+The mismatch parameters of the kit's r3_cmc model (1.2 %um on the sheet
+resistance, 0.01 um^1.5 on width and length) give a segment a sigma of
+0.276 %, and the 18 Ohm of heads carry none. Over 68 independent segments
+the ratio's hand value is a sigma of 0.0466 %, a 3 sigma of 0.140 %,
+which the 300-sample figure matches within 1 %. The locked limit of 0.5 %
+is 3.5 times the figure.
+tests/test_resistor_bench.py requires the 3 sigma of 200 schematic
+samples at tt to lie within 25 % of it (0.135 % was found), and it plants
+a ratio of +0.40 % and -0.40 % by lengthening one segment of A or of B,
+which the bench must return within 0.01 %. The figure hardly changes
+with the corner, because the model's mismatch does not scale with the
+sheet resistance and the seeds are the same.
+
+5.5 Variants
+------------
+
+The variants below are cells of signoff/primitives.toml, drawn and
+signed off like the resistor pair, and checked by ``make
+check-resistors``. They have no bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 14 10 16 8 8
+
+   * - Cell
+     - Resistor
+     - w, l (um)
+     - Segments
+     - Pattern
+     - Wells
+     - Dummies
+   * - resistors_rppd_common_centroid
+     - rppd
+     - 0.5, 4
+     - 8
+     - common_centroid
+     - none
+     - 1
+   * - resistors_rsil_full_well
+     - rsil
+     - 0.5, 8
+     - 8
+     - common_centroid
+     - all units, two of B share a well
+     - 2
+   * - resistors_rsil_half_well_no_dummies
+     - rsil
+     - 1.31, 6
+     - 8
+     - interdigitated
+     - half, each 2.98 um wide
+     - none
+
+6 Named-part check
 ==================
 
 The check reads a cell's GDS and fails, naming the part, when a guard ring
@@ -559,10 +850,10 @@ or dummy promised by the cell's entry in tafloc/sizing.py is missing, is
 placed below the top cell only, or is empty. It runs as
 ``make check-parts`` on every drawn cell and variant. A dummy drawn under
 another name counts as missing, and a cell that promises no dummies (such
-as pair_lv_pmos_no_dummies) is checked for its guard ring alone. Three
-planted faults in signoff/primitives.toml make the generators leave out a
-part, and the check must fail on each with the name of that part, as
-listed below.
+as pair_lv_pmos_no_dummies) is checked for its guard ring alone. The
+wells of a resistor pair are parts as well. Four planted faults in
+signoff/primitives.toml make the generators leave out a part, and the
+check must fail on each with the name of that part, as listed below.
 
 .. list-table::
    :header-rows: 1
@@ -580,3 +871,6 @@ listed below.
    * - missing_pair_dummy
      - the pair is drawn with its right dummy only
      - differential_pair_dummy_left
+   * - missing_resistor_dummy
+     - the resistor pair is drawn with its left dummies only
+     - resistor_pair_dummy_right

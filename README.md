@@ -13,8 +13,8 @@ After a clone, two commands are needed.
 
 | command | what it does |
 |---|---|
-| `make` | writes every netlist into `cells/`, draws every layout into `build/gds/`, runs the named-part check and `signoff run` on every configuration, then prints each verdict and `signoff/pending` |
-| `make test` | creates the Python 3.11 venv `.venv` when it is missing, runs the same netlists, layouts and named-part check, then pytest and the same sign-off |
+| `make` | writes every netlist into `cells/`, draws every layout into `build/gds/`, runs the named-part check, the resistor segment check and `signoff run` on every configuration, then prints each verdict and `signoff/pending` |
+| `make test` | creates the Python 3.11 venv `.venv` when it is missing, runs the same netlists, layouts, named-part check and resistor segment check, then pytest and the same sign-off |
 
 CI runs `.ci/run`, which installs the missing Debian packages and calls `make test`
 with an empty `HOME`. Every make target sets `PDK=ihp-sg13g2`, whatever
@@ -49,6 +49,11 @@ against the locked limits in `signoff/NAME.limits.toml` and prints one verdict a
 last line. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every item
 that failed is listed in `signoff/pending`, which holds every row, cell and fault of
 the specification not met or not built yet.
+
+The sign-off LVS compares no resistor size and no resistor bulk terminal, so
+`make check-resistors` runs `signoff extract` on every resistor pair and compares
+each resistor's segments (w, l and bulk, in order from the input end) with the
+schematic. The item stays on `signoff/pending` as a fault of the tool.
 
 `signoff/primitives.toml` lists every cell and every generator variant of
 `tafloc/sizing.py`. Each layout that a test uses to show a generator clean is
