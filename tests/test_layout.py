@@ -90,72 +90,56 @@ RESISTOR_DRAWS = {
 # ----------------------------------------------------------------------------
 # Refused sizes
 # ----------------------------------------------------------------------------
-@pytest.fixture(scope="module")
-def refusals(tmp_path_factory):
+def draw_cases(folder, base, changes):
+    """Run the variant driver once for each case, every case from BASE with its changes."""
     environment = klayout_environment()
-    folder = tmp_path_factory.mktemp("refusals")
 
     def attempt(case):
-        settings = {**BASE, **REFUSALS[case][0], "name": case, "out": folder / f"{case}.gds"}
+        settings = {**base, **changes[case], "name": case, "out": folder / f"{case}.gds"}
         return case, klayout_run(DRIVER, settings, environment), folder / f"{case}.gds"
 
     with ThreadPoolExecutor(max_workers=8) as pool:
-        return {case: (result, gds) for case, result, gds in pool.map(attempt, REFUSALS)}
+        return {case: (result, gds) for case, result, gds in pool.map(attempt, changes)}
 
 
-@pytest.fixture(scope="module")
-def pair_refusals(tmp_path_factory):
-    environment = klayout_environment()
-    folder = tmp_path_factory.mktemp("pair_refusals")
-
-    def attempt(case):
-        change = PAIR_REFUSALS[case][0] if case in PAIR_REFUSALS else {}
-        settings = {**PAIR, **change, "name": case, "out": folder / f"{case}.gds"}
-        return case, klayout_run(DRIVER, settings, environment), folder / f"{case}.gds"
-
-    with ThreadPoolExecutor(max_workers=8) as pool:
-        return {case: (result, gds) for case, result, gds in pool.map(attempt, [*PAIR_REFUSALS, "pair_base"])}
-
-
-@pytest.fixture(scope="module")
-def resistor_runs(tmp_path_factory):
-    environment = klayout_environment()
-    folder = tmp_path_factory.mktemp("resistor_refusals")
-    cases = {**{case: change for case, (change, _) in RESISTOR_REFUSALS.items()}, **RESISTOR_DRAWS}
-
-    def attempt(case):
-        settings = {**RESISTORS, **cases[case], "name": case, "out": folder / f"{case}.gds"}
-        return case, klayout_run(DRIVER, settings, environment), folder / f"{case}.gds"
-
-    with ThreadPoolExecutor(max_workers=8) as pool:
-        return {case: (result, gds) for case, result, gds in pool.map(attempt, cases)}
-
-
-@pytest.mark.parametrize("case", REFUSALS)
-def test_mirror_refuses(refusals, case):
-    result, gds = refusals[case]
-    _, status, message = REFUSALS[case]
+def assert_refused(result, gds, message, status=EXIT_REFUSED):
     assert result.returncode == status, f"exit {result.returncode}, expected {status}\n{tail(result)}"
     assert re.search(message, output(result)), f"message not found: {message}\n{tail(result)}"
     assert not gds.exists(), f"{gds.name} was written although the sizes were refused"
 
 
+@pytest.fixture(scope="module")
+def refusals(tmp_path_factory):
+    changes = {case: change for case, (change, *_) in REFUSALS.items()}
+    return draw_cases(tmp_path_factory.mktemp("refusals"), BASE, changes)
+
+
+@pytest.fixture(scope="module")
+def pair_refusals(tmp_path_factory):
+    changes = {**{case: change for case, (change, _) in PAIR_REFUSALS.items()}, "pair_base": {}}
+    return draw_cases(tmp_path_factory.mktemp("pair_refusals"), PAIR, changes)
+
+
+@pytest.fixture(scope="module")
+def resistor_runs(tmp_path_factory):
+    changes = {**{case: change for case, (change, _) in RESISTOR_REFUSALS.items()}, **RESISTOR_DRAWS}
+    return draw_cases(tmp_path_factory.mktemp("resistor_refusals"), RESISTORS, changes)
+
+
+@pytest.mark.parametrize("case", REFUSALS)
+def test_mirror_refuses(refusals, case):
+    _, status, message = REFUSALS[case]
+    assert_refused(*refusals[case], message, status)
+
+
 @pytest.mark.parametrize("case", PAIR_REFUSALS)
 def test_pair_refuses(pair_refusals, case):
-    result, gds = pair_refusals[case]
-    message = PAIR_REFUSALS[case][1]
-    assert result.returncode == EXIT_REFUSED, f"exit {result.returncode}, expected {EXIT_REFUSED}\n{tail(result)}"
-    assert re.search(message, output(result)), f"message not found: {message}\n{tail(result)}"
-    assert not gds.exists(), f"{gds.name} was written although the sizes were refused"
+    assert_refused(*pair_refusals[case], PAIR_REFUSALS[case][1])
 
 
 @pytest.mark.parametrize("case", RESISTOR_REFUSALS)
 def test_resistors_refuse(resistor_runs, case):
-    result, gds = resistor_runs[case]
-    message = RESISTOR_REFUSALS[case][1]
-    assert result.returncode == EXIT_REFUSED, f"exit {result.returncode}, expected {EXIT_REFUSED}\n{tail(result)}"
-    assert re.search(message, output(result)), f"message not found: {message}\n{tail(result)}"
-    assert not gds.exists(), f"{gds.name} was written although the sizes were refused"
+    assert_refused(*resistor_runs[case], RESISTOR_REFUSALS[case][1])
 
 
 @pytest.mark.parametrize("case", RESISTOR_DRAWS)

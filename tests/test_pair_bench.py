@@ -3,16 +3,14 @@
 # ----------------------------------------------------------------------------
 
 import math
-import os
 import re
-import shutil
 import statistics
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
+from bench_runs import run_bench, statements
 from tafloc import kit, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -31,22 +29,11 @@ TOLERANCE_MV = 0.03
 # Bench runs
 # ----------------------------------------------------------------------------
 def simulate(folder, cell, library="mos_tt", seed=None):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit.path("spiceinit"), folder / ".spiceinit")
-    if cell is not None:
-        (folder / "cell.spice").write_text(cell)
-
     # signoff gives the bench its models, seed, cell and vdd
-    title, *body = BENCH.read_text().splitlines()
-    head = [title, f".lib cornerMOShv.lib {library}", ".include cell.spice", ".param vdd = 1.2"]
+    head = [f".lib cornerMOShv.lib {library}", ".include cell.spice", ".param vdd = 1.2"]
     if seed is not None:
         head.append(f".option seed={seed}")
-    (folder / "deck.sp").write_text("\n".join([*head, *body, ""]))
-
-    environment = dict(os.environ, PDK=kit.KIT, PDK_ROOT=str(kit.root().parent))
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True, timeout=300)
-    return result.returncode, result.stdout + result.stderr
+    return run_bench(folder, BENCH.read_text(), cell, head)
 
 
 def offset(returncode, output):
@@ -66,16 +53,6 @@ def sweep():
 # Altered cells
 # ----------------------------------------------------------------------------
 FIELDS = {"drain": 1, "gate": 2, "model": 5}
-
-
-def statements(text):
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
-    return joined
 
 
 def altered(extra=(), **changes):

@@ -207,7 +207,7 @@ def test_fixture_table_is_used(tmp_path):
 def test_entry_without_parts_list_is_an_error(tmp_path, monkeypatch):
     monkeypatch.setitem(sizing.ALL, "bare_cell", {"primitive": "bare_cell"})
     path = draw_cell(tmp_path / "bare_cell.gds", "bare_cell", [])
-    with pytest.raises(parts.PartCheckError, match="no parts list"):
+    with pytest.raises(parts.PartCheckError, match="has no parts entry"):
         parts.missing_parts(path)
     assert parts.main([str(path)]) == parts.EXIT_ERROR
 

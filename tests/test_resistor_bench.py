@@ -3,16 +3,14 @@
 # ----------------------------------------------------------------------------
 
 import math
-import os
 import re
-import shutil
 import statistics
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
+from bench_runs import run_bench, statements
 from tafloc import kit, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -42,24 +40,13 @@ class BenchError(Exception):
 # Bench runs
 # ----------------------------------------------------------------------------
 def simulate(folder, cell, library="res_typ", temp=None, seed=None, deck=None):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit.path("spiceinit"), folder / ".spiceinit")
-    if cell is not None:
-        (folder / "cell.spice").write_text(cell)
-
     # signoff gives the bench its models, cell, temperature and seed
-    title, *body = (deck or BENCH.read_text()).splitlines()
-    head = [title, f".lib cornerRES.lib {library}", ".include cell.spice"]
+    head = [f".lib cornerRES.lib {library}", ".include cell.spice"]
     if temp is not None:
         head.append(f".temp {temp}")
     if seed is not None:
         head.append(f".option seed={seed}")
-    (folder / "deck.sp").write_text("\n".join([*head, *body, ""]))
-
-    environment = dict(os.environ, PDK=kit.KIT, PDK_ROOT=str(kit.root().parent))
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True, timeout=120)
-    return result.returncode, result.stdout + result.stderr
+    return run_bench(folder, deck or BENCH.read_text(), cell, head, timeout=120)
 
 
 def figures(returncode, output):
@@ -118,16 +105,6 @@ def card(library="resistors_mod.lib", corner="res_typ"):
 # ----------------------------------------------------------------------------
 # Cell netlist
 # ----------------------------------------------------------------------------
-def statements(text):
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
-    return joined
-
-
 def micrometres(text):
     found = re.fullmatch(r"([\d.]+)u", text)
     assert found, f"'{text}' is not a length in um"

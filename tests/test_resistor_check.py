@@ -179,27 +179,29 @@ def test_multiplier_fails(tmp_path, capsys):
 
 
 # ----------------------------------------------------------------------------
-# Bulks
+# One edit of either netlist
 # ----------------------------------------------------------------------------
-def test_bulk_moved_to_substrate_fails(tmp_path, capsys):
-    text = replace_once(case_text(EXTRACTED), "X4 net_2_0_8 net_3_1_n0_35 WA", "X4 net_2_0_8 net_3_1_n0_35 VSS")
-    status, output = check_layout(tmp_path, capsys, text)
-    assert status == resistors.EXIT_FAIL
-    assert "A segment 3: bulk VSS in the layout (X4), WA in the schematic (xa3)" in output
+EDITS = [
+    ('bulk_moved_to_substrate'               , 'layout'    , 'X4 net_2_0_8 net_3_1_n0_35 WA', 'X4 net_2_0_8 net_3_1_n0_35 VSS', 'A segment 3: bulk VSS in the layout (X4), WA in the schematic (xa3)'),
+    ('bulk_moved_in_schematic'               , 'schematic' , 'xb4 B3 OB WB', 'xb4 B3 OB WA', 'B segment 4: bulk WB in the layout (X0), WA in the schematic (xb4)'),
+    ('floating_well'                         , 'layout'    , 'X5 OA net_3_1_n0_35 WA', 'X5 OA net_3_1_n0_35 net_9_0', 'A segment 4: bulk net_9_0 in the layout (X5) is not one of WA, WB, VSS'),
+    ('chain_that_misses_its_output'          , 'layout'    , 'X5 OA net_3_1_n0_35', 'X5 net_9_0 net_3_1_n0_35', 'A: ends at net_9_0 after X5 in the layout'),
+    ('chain_into_the_other_output'           , 'schematic' , 'xa4 A3 OA WA', 'xa4 A3 OB WA', 'A: reaches OB instead of OA in the schematic'),
+    ('segment_shorted_to_substrate'          , 'layout'    , 'X7 net_6_0_8 net_5_2_n0_35', 'X7 net_6_0_8 VSS', 'B: ends at net_5_2_n0_35 after X6 in the layout'),
+    ('missing_dummy'                         , 'layout'    , 'X9 VSS VSS VSS rsil l=8u w=0.5u\n', '', '1 dummies in the layout, sizing promises 2'),
+    ('extra_dummy'                           , 'layout'    , 'X9 VSS VSS VSS rsil l=8u w=0.5u', 'X9 VSS VSS VSS rsil l=8u w=0.5u\nX10 VSS VSS VSS rsil l=8u w=0.5u', '3 dummies in the layout, sizing promises 2'),
+]
 
 
-def test_bulk_moved_in_schematic_fails(tmp_path, capsys):
-    text = replace_once(case_text(SCHEMATICS["plain"]), "xb4 B3 OB WB", "xb4 B3 OB WA")
-    status, output = run_check(write(tmp_path, "schematic.spice", text), EXTRACTED, capsys)
-    assert status == resistors.EXIT_FAIL
-    assert "B segment 4: bulk WB in the layout (X0), WA in the schematic (xb4)" in output
-
-
-def test_floating_well_fails(tmp_path, capsys):
-    text = replace_once(case_text(EXTRACTED), "X5 OA net_3_1_n0_35 WA", "X5 OA net_3_1_n0_35 net_9_0")
-    status, output = check_layout(tmp_path, capsys, text)
-    assert status == resistors.EXIT_FAIL
-    assert "A segment 4: bulk net_9_0 in the layout (X5) is not one of WA, WB, VSS" in output
+@pytest.mark.parametrize("case, which, old, new, message", EDITS, ids=[edit[0] for edit in EDITS])
+def test_one_edit_fails(tmp_path, capsys, case, which, old, new, message):
+    if which == "layout":
+        status, output = check_layout(tmp_path, capsys, replace_once(case_text(EXTRACTED), old, new))
+    else:
+        text = replace_once(case_text(SCHEMATICS["plain"]), old, new)
+        status, output = run_check(write(tmp_path, "schematic.spice", text), EXTRACTED, capsys)
+    assert status == resistors.EXIT_FAIL, output
+    assert message in output
 
 
 # ----------------------------------------------------------------------------
@@ -234,27 +236,6 @@ def test_branching_chain_fails(tmp_path, capsys, extra, where):
     assert f"branches at {where}" in output
 
 
-def test_chain_that_misses_its_output_fails(tmp_path, capsys):
-    text = replace_once(case_text(EXTRACTED), "X5 OA net_3_1_n0_35", "X5 net_9_0 net_3_1_n0_35")
-    status, output = check_layout(tmp_path, capsys, text)
-    assert status == resistors.EXIT_FAIL
-    assert "A: ends at net_9_0 after X5 in the layout" in output
-
-
-def test_chain_into_the_other_output_fails(tmp_path, capsys):
-    text = replace_once(case_text(SCHEMATICS["plain"]), "xa4 A3 OA WA", "xa4 A3 OB WA")
-    status, output = run_check(write(tmp_path, "schematic.spice", text), EXTRACTED, capsys)
-    assert status == resistors.EXIT_FAIL
-    assert "A: reaches OB instead of OA in the schematic" in output
-
-
-def test_segment_shorted_to_substrate_fails(tmp_path, capsys):
-    text = replace_once(case_text(EXTRACTED), "X7 net_6_0_8 net_5_2_n0_35", "X7 net_6_0_8 VSS")
-    status, output = check_layout(tmp_path, capsys, text)
-    assert status == resistors.EXIT_FAIL
-    assert "B: ends at net_5_2_n0_35 after X6 in the layout" in output
-
-
 def test_device_on_no_chain_fails(tmp_path, capsys):
     text = case_text(EXTRACTED).replace("Cw0 ", "X10 net_9_0 net_9_1 VSS rsil l=8u w=0.5u\nCw0 ")
     status, output = check_layout(tmp_path, capsys, text)
@@ -274,20 +255,6 @@ def test_empty_chain_fails(tmp_path, capsys):
 # ----------------------------------------------------------------------------
 # Dummies
 # ----------------------------------------------------------------------------
-def test_missing_dummy_fails(tmp_path, capsys):
-    text = replace_once(case_text(EXTRACTED), "X9 VSS VSS VSS rsil l=8u w=0.5u\n", "")
-    status, output = check_layout(tmp_path, capsys, text)
-    assert status == resistors.EXIT_FAIL
-    assert "1 dummies in the layout, sizing promises 2" in output
-
-
-def test_extra_dummy_fails(tmp_path, capsys):
-    text = replace_once(case_text(EXTRACTED), "X9 VSS VSS VSS rsil l=8u w=0.5u", "X9 VSS VSS VSS rsil l=8u w=0.5u\nX10 VSS VSS VSS rsil l=8u w=0.5u")
-    status, output = check_layout(tmp_path, capsys, text)
-    assert status == resistors.EXIT_FAIL
-    assert "3 dummies in the layout, sizing promises 2" in output
-
-
 def test_dummy_count_follows_sizing(capsys, monkeypatch):
     monkeypatch.setitem(sizing.ALL, CELL, {"primitive": "resistor_pair", "dummies": 2})
     status, output = run_check(SCHEMATICS["hdl"], EXTRACTED, capsys)

@@ -8,7 +8,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from tafloc import sizing
+from tafloc.checks import entry_field
 
 # ----------------------------------------------------------------------------
 # Constants
@@ -31,17 +31,7 @@ class PartCheckError(Exception):
 # ----------------------------------------------------------------------------
 def promised_parts(name, cells=None):
     """Return the part names that cell NAME promises in sizing.ALL."""
-    cells = sizing.ALL if cells is None else cells
-
-    if name not in cells:
-        raise PartCheckError(f"cell {name} is not in sizing.ALL")
-    entry = cells[name]
-
-    # A missing key is treated as an error rather than as an empty list, to
-    # avoid passing a cell whose entry was never filled in.
-    if "parts" not in entry:
-        raise PartCheckError(f"sizing.ALL[{name!r}] has no parts list")
-    parts = entry["parts"]
+    parts = entry_field(name, "parts", cells, PartCheckError)
     if not isinstance(parts, (list, tuple)) or not all(isinstance(part, str) and part for part in parts):
         raise PartCheckError(f"sizing.ALL[{name!r}]['parts'] is not a list of names")
     if len(set(parts)) != len(parts):

@@ -12,6 +12,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from tafloc import sizing
+from tafloc.checks import entry_field
 
 # ----------------------------------------------------------------------------
 # Constants
@@ -365,13 +366,7 @@ def compare_chains(label, schematic, extracted, bulk_nets):
 # ----------------------------------------------------------------------------
 def expected_dummies(name, cells=None):
     """Return the number of dummy segments of cell NAME, two per side count."""
-    cells = sizing.ALL if cells is None else cells
-    if name not in cells:
-        raise ResistorCheckError(f"cell {name} is not in sizing.ALL")
-    entry = cells[name]
-    if "dummies" not in entry:
-        raise ResistorCheckError(f"sizing.ALL[{name!r}] has no dummies count")
-    count = entry["dummies"]
+    count = entry_field(name, "dummies", cells, ResistorCheckError)
     if isinstance(count, bool) or not isinstance(count, int) or count < 0:
         raise ResistorCheckError(f"sizing.ALL[{name!r}]['dummies'] is {count!r}, not a whole number")
     return 2 * count
