@@ -655,7 +655,9 @@ The signed-off cell holds the sensing resistors of the poly-phase filter
 0.5 um by 86 um, 79.95 kOhm at 27 C typical. The model gives a segment
 7 Ohm/sq over an effective width of 0.52 um and 9 Ohm for each head, so
 the bodies are 5848 um long per resistor, about 3 % more than the 5700 um
-of the plan. The well under the last 10 units of each resistor is tied to
+of the plan. The 136 heads of a resistor carry 1.2 kOhm of it, so a single
+straight rsil would need 5941.5 um. The choice of rsil over rppd is given
+in *Sensing resistor*. The well under the last 10 units of each resistor is tied to
 the anti-phase drive node by the filter, so that the resistor's own
 capacitance adds to C instead of loading the output. The bootstrapped
 fraction is a parameter of the filter study.
