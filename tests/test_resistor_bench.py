@@ -292,6 +292,25 @@ def test_bulk_matches_card(nominal):
     assert bulk_errors(figures(*nominal)) == []
 
 
+# The extracted cell adds the capacitance of heads, bends and jumpers to the
+# model's own, so its bulk figures may lie above the hand values, never below.
+EXTRACTED = ROOT / "build" / "extracted" / "resistor_pair.spice"
+WIRING_ALLOWANCE = 0.10
+
+
+def test_extracted_cell_against_card(tmp_path):
+    assert EXTRACTED.is_file(), f"{EXTRACTED.relative_to(ROOT)} is missing: run make check-resistors"
+    found = figures(*simulate(tmp_path, EXTRACTED.read_text()))
+    values = card()
+    for resistor, well in (("a", "WA"), ("b", "WB")):
+        parts = segments(CELL.read_text(), resistor)
+        hand = resistance_ohm(values, parts) / 1e3
+        assert found[f"r{resistor}_kohm"] == pytest.approx(hand, rel=VALUE_TOLERANCE)
+        hands = {f"c{resistor}_ff": bulk_ff(values, parts), f"c{resistor}_well_ff": bulk_ff(values, [part for part in parts if part[0] == well])}
+        for name, hand in hands.items():
+            assert hand <= found[name] <= hand * (1 + WIRING_ALLOWANCE), f"{name} {found[name]:.2f} fF, hand value {hand:.2f} fF"
+
+
 # Each fault is applied to a copy of the bench, to show that bulk_errors
 # catches it.
 FAULTS = {
