@@ -575,9 +575,13 @@ that are tied to WA for A and WB for B. The wells of A are therefore at the
 right of the row and those of B at the left. The well fraction is rounded
 to whole units. A well covers its unit with 0.09 um to spare, half the poly
 space, so that the neighbouring segments stay outside it, and it is tapped
-beyond the bends, where a Metal1 bus joins the taps. Wells of A and B that
-would be neighbours are kept 1.8 um apart (NW.b1), which widens the row
-where both resistors are over wells, and neighbouring wells of one
+beyond the bends, where a Metal1 bus joins the taps. The taps under an
+rppd keep pSD.d from the pSD over its heads. A unit over a well is placed
+at least 1.8 um (NW.b1) from the nearest well of the other resistor, also
+across units between them that have no well, which widens the row where
+the wells of both resistors meet. A segment pushed away from its
+neighbour in this way keeps the widest space rule of the PCell's blocking
+layers (EXTBlock, SalBlock and pSD) from it. Neighbouring wells of one
 resistor are merged. A well may not reach 2.99 um in width. The kit's rule
 deck generates nBuLay under any part of an n-well that survives an
 undersize of 1.495 um, outside the resistor marker, and the resistor
@@ -827,7 +831,7 @@ check-resistors``. They have no bench.
      - 0.5, 4
      - 8
      - common_centroid
-     - none
+     - half, a unit without a well between those of A and B
      - 1
    * - resistors_rsil_full_well
      - rsil

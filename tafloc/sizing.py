@@ -152,10 +152,10 @@ VARIANTS = {
     },
     "resistors_rppd_common_centroid": {
         "primitive": "resistor_pair",
-        "ports": ["IA", "OA", "IB", "OB", "VSS"],
+        "ports": ["IA", "OA", "IB", "OB", "WA", "WB", "VSS"],
         "resistor": "rppd", "w": 0.5, "l": 4.0, "segments": 8, "pattern": "common_centroid",
-        "dummies": 1, "well_fraction": 0.0, "ring": "ptap", "ring_width": 1.0,
-        "parts": ["guard_ring", "dummy_left", "dummy_right"],
+        "dummies": 1, "well_fraction": 0.5, "ring": "ptap", "ring_width": 1.0,
+        "parts": ["guard_ring", "dummy_left", "dummy_right", "well_a", "well_b"],
     },
     "resistors_rsil_full_well": {
         "primitive": "resistor_pair",

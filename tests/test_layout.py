@@ -168,6 +168,35 @@ def test_variant_parts(name):
 
 
 # ----------------------------------------------------------------------------
+# Wells of the resistor pairs
+# ----------------------------------------------------------------------------
+WELL_PAIRS = [name for name, entry in sizing.ALL.items() if entry["primitive"] == "resistor_pair" and entry["well_fraction"] > 0]
+
+
+def well_region(layout, name, device):
+    cell = layout.cell(f"{name}_well_{device}")
+    assert cell is not None, f"{name} has no well part of {device.upper()}"
+    return db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("NWell.drawing")))).merged()
+
+
+@pytest.mark.parametrize("name", WELL_PAIRS)
+def test_resistor_wells_keep_apart(name):
+    gds = GDS / f"{name}.gds"
+    assert gds.is_file(), f"{gds.relative_to(ROOT)} is missing: run make layouts"
+    layout = db.Layout()
+    layout.read(str(gds))
+    step = 1 / layout.dbu
+    wells = {device: well_region(layout, name, device) for device in ("a", "b")}
+
+    # NW.b1 between the wells of A and B, and no well wide enough for nBuLay
+    assert wells["a"].separation_check(wells["b"], round(kit.rule("NW_b1") * step)).is_empty()
+    for device, region in wells.items():
+        assert not region.is_empty(), device
+        widest = max(min(polygon.bbox().width(), polygon.bbox().height()) for polygon in region.each()) / step
+        assert widest < 2.99, f"well of {device.upper()} is {widest} um wide"
+
+
+# ----------------------------------------------------------------------------
 # Signed-off mirror
 # ----------------------------------------------------------------------------
 def gate_count(layout, cell):

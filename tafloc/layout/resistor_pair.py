@@ -33,7 +33,8 @@ def segment(layout, kind, w, l):
     )
     if len(heads) != 2:
         raise kit.KitError(f"PCell {name}: {len(heads)} head metals, expected 2")
-    return cell, heads, cell.dbbox()
+    implant = pya.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("pSD.drawing")))).bbox().to_dtype(layout.dbu)
+    return cell, heads, cell.dbbox(), implant
 
 
 def clearance():
@@ -41,18 +42,29 @@ def clearance():
     return snap_up(max(kit.rule("EXTB_c"), kit.rule("NW_d")) + kit.rule("pSD_c"))
 
 
-def tap_band(heads, side):
-    """Bottom and top of the tap row beyond the head metal at the bottom or top end."""
+def tap_band(heads, implant, side):
+    """Bottom and top of the tap row beyond the head metal at the bottom or top end.
+
+    An rppd carries pSD over its heads, which the n+ tap keeps its space from.
+    """
     height = kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c")
     if side == "bottom":
         top = heads[0].bottom - kit.rule("M1_b")
+        if not implant.empty():
+            top = min(top, implant.bottom - kit.rule("pSD_d"))
         return top - height, top
     bottom = heads[1].top + kit.rule("M1_b")
+    if not implant.empty():
+        bottom = max(bottom, implant.top + kit.rule("pSD_d"))
     return bottom, bottom + height
 
 
-def positions(order, chains, dummies, w, space):
-    """Left edge of every segment body: dummies left, units, dummies right."""
+def positions(order, chains, dummies, w, space, separated):
+    """Left edge of every segment body: dummies left, units, dummies right.
+
+    Neighbours are SPACE apart, so that the PCells' blocking layers merge,
+    or where a well pushes them further, at least SEPARATED.
+    """
     well = {}
     for device, chain in chains.items():
         for position, over in chain:
@@ -62,16 +74,26 @@ def positions(order, chains, dummies, w, space):
     items = [("dummy_left", None)] * dummies + [(index, well[index]) for index in range(len(order))] + [("dummy_right", None)] * dummies
     found = []
     x = 0.0
+    ends = {}
     for number, (item, net) in enumerate(items):
+        right = x
         if number:
-            previous = items[number - 1][1]
-            x += apart if previous and net and previous != net else space
+            x += space
+
+        # A unit over a well keeps NW.b1 from the last well of the other
+        # resistor, even across units between them that have no well.
+        if net:
+            for other, end in ends.items():
+                if other != net and end + apart > x + 1e-9:
+                    x = snap_up(max(end + apart, right + separated))
         if isinstance(item, int):
             found.append((item, net, [x, grid(x + pitch)]))
             x = grid(x + pitch + w)
         else:
             found.append((item, None, [x]))
             x = grid(x + w)
+        if net:
+            ends[net] = x
     return found
 
 
@@ -91,10 +113,13 @@ def draw(layout, name, kind, w, l, segments, pattern="interdigitated", dummies=1
         raise kit.SizeError(f"a resistor pair sits on the substrate and needs a ptap ring, not {ring_kind}")
     space = kit.rule("Gat_b")
     margin = space / 2
-    unit, heads, outline = segment(layout, kind, w, l)
+    unit, heads, outline, implant = segment(layout, kind, w, l)
 
     top = Canvas(layout, name)
-    placed = positions(order, chains, int(dummies), w, space)
+    # Blocking layers reach beyond the body on both sides, and apart they
+    # keep the widest of their space rules.
+    separated = snap_up(outline.width() - w + max(kit.rule("EXTB_b"), kit.rule("Sal_b"), kit.rule("pSD_b")))
+    placed = positions(order, chains, int(dummies), w, space, separated)
 
     # units
     xs = {}
@@ -147,7 +172,7 @@ def draw(layout, name, kind, w, l, segments, pattern="interdigitated", dummies=1
             continue
         part = Canvas(layout, f"{name}_well_{device.lower()}")
         side = "bottom" if device == "A" else "top"
-        low, high = tap_band(heads, side)
+        low, high = tap_band(heads, implant, side)
         enclosure = kit.rule("NW_e")
         for left, right in found:
             if right - left >= NBULAY_WIDTH - 1e-6:
