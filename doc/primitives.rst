@@ -14,8 +14,8 @@ that the named-part check can find it in the GDS.
 
 Release 1 contains the guard rings, the guard-ringed current mirror, the
 differential pair and the resistor pair, with five variants of the mirror
-generator and three each of the pair and resistor pair generators that are
-signed off beside them. The capacitor array is not drawn yet and stands on
+generator, three of the pair generator and four of the resistor pair
+generator that are signed off beside them. The capacitor array is not drawn yet and stands on
 signoff/pending.
 
 The netlists in cells/ are written through Hdl21. The writer
@@ -840,6 +840,13 @@ check-resistors``. They have no bench.
      - common_centroid
      - all units, two of B share a well
      - 2
+   * - resistors_rsil_interdigitated_full_well
+     - rsil
+     - 0.5, 4
+     - 4
+     - interdigitated
+     - all units, every neighbour of the other resistor
+     - 1
    * - resistors_rsil_half_well_no_dummies
      - rsil
      - 1.31, 6

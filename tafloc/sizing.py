@@ -164,6 +164,13 @@ VARIANTS = {
         "dummies": 2, "well_fraction": 1.0, "ring": "ptap", "ring_width": 1.0,
         "parts": ["guard_ring", "dummy_left", "dummy_right", "well_a", "well_b"],
     },
+    "resistors_rsil_interdigitated_full_well": {
+        "primitive": "resistor_pair",
+        "ports": ["IA", "OA", "IB", "OB", "WA", "WB", "VSS"],
+        "resistor": "rsil", "w": 0.5, "l": 4.0, "segments": 4, "pattern": "interdigitated",
+        "dummies": 1, "well_fraction": 1.0, "ring": "ptap", "ring_width": 1.0,
+        "parts": ["guard_ring", "dummy_left", "dummy_right", "well_a", "well_b"],
+    },
     "resistors_rsil_half_well_no_dummies": {
         "primitive": "resistor_pair",
         "ports": ["IA", "OA", "IB", "OB", "WA", "WB", "VSS"],
