@@ -8,8 +8,8 @@ Tafloc primitives
 The primitives carry the matching-critical devices of the thermal sensor.
 Each one is a generator with parameters, drawn from the SG13_dev PCells of
 the kit inside KLayout and netlisted through Hdl21 from the same entry of
-tafloc/sizing.py. Every guard ring and dummy that a primitive promises is
-drawn as a subcell named CELL_PART and placed directly in the top cell, so
+tafloc/sizing.py. Every guard ring, dummy and well that a primitive
+promises is drawn as a subcell named CELL_PART and placed directly in the top cell, so
 that the named-part check can find it in the GDS.
 
 Release 1 contains the guard rings, the guard-ringed current mirror, the
@@ -735,7 +735,9 @@ In the extraction of resistor_pair it is 6.30 fF for each pair of
 neighbouring 86 um bodies, or about 0.07 fF/um, and the 67 faces between
 a segment of A and one of B add up to about 0.42 pF. No simulated netlist
 holds that coupling, so the filter study must add it to its decks, and the
-item stands on signoff/pending.
+item stands on signoff/pending. signoff's figure resistor_pair.wiring_fF
+(1664.7 fF in the sign-off run) counts these floating nets too, so it
+overstates the capacitance that loads the ports.
 
 5.4 Matching
 ------------

@@ -91,8 +91,8 @@ CELLS = {
 # Generator variants
 # ----------------------------------------------------------------------------
 # Drawn, netlisted and signed off like the cells above, so that every
-# arrangement the mirror and pair generators offer is shown clean in DRC
-# and LVS.
+# arrangement the mirror, pair and resistor pair generators offer is shown
+# clean in DRC and LVS.
 VARIANTS = {
     "mirror_nmos_ratio_two": {
         "primitive": "current_mirror",
