@@ -163,14 +163,6 @@ def test_segments_are_compared_in_order(tmp_path, capsys, schematic_lengths, lay
         assert "A segment 1: l" in output and "A segment 2: l" in output
 
 
-def test_other_model_fails(tmp_path, capsys):
-    text = replace_once(case_text(EXTRACTED), "X4 net_2_0_8 net_3_1_n0_35 WA rsil l=8u w=0.5u",
-                        "X4 net_2_0_8 net_3_1_n0_35 WA rppd l=8u w=0.5u b=0")
-    status, output = check_layout(tmp_path, capsys, text)
-    assert status == resistors.EXIT_FAIL
-    assert "A segment 3: model rppd in the layout, rsil in the schematic" in output
-
-
 def test_multiplier_fails(tmp_path, capsys):
     schematic = write(tmp_path, "schematic.spice", set_parameter(case_text(SCHEMATICS["plain"]), "xa1", "m", "2"))
     status, output = run_check(schematic, EXTRACTED, capsys)
@@ -190,6 +182,8 @@ EDITS = [
     ('segment_shorted_to_substrate'          , 'layout'    , 'X7 net_6_0_8 net_5_2_n0_35', 'X7 net_6_0_8 VSS', 'B: ends at net_5_2_n0_35 after X6 in the layout'),
     ('missing_dummy'                         , 'layout'    , 'X9 VSS VSS VSS rsil l=8u w=0.5u\n', '', '1 dummies in the layout, sizing promises 2'),
     ('extra_dummy'                           , 'layout'    , 'X9 VSS VSS VSS rsil l=8u w=0.5u', 'X9 VSS VSS VSS rsil l=8u w=0.5u\nX10 VSS VSS VSS rsil l=8u w=0.5u', '3 dummies in the layout, sizing promises 2'),
+    ('other_model'                           , 'layout'    , 'X4 net_2_0_8 net_3_1_n0_35 WA rsil l=8u w=0.5u', 'X4 net_2_0_8 net_3_1_n0_35 WA rppd l=8u w=0.5u b=0', 'A segment 3: model rppd in the layout, rsil in the schematic'),
+    ('extra_segment'                         , 'layout'    , 'X5 OA net_3_1_n0_35 WA rsil l=8u w=0.5u', 'X5 OA net_9_0 WA rsil l=8u w=0.5u\nX10 net_9_0 net_3_1_n0_35 WA rsil l=8u w=0.5u', 'A: 5 segments in the layout, 4 in the schematic'),
 ]
 
 
@@ -213,14 +207,6 @@ def test_missing_segment_fails(tmp_path, capsys):
     status, output = check_layout(tmp_path, capsys, text)
     assert status == resistors.EXIT_FAIL
     assert "A: 3 segments in the layout, 4 in the schematic" in output
-
-
-def test_extra_segment_fails(tmp_path, capsys):
-    text = replace_once(case_text(EXTRACTED), "X5 OA net_3_1_n0_35 WA rsil l=8u w=0.5u",
-                        "X5 OA net_9_0 WA rsil l=8u w=0.5u\nX10 net_9_0 net_3_1_n0_35 WA rsil l=8u w=0.5u")
-    status, output = check_layout(tmp_path, capsys, text)
-    assert status == resistors.EXIT_FAIL
-    assert "A: 5 segments in the layout, 4 in the schematic" in output
 
 
 @pytest.mark.parametrize("extra, where", [
