@@ -168,3 +168,18 @@ def check_resistor(kind, w, l, name=KIT):
             raise SizeError(f"{kind}: {label} = {value} um is outside the kit's {low} to {high} um")
         if abs(round(value / grid) * grid - value) > 1e-9:
             raise SizeError(f"{kind}: {label} = {value} um is off the {grid} um grid")
+
+
+def check_capacitor(w, l, name=KIT):
+    """Plate of one cap_cmim, within the PCell's sides and the MIM area rules."""
+    entry(name)
+    low, high = rule("cmim_minLW", name), rule("cmim_maxLW", name)
+    grid = rule("grid", name)
+    for label, value in (("w", w), ("l", l)):
+        if not low - 1e-9 <= value <= high + 1e-9:
+            raise SizeError(f"cap_cmim: {label} = {value} um is outside the kit's {low} to {high} um")
+        if abs(round(value / grid) * grid - value) > 1e-9:
+            raise SizeError(f"cap_cmim: {label} = {value} um is off the {grid} um grid")
+    least, most = rule("Mim_f", name), rule("Mim_g", name)
+    if not least - 1e-9 <= w * l <= most + 1e-9:
+        raise SizeError(f"cap_cmim: {w * l:g} um2 is outside the kit's MIM area of {least} to {most} um2")

@@ -85,14 +85,30 @@ CELLS = {
         "ring_width": 1.0,
         "parts": ["guard_ring", "dummy_left", "dummy_right", "well_a", "well_b"],
     },
+    # Filter capacitors, about 0.6 pF each at 27 C typical, as two plates of
+    # 14.1 um in the order ABBA with a narrow dummy plate at each end.
+    "capacitor_array": {
+        "primitive": "capacitor_array",
+        "ports": ["TA", "BA", "TB", "BB", "VSS"],
+        "w": 14.1,
+        "l": 14.1,
+        "units": 2,
+        "pattern": "common_centroid",
+        "dummies": "strip",
+        "strip": 2.4,
+        "shield": False,
+        "ring": "ptap",
+        "ring_width": 1.0,
+        "parts": ["guard_ring", "dummy_left", "dummy_right"],
+    },
 }
 
 # ----------------------------------------------------------------------------
 # Generator variants
 # ----------------------------------------------------------------------------
 # Drawn, netlisted and signed off like the cells above, so that every
-# arrangement the mirror, pair and resistor pair generators offer is shown
-# clean in DRC and LVS.
+# arrangement the mirror, pair, resistor pair and capacitor array generators
+# offer is shown clean in DRC and LVS.
 VARIANTS = {
     "mirror_nmos_ratio_two": {
         "primitive": "current_mirror",
@@ -177,6 +193,36 @@ VARIANTS = {
         "resistor": "rsil", "w": 1.31, "l": 6.0, "segments": 8, "pattern": "interdigitated",
         "dummies": 0, "well_fraction": 0.5, "ring": "ptap", "ring_width": 1.0,
         "parts": ["guard_ring", "well_a", "well_b"],
+    },
+    "caps_interdigitated_unit_dummies": {
+        "primitive": "capacitor_array",
+        "ports": ["TA", "BA", "TB", "BB", "VSS"],
+        "w": 8.0, "l": 10.0, "units": 3, "pattern": "interdigitated", "dummies": "unit", "strip": 2.4,
+        "shield": False, "ring": "ptap", "ring_width": 1.0,
+        "parts": ["guard_ring", "dummy_left", "dummy_right"],
+    },
+    "caps_shielded_four_units": {
+        "primitive": "capacitor_array",
+        "ports": ["TA", "BA", "TB", "BB", "VSS"],
+        "w": 7.0, "l": 7.0, "units": 4, "pattern": "common_centroid", "dummies": "strip", "strip": 2.4,
+        "shield": True, "ring": "ptap", "ring_width": 1.0,
+        "parts": ["guard_ring", "dummy_left", "dummy_right", "shield"],
+    },
+    # two plain plates of the array's value side by side, the reference
+    # layout of the area comparison in the datasheet
+    "caps_simple_pair": {
+        "primitive": "capacitor_array",
+        "ports": ["TA", "BA", "TB", "BB", "VSS"],
+        "w": 19.95, "l": 19.95, "units": 1, "pattern": "interdigitated", "dummies": "none", "strip": 2.4,
+        "shield": False, "ring": "ptap", "ring_width": 1.0,
+        "parts": ["guard_ring"],
+    },
+    "caps_no_dummies": {
+        "primitive": "capacitor_array",
+        "ports": ["TA", "BA", "TB", "BB", "VSS"],
+        "w": 5.0, "l": 5.0, "units": 2, "pattern": "common_centroid", "dummies": "none", "strip": 2.4,
+        "shield": False, "ring": "ptap", "ring_width": 1.0,
+        "parts": ["guard_ring"],
     },
 }
 

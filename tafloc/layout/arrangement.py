@@ -163,3 +163,17 @@ def resistor_segments(segments, kind, dummies, fraction):
         bulks = [f"W{device}" if well else "VSS" for _, well in chain for _ in range(2)]
         found[device] = [(nets[index], nets[index + 1], bulk) for index, bulk in enumerate(bulks)]
     return found
+
+
+# ----------------------------------------------------------------------------
+# Capacitor array
+# ----------------------------------------------------------------------------
+def capacitor_units(units, kind):
+    """Order of the plates of capacitors A and B along the row."""
+    if kind not in PAIR_PATTERNS:
+        raise kit.SizeError(f"unknown capacitor pattern '{kind}': use {' or '.join(PAIR_PATTERNS)}")
+    if int(units) != units or units < 1:
+        raise kit.SizeError(f"units per capacitor must be a whole number of at least 1, not {units}")
+    if kind == "common_centroid" and units % 2:
+        raise kit.SizeError(f"an odd number of units per capacitor ({int(units)}) has no common centroid in one row: use an even count")
+    return pair_order(int(units), kind)

@@ -28,6 +28,11 @@ def generate(writer, name, kit_name=kit.KIT):
             spec["resistor"], spec["w"], spec["l"], spec["segments"], spec["pattern"],
             dummies=spec["dummies"], well_fraction=spec["well_fraction"], name=name, kit_name=kit_name,
         )
+    if spec["primitive"] == "capacitor_array":
+        return writer.capacitor_array(
+            spec["w"], spec["l"], spec["units"], spec["pattern"],
+            dummies=spec["dummies"], name=name, kit_name=kit_name,
+        )
     raise KeyError(f"{name}: no netlist generator for primitive '{spec['primitive']}'")
 
 
