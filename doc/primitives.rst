@@ -13,10 +13,11 @@ promises is drawn as a subcell named CELL_PART and placed directly in the top ce
 that the named-part check can find it in the GDS.
 
 Release 1 contains the guard rings, the guard-ringed current mirror, the
-differential pair and the resistor pair, with five variants of the mirror
-generator, three of the pair generator and four of the resistor pair
-generator that are signed off beside them. The capacitor array is not drawn yet and stands on
-signoff/pending.
+differential pair, the resistor pair and the capacitor array, with five
+variants of the mirror generator, three of the pair generator, four of
+the resistor pair generator and four of the capacitor array generator
+that are signed off beside them. Section 8 shows how the generators are
+called, and Section 9 gives the figures of the release.
 
 The netlists in cells/ are written through Hdl21. The writer
 tafloc.netlist.plain gives the same subcircuits from the standard library
@@ -668,11 +669,15 @@ fraction is a parameter of the filter study.
 
 The cell is 97.36 um by 91.44 um (8902.6 um2). The own row
 resistor_pair_area holds the floorplan line of the two resistors with
-dummies and wells (8500 um2). The cell misses it by 4.7 % and the row
-stands on signoff/pending. The segment bodies alone take 7953 um2 at the
-0.68 um pitch, and the 1 um guard ring with its clearance takes about
-550 um2, which the floorplan counts on its own line. R0 and area are
-traded in the filter study.
+dummies and wells (8500 um2). The cell misses it by 4.7 %, and the row
+stands on signoff/pending as out of reach at R0 = 80 kOhm. The segment
+bodies alone take 7953 um2 at the 0.68 um pitch, which the kit's least
+rsil width and poly space fix. Three attempts are recorded in the row's
+out_of_reach files (doc/attempts): the signed-off cell, the same cell
+with the kit's narrowest ptap ring of 0.78 um (8819.7 um2, the best),
+and foldings of 34 segments of 172 um (8970.4 um2) and 136 segments of
+43 um (9091.2 um2). The line holds only for R0 below about 77 kOhm, and
+R0 is set by the filter study.
 
 The sign-off LVS compares no resistor size and no resistor bulk terminal.
 A probe that changed one segment's l by 3.75 % and moved one bulk from WA
@@ -857,7 +862,305 @@ check-resistors``. They have no bench.
      - half, each 2.98 um wide
      - none
 
-6 Named-part check
+6 Capacitor array
+=================
+
+6.1 Generator
+-------------
+
+The array holds the two capacitors A and B of the poly-phase filter in
+one row of cap_cmim plates, each plate one kit PCell. A's plates are
+joined above the row, the top plates (TopMetal1) on one bus and the
+bottom plates (Metal5) on another, and B's plates below it, so that no
+wire of one capacitor crosses a plate of the other. Every plate is
+joined to its buses by straps as wide as the plate, which leave no notch
+facing the MIM. Both buses of A and both of B run the whole length of the
+row whatever the order, so that the two capacitors carry the same bus
+capacitance. Neighbouring plates are 1.8 um apart, which is the
+wide-line Metal5 space (M5.f, 0.6 um) between the two 0.6 um Metal5
+enclosures, and more than the TopMetal1 space of 1.64 um. A ptap ring
+around the array ties the substrate to VSS. The generator parameters are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Parameter
+     - Meaning
+     - Signed-off value
+   * - w, l
+     - sides of one plate (the MIM), within the kit's 1.14 um to 1 mm and
+       the MIM area rules of 1.3 to 5625 um2
+     - 14.1 um, 14.1 um
+   * - units
+     - plates per capacitor, even for the common-centroid pattern
+     - 2
+   * - pattern
+     - common_centroid (ABBA, ABABBABA) or interdigitated (ABAB)
+     - common_centroid
+   * - dummies
+     - strip (a narrow plate at each end of the row), unit (a full plate
+       at each end) or none
+     - strip
+   * - strip
+     - width of a strip dummy, wide enough for a TopMetal1 plate of
+       1.64 um (two via columns, 2.4 um)
+     - 2.4 um
+   * - shield
+     - a Metal1 plate under every plate, joined to the ring
+     - off
+   * - ring
+     - ptap only
+     - ptap, 1.0 um wide
+
+A dummy has both plates on the ring. Its TopMetal1 and Metal5 are
+carried out to the side of the ring, joined there by a TopVia1 and taken
+down to the ring's Metal1 by a stack of Via4 to Via1. The sign-off LVS
+drops these shorted dummies, so the schematic leaves them out. The
+generator offers no ring of dummies around the row. In one row the top
+and bottom sides of every plate face the same buses, so only the two
+ends need dummies, and a ring would have to be crossed by the straps.
+
+The ports are listed below. The kit names the top plate first (PLUS on
+TopMetal1, MINUS on Metal5), and the netlists write every plate in that
+order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Port
+     - Function
+   * - TA
+     - top plate of A, on the TopMetal1 bus above the row
+   * - BA
+     - bottom plate of A, on the Metal5 bus above the row
+   * - TB
+     - top plate of B, on the TopMetal1 bus below the row
+   * - BB
+     - bottom plate of B, on the Metal5 bus below the row
+   * - VSS
+     - substrate, guard ring, dummies and shield
+
+In the filter the bottom plate goes to the drive node, which is driven
+from a low impedance, and the top plate to the output. The bottom
+plate's own capacitance then loads the driver and not the output.
+
+6.2 Signed-off cell capacitor_array
+-----------------------------------
+
+The signed-off cell holds the two capacitors of the filter, each two
+plates of 14.1 um by 14.1 um in the order ABBA, with a strip dummy of
+2.4 um at each end and no shield. From the kit's cap_carea of
+1.5 fF/um2 and CJSW of 0.04 fF/um each capacitor is 600.9 fF at 27 C
+typical in the schematic. The cell is 1686.6 um2 in the sign-off run
+(row capacitor_array_area, within the floorplan line of 2400 um2 for
+the two capacitors with strip dummies).
+
+The table below sets the array against the simplest layout of the same
+value, two plates of 19.95 um side by side in the same kind of ring
+(variant caps_simple_pair, 600.2 fF each in the schematic). Both areas
+are the bounding boxes of the same sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Layout
+     - Plates
+     - Bounding box
+     - Area
+   * - capacitor_array
+     - 4 of 14.1 um and 2 strip dummies
+     - 74.04 um by 22.78 um
+     - 1686.6 um2
+   * - caps_simple_pair
+     - 2 of 19.95 um
+     - 45.26 um by 27.82 um
+     - 1259.1 um2
+
+The array costs 427.5 um2 (34 %) more than the plain pair. It is
+28.78 um longer, because its row holds four plates, three gaps and two
+strip dummies with their gaps where the pair holds two plates and one
+gap, and 5.04 um lower, because its plates are smaller. The plain pair
+has no common centroid and no dummies, so a linear gradient of the MIM
+thickness along the row, and the etch at its open ends, enter the ratio
+in full.
+
+6.3 Value and bottom plate
+--------------------------
+
+The bench benches/capacitors.sp drives one net at a time at 10 kHz with
+every other net at AC ground, all on one instance, and reads the
+capacitance from the currents into the held sources. It prints each
+capacitor's value between its plates and the capacitance of each bottom
+plate to every net but its own top plate. The figures below come from
+the stretch rows of ``signoff run signoff/primitives.toml`` (signoff
+1.6c, extracted netlist).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Row
+     - -40 C
+     - 27 C
+     - 85 C
+   * - capacitor_value_a at tt
+     - 607.58 fF
+     - 607.72 fF
+     - 607.85 fF
+   * - capacitor_value_b at tt
+     - 607.89 fF
+     - 608.03 fF
+     - 608.16 fF
+   * - capacitor_value_a at slow_cold (wcs)
+     - 667.21 fF
+     - 667.37 fF
+     - 667.51 fF
+   * - capacitor_value_a at fast_hot (bcs)
+     - 547.95 fF
+     - 548.08 fF
+     - 548.20 fF
+
+B lies 0.31 fF above A at every corner and temperature. The extraction
+adds 6.8 fF between the plates of A and 7.1 fF between those of B to the
+600.9 fF of the model. The bottom plate of A carries 17.87 fF
+to the other nets and that of B 14.95 fF (rows capacitor_bottom_a and
+capacitor_bottom_b, the same at every corner). A's plates stand at the
+ends of the row next to the dummies on VSS, which gives its bottom plate
+the larger share. Of the 17.87 fF, 9.31 fF go to VSS and 7.87 fF to the
+bottom plate of B. tests/test_capacitor_bench.py holds the bench on the
+schematic to the value from the kit's card within 0.5 %, and reads back
+a planted bottom-plate load of 30 fF and 20 fF exactly.
+
+6.4 Matching
+------------
+
+The table below gives capacitors.mismatch_pct, C(A)/C(B) - 1, from the
+same signoff run (40 samples at each corner with fixed seeds), read from
+the mean plus and minus 3 sigma that signoff reports for each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 15 25 25
+
+   * - Corner
+     - Mean
+     - 3 sigma
+     - Edges
+     - Limit
+   * - tt
+     - -0.044 %
+     - 0.177 %
+     - -0.220 %, 0.133 %
+     - within 0.5 %
+   * - slow_cold
+     - -0.039 %
+     - 0.177 %
+     - -0.216 %, 0.138 %
+     - within 0.5 %
+   * - fast_hot
+     - -0.049 %
+     - 0.176 %
+     - -0.225 %, 0.127 %
+     - within 0.5 %
+
+With 300 samples (``signoff sim signoff/primitives.toml capacitors
+--corner CORNER --samples 300`` on the extracted netlist) the edges are
+given below, and they are the figures to design with.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Mean
+     - 3 sigma
+     - Edges
+   * - tt
+     - -0.051 %
+     - 0.209 %
+     - -0.259 %, 0.158 %
+   * - slow_cold
+     - -0.046 %
+     - 0.209 %
+     - -0.255 %, 0.163 %
+   * - fast_hot
+     - -0.056 %
+     - 0.208 %
+     - -0.264 %, 0.152 %
+
+The kit draws the area factor of every cap_cmim from a gauss of sigma
+0.01 and scales it by 1/sqrt(w l) in um, so a plate of 14.1 um has a
+sigma of 0.0709 %, a capacitor of two plates 0.0501 % and the ratio
+0.0709 %, a 3 sigma of 0.213 %. The 300-sample figure lies 2 % below
+that hand value, and the 40 fixed seeds give 17 % less. The locked
+limit of 0.5 % is 1.9 times the worst 300-sample edge.
+tests/test_capacitor_bench.py requires the 3 sigma of 200 schematic
+samples at tt to lie within 25 % of the hand value (0.208 % was found),
+and it plants +0.40 % and -0.40 % by resizing B's plates, which the bench
+returns within 0.01 %.
+
+The mean of -0.05 % is systematic and comes from the extraction, where B
+carries 0.31 fF more between its plates than A (0.05 % of 608 fF). The
+nominal run at tt gives exactly -0.0506 %. The two plates of B stand
+side by side in the middle of the row, and those of A beside a dummy and
+a plate of B, so the cause is taken to be the coupling from each top
+plate of B to the bottom plate of its neighbour. That was not isolated
+by a separate extraction. A constant ratio error of the filter's
+capacitors is a gain error of the period, which the two-point trim
+removes.
+
+6.5 Variants
+------------
+
+The variants below are cells of signoff/primitives.toml, drawn and
+signed off like the array. They have no bench. The areas are those of
+the same sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 14 8 18 10 8 10
+
+   * - Cell
+     - w, l (um)
+     - Units
+     - Pattern
+     - Dummies
+     - Shield
+     - Area (um2)
+   * - caps_interdigitated_unit_dummies
+     - 8, 10
+     - 3
+     - interdigitated
+     - unit
+     - no
+     - 1528.4
+   * - caps_shielded_four_units
+     - 7, 7
+     - 4
+     - common_centroid
+     - strip
+     - yes
+     - 1230.4
+   * - caps_simple_pair
+     - 19.95, 19.95
+     - 1
+     - interdigitated
+     - none
+     - no
+     - 1259.1
+   * - caps_no_dummies
+     - 5, 5
+     - 2
+     - common_centroid
+     - none
+     - no
+     - 404.28
+
+7 Named-part check
 ==================
 
 The check reads a cell's GDS and fails, naming the part, when a guard ring
@@ -866,9 +1169,10 @@ placed below the top cell only, or is empty. It runs as
 ``make check-parts`` on every drawn cell and variant. A dummy drawn under
 another name counts as missing, and a cell that promises no dummies (such
 as pair_lv_pmos_no_dummies) is checked for its guard ring alone. The
-wells of a resistor pair are parts as well. Four planted faults in
-signoff/primitives.toml make the generators leave out a part, and the
-check must fail on each with the name of that part, as listed below.
+wells of a resistor pair and the shield of a capacitor array are parts
+as well. Five planted faults in signoff/primitives.toml make the
+generators leave out a part, and the check must fail on each with the
+name of that part, as listed below.
 
 .. list-table::
    :header-rows: 1
@@ -889,3 +1193,145 @@ check must fail on each with the name of that part, as listed below.
    * - missing_resistor_dummy
      - the resistor pair is drawn with its left dummies only
      - resistor_pair_dummy_right
+   * - missing_capacitor_dummy
+     - the capacitor array is drawn with its left dummy only
+     - capacitor_array_dummy_right
+
+8 Using the generators
+======================
+
+8.1 From Python inside KLayout
+------------------------------
+
+The generators draw with the SG13_dev PCells, which only KLayout's own
+interpreter registers, so a script that calls them runs under
+``klayout -zz -r`` with KLAYOUT_PATH set to the kit's klayout folder and
+a temporary folder of its own. The layout must be set to the kit's
+technology before anything is drawn. A minimal script is given below.
+
+.. code-block:: python
+
+   import sys
+   import pya
+
+   sys.path.insert(0, "/path/to/clone")
+   from tafloc import kit
+   from tafloc.layout import capacitor_array
+
+   layout = pya.Layout()
+   layout.dbu = 0.001
+   layout.technology_name = kit.entry()["technology"]
+   capacitor_array.draw(layout, "filter_caps", w=10.0, l=10.0, units=4, dummies="unit", shield=True)
+   layout.write("filter_caps.gds")
+
+It is run from the root of the clone as shown below, where
+examples/filter_caps.py is the same script.
+
+.. code-block:: sh
+
+   PDK=ihp-sg13g2 KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
+       TMPDIR=$(mktemp -d) klayout -zz -r examples/filter_caps.py -rd out=filter_caps.gds
+
+The entry points of the generators are listed below. Each ``draw`` takes
+the layout and the name of the new top cell first, and each ``signed_off``
+draws the entry of that name in tafloc/sizing.py. A size outside the
+kit's or the generator's limits raises kit.SizeError with the reason,
+before anything is written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Module of tafloc.layout
+     - Call
+   * - guard_ring
+     - ring(layout, name, kind, inner, width)
+   * - current_mirror
+     - draw(layout, name, flavour, w, l, fingers, ratio, dummies, ring_kind, ring_width, rows, cascode)
+   * - differential_pair
+     - draw(layout, name, flavour, w, l, fingers, pattern, dummies, ring_kind, ring_width)
+   * - resistor_pair
+     - draw(layout, name, kind, w, l, segments, pattern, dummies, well_fraction, ring_kind, ring_width)
+   * - capacitor_array
+     - draw(layout, name, w, l, units, pattern, dummies, strip, shield, ring_kind, ring_width)
+
+8.2 Cells of tafloc/sizing.py
+-----------------------------
+
+Every signed-off cell and variant is an entry of tafloc/sizing.py, which
+both the layout generators and the netlist writers read. ``make
+layouts`` draws all of them into build/gds, and one or more are drawn
+elsewhere by the command below.
+
+.. code-block:: sh
+
+   PDK=ihp-sg13g2 KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
+       TMPDIR=$(mktemp -d) klayout -zz -r layout/build.py -rd cells=capacitor_array,caps_no_dummies -rd out=DIR
+
+The netlist of the same entry is written by ``python -m tafloc.netlist
+--out DIR NAME`` (through Hdl21) or with ``--plain``. From Python,
+``tafloc.netlist.hdl.capacitor_array(w, l, units, ...)`` returns the
+Hdl21 module of any sizes, and ``tafloc.netlist.plain.capacitor_array``
+with ``plain.spice`` the same subcircuit as text. A new size is signed
+off by adding it to tafloc/sizing.py and to the cells of
+signoff/primitives.toml, so that ``signoff run`` checks its DRC, LVS and
+extraction.
+
+9 Release 1 figures
+===================
+
+The table below collects the signed-off cells of release 1 with their
+area and their matching figure at each corner. Every figure comes from
+one ``signoff run signoff/primitives.toml`` (signoff 1.6c, extracted
+netlists, 40 samples at each corner with signoff's fixed seeds) made for
+the issue Primitives 4, and the mean and 3 sigma are read from the mean
+plus and minus 3 sigma that the run reports. The matching figures of the
+300-sample runs in Sections 3.3, 4.3, 5.4 and 6.4 are the ones to design
+with.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 18 17 17 18
+
+   * - Cell
+     - Area (um2)
+     - Figure
+     - tt mean, 3 sigma
+     - slow_cold mean, 3 sigma
+     - fast_hot mean, 3 sigma
+   * - guard_rings
+     - 97.0
+     - none
+     -
+     -
+     -
+   * - current_mirror
+     - 481.2
+     - mirror.ratio_error_pct (within 2 %)
+     - -0.06 %, 0.78 %
+     - -0.10 %, 0.89 %
+     - -0.05 %, 0.71 %
+   * - differential_pair
+     - 490.75
+     - pair.offset_mv (within 10 mV)
+     - 0.06 mV, 3.31 mV
+     - 0.06 mV, 3.30 mV
+     - 0.06 mV, 3.31 mV
+   * - resistor_pair
+     - 8902.6
+     - resistors.mismatch_pct (within 0.5 %)
+     - -0.008 %, 0.153 %
+     - -0.008 %, 0.154 %
+     - -0.008 %, 0.153 %
+   * - capacitor_array
+     - 1686.6
+     - capacitors.mismatch_pct (within 0.5 %)
+     - -0.044 %, 0.177 %
+     - -0.039 %, 0.177 %
+     - -0.049 %, 0.176 %
+
+Every locked matching row is met at every corner. The own rows
+mirror_ratio_margin, pair_offset_detector, mirror_area, pair_area and
+capacitor_array_area are met as well. The own row resistor_pair_area is
+missed and stands on signoff/pending as out of reach at R0 = 80 kOhm
+(Section 5.2).

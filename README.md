@@ -90,4 +90,23 @@ PDK=ihp-sg13g2 KLAYOUT_PATH=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout T
 in a temporary folder that it removes afterwards.
 
 The matching netlist comes from `tafloc.netlist.hdl.current_mirror` with the same
-parameters. Datasheets are in `doc/`.
+parameters.
+
+Every generator takes its sizes as arguments, so a primitive can be drawn with
+other parameters than its signed-off cell. The script `examples/filter_caps.py`
+draws a capacitor array of four 10 um plates per capacitor, with full-size end
+dummies and a Metal1 shield, by this call:
+
+```python
+capacitor_array.draw(layout, "filter_caps", w=10.0, l=10.0, units=4, pattern="common_centroid", dummies="unit", shield=True)
+```
+
+It runs like the mirror example:
+
+```sh
+PDK=ihp-sg13g2 KLAYOUT_PATH=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout TMPDIR=$(mktemp -d) klayout -zz -r examples/filter_caps.py
+```
+
+Such a layout is not signed off until it is an entry of `tafloc/sizing.py` and a
+cell of a configuration. The generators, their parameters and the figures of
+release 1 are in the datasheet `doc/primitives.rst`.
