@@ -113,9 +113,9 @@ signoff/thermal_sensor.toml unless stated otherwise.
        fast.
      - serious
      - Every Monte Carlo row of the locked limits names its corners.
-     - Covered in release 1 for mirror_ratio, pair_offset and
-       resistor_mismatch (Section 3). capacitor_mismatch names its
-       corners, and its bench is not built yet. The sensor's Monte Carlo rows (zc_offset, the inaccuracy rows and
+     - Covered in release 1 for mirror_ratio, pair_offset,
+       resistor_mismatch and capacitor_mismatch (Section 3). The
+       sensor's Monte Carlo rows (zc_offset, the inaccuracy rows and
        supply_sensitivity_mc) name their corners in the locked limits,
        and their benches are not built yet.
    * - 6
@@ -187,8 +187,14 @@ signoff/thermal_sensor.toml unless stated otherwise.
        in the sign-off run). The two sensing resistors are held to their
        floorplan line of 8500 um2 by the row resistor_pair_area. The
        resistor pair misses it by 4.7 % (8902.6 um2 in the sign-off run)
-       and stands on signoff/pending until the filter study trades R0
-       against area (*Tafloc primitives*, Section 5.2).
+       and stands on signoff/pending as out of reach at R0 = 80 kOhm,
+       with three attempts recorded (best 8819.7 um2), until the filter
+       study trades R0 against area (*Tafloc primitives*, Section 5.2).
+       The two filter capacitors are held to their line of 2400 um2 by
+       the row capacitor_array_area. The array of small plates with strip
+       dummies is 1686.6 um2 in the sign-off run, against 1259.1 um2 for
+       two plain plates of the same value (*Tafloc primitives*, Section
+       6.2).
    * - 11
      - With the driver current counted, the supply current reaches 45 to
        47 uA at fast, -40 C, and the wider drivers of finding 2 push it
@@ -223,8 +229,8 @@ signoff/thermal_sensor.toml unless stated otherwise.
 ==================================
 
 Finding 5 is the only one covered by parts built in release 1. The
-mirror_ratio, pair_offset and resistor_mismatch rows of
-signoff/primitives.toml run their 40 samples at the three corners given
+mirror_ratio, pair_offset, resistor_mismatch and capacitor_mismatch rows
+of signoff/primitives.toml run their 40 samples at the three corners given
 below, and the sign-off report
 shows a result at each of them. CI runs the same configuration on every
 submission.
@@ -323,6 +329,30 @@ given below in the same form.
    * - fast_hot
      - -0.008 %
      - 0.153 %
+     - within 0.5 %
+
+The capacitor_mismatch results of the same run on the capacitor array
+are given below in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Corner
+     - Mean
+     - 3 sigma
+     - Limit
+   * - tt
+     - -0.044 %
+     - 0.177 %
+     - within 0.5 %
+   * - slow_cold
+     - -0.039 %
+     - 0.177 %
+     - within 0.5 %
+   * - fast_hot
+     - -0.049 %
+     - 0.176 %
      - within 0.5 %
 
 4 Cases of the second review

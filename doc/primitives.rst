@@ -17,7 +17,8 @@ differential pair, the resistor pair and the capacitor array, with five
 variants of the mirror generator, three of the pair generator, four of
 the resistor pair generator and four of the capacitor array generator
 that are signed off beside them. Section 8 shows how the generators are
-called, and Section 9 gives the figures of the release.
+called, Section 9 gives the figures of the release and Section 10 the
+figures at the crossing corners.
 
 The netlists in cells/ are written through Hdl21. The writer
 tafloc.netlist.plain gives the same subcircuits from the standard library
@@ -1335,3 +1336,82 @@ mirror_ratio_margin, pair_offset_detector, mirror_area, pair_area and
 capacitor_array_area are met as well. The own row resistor_pair_area is
 missed and stands on signoff/pending as out of reach at R0 = 80 kOhm
 (Section 5.2).
+
+10 Crossing corners
+===================
+
+The three locked corners move the MOS devices and the passives (rsil,
+rppd, cap_cmim and the HBTs) in one direction together. On a die they can
+move apart, so signoff/primitives.toml adds two crossing corners, listed
+below, and runs every matching bench there with the same 40 fixed seeds.
+The own rows mirror_ratio_crossings, pair_offset_crossings,
+resistor_mismatch_crossings and capacitor_mismatch_crossings hold the
+locked limits at both crossings, and mirror_ratio_margin and
+pair_offset_detector name them as well. Every row that names no corners,
+the areas and the printed figures among them, runs at all five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 34 15 15
+
+   * - Corner
+     - MOS
+     - Resistor, capacitor, HBT
+     - Temperature
+     - Supply
+   * - ss_bcs_cold
+     - ss
+     - bcs
+     - -40 C
+     - 1.2 V
+   * - ff_wcs_hot
+     - ff
+     - wcs
+     - 85 C
+     - 1.08 V
+
+The results of ``signoff run signoff/primitives.toml`` (signoff 1.6c, 40
+samples at each corner) made for the issue Primitives 4 are given below,
+as mean and 3 sigma read from the edges that the run reports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - ss_bcs_cold
+     - ff_wcs_hot
+     - Limit
+   * - mirror.ratio_error_pct
+     - -0.10 %, 0.89 %
+     - -0.23 %, 0.71 %
+     - within 2 % (own 1.4 %)
+   * - pair.offset_mv
+     - 0.06 mV, 3.30 mV
+     - 0.06 mV, 3.31 mV
+     - within 10 mV (own 5 mV)
+   * - resistors.mismatch_pct
+     - -0.008 %, 0.153 %
+     - -0.008 %, 0.154 %
+     - within 0.5 %
+   * - capacitors.mismatch_pct
+     - -0.049 %, 0.176 %
+     - -0.039 %, 0.177 %
+     - within 0.5 %
+
+Every matching row is met at both crossings. Each ratio follows its own
+device corner, so the crossings repeat the spread of the locked corner
+with the same MOS or passive corner. The mirror is the exception at
+ff_wcs_hot, where its mean moves to -0.23 %. At 1.08 V the output held at
+0.8 V leaves the output device 0.28 V, against 0.4 V at the locked
+corners, and the worst edge is -0.94 %. The pair, resistor and capacitor
+benches draw no current from the supply, which each row states in its
+reason.
+
+The stretch row mirror_compliance (at least 0.9 V) is missed at
+ff_wcs_hot, where the ratio has dropped by 0.5 % at 0.846 V. The mirror
+keeps 0.234 V between OUT and its supply there, close to the 0.244 V at
+fast_hot and 1.2 V, so the lower figure is the 0.12 V of lower supply and
+not a change in the mirror. The row was written for 1.2 V. It stays
+printed as a miss in every sign-off run, and the charge pump must be
+designed with 0.846 V as the mirror's compliance at 1.08 V.

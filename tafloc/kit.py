@@ -183,3 +183,22 @@ def check_capacitor(w, l, name=KIT):
     least, most = rule("Mim_f", name), rule("Mim_g", name)
     if not least - 1e-9 <= w * l <= most + 1e-9:
         raise SizeError(f"cap_cmim: {w * l:g} um2 is outside the kit's MIM area of {least} to {most} um2")
+    for label, value in (("w", w), ("l", l)):
+        plate = cmim_top_plate(value, name)
+        if plate < rule("TM1_a", name) - 1e-9:
+            raise SizeError(
+                f"cap_cmim: {label} = {value} um gets a TopMetal1 plate of {plate:.2f} um, "
+                f"under the kit's {rule('TM1_a', name)} um"
+            )
+
+
+# The cmim PCell spaces its TopVia1 columns by this fixed gap, which the
+# technology file does not carry.
+CMIM_VIA_GAP = 0.84
+
+
+def cmim_top_plate(side, name=KIT):
+    """Width of the TopMetal1 plate that the cmim PCell draws over a side of SIDE um."""
+    size, enclosure, over = rule("TV1_a", name), rule("Mim_d", name), rule("TV1_d", name)
+    columns = int((side - 2 * enclosure + CMIM_VIA_GAP) / (size + CMIM_VIA_GAP) + 1e-6)
+    return columns * (size + CMIM_VIA_GAP) + 2 * over - CMIM_VIA_GAP if columns else 0.0

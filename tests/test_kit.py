@@ -114,3 +114,50 @@ def test_polarity_required():
     kit.require_polarity("hv_pmos", "p", "mp")
     with pytest.raises(kit.SizeError, match="mp: flavour 'hv_nmos' is not pmos"):
         kit.require_polarity("hv_nmos", "p", "mp")
+
+
+# ----------------------------------------------------------------------------
+# Capacitor plates
+# ----------------------------------------------------------------------------
+# Sides from 2.4 um, where the PCell's TopMetal1 plate first meets the kit's
+# 1.64 um, to 1 mm, and an area up to 5625 um2. Beside a side at its limit
+# the other is chosen to keep the area inside.
+@pytest.mark.parametrize("w, l", [
+    (2.4,    2.4),
+    (1000.0, 2.4),
+    (2.4,    1000.0),
+    (75.0,   75.0),
+    (1000.0, 5.625),
+])
+def test_capacitor_at_limit_passes(w, l):
+    kit.check_capacitor(w, l)
+
+
+@pytest.mark.parametrize("w, l, message", [
+    (1.135,    5.0,      r"cap_cmim: w = 1.135 um is outside the kit's 1.14 to 1000.0 um"),
+    (5.0,      1.135,    r"cap_cmim: l = 1.135 um is outside the kit's 1.14 to 1000.0 um"),
+    (1000.005, 1.14,     r"cap_cmim: w = 1000.005 um is outside"),
+    (1.14,     1000.005, r"cap_cmim: l = 1000.005 um is outside"),
+    (5.002,    5.0,      r"cap_cmim: w = 5.002 um is off the 0.005 um grid"),
+    (5.0,      5.002,    r"cap_cmim: l = 5.002 um is off the 0.005 um grid"),
+    (1.14,     1.14,     r"cap_cmim: 1.2996 um2 is outside the kit's MIM area of 1.3 to 5625.0 um2"),
+    (75.0,     75.005,   r"cap_cmim: 5625.38 um2 is outside the kit's MIM area"),
+    (1000.0,   5.63,     r"cap_cmim: 5630 um2 is outside the kit's MIM area"),
+    (2.395,    5.0,      r"cap_cmim: w = 2.395 um gets a TopMetal1 plate of 1.26 um, under the kit's 1.64 um"),
+    (5.0,      2.395,    r"cap_cmim: l = 2.395 um gets a TopMetal1 plate of 1.26 um"),
+])
+def test_capacitor_just_past_limit_fails(w, l, message):
+    with pytest.raises(kit.SizeError, match=message):
+        kit.check_capacitor(w, l)
+
+
+# A 10 um plate was drawn from the PCell with a TopMetal1 plate from -0.04
+# to 10.04 um, 10.08 um wide, eight via columns.
+@pytest.mark.parametrize("side, plate", [(10.0, 10.08), (2.4, 2.52), (2.395, 1.26), (14.1, 13.86)])
+def test_top_plate_as_the_pcell_draws_it(side, plate):
+    assert kit.cmim_top_plate(side) == pytest.approx(plate, abs=1e-9)
+
+
+def test_capacitor_of_unknown_kit():
+    with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):
+        kit.check_capacitor(5.0, 5.0, "nokit")

@@ -87,6 +87,44 @@ RESISTOR_DRAWS = {
     "resistors_no_well":            {"well_fraction": 0.0, "dummies": 0},
 }
 
+CAPACITORS = {"kind": "capacitors", "w": 5, "l": 5, "units": 2, "pattern": "common_centroid", "dummies": "strip", "strip": 2.4, "shield": 0, "ring": "ptap"}
+
+# The kit takes plates from 1.14 um, but below 2.4 um the cmim PCell draws a
+# TopMetal1 plate of one via column, 1.26 um wide, under TM1.a. The generator
+# refuses those, so its smallest side is 2.4 um.
+CAPACITOR_REFUSALS = {
+    "capacitors_width_under_kit":        ({"w": 1.135},               EXIT_REFUSED,  r"cap_cmim: w = 1\.135 um is outside the kit's 1\.14 to 1000(\.0)? um"),
+    "capacitors_width_over_kit":         ({"w": 1000.005, "l": 5.62}, EXIT_REFUSED,  r"cap_cmim: w = 1000\.005 um is outside the kit's 1\.14 to 1000(\.0)? um"),
+    "capacitors_length_under_kit":       ({"l": 1.135},               EXIT_REFUSED,  r"cap_cmim: l = 1\.135 um is outside the kit's 1\.14"),
+    "capacitors_length_over_kit":        ({"w": 5.62, "l": 1000.005}, EXIT_REFUSED,  r"cap_cmim: l = 1000\.005 um is outside the kit's 1\.14 to 1000(\.0)? um"),
+    "capacitors_off_grid":               ({"l": 5.002},               EXIT_REFUSED,  r"cap_cmim: l = 5\.002 um is off the 0\.005 um grid"),
+    "capacitors_area_under_kit":         ({"w": 1.14, "l": 1.14},     EXIT_REFUSED,  r"cap_cmim: 1\.2996 um2 is outside the kit's MIM area of 1\.3 to 5625(\.0)? um2"),
+    "capacitors_area_over_kit":          ({"w": 75, "l": 75.005},     EXIT_REFUSED,  r"cap_cmim: 5625\.38 um2 is outside the kit's MIM area"),
+    "capacitors_kit_minimum_plate":      ({"w": 1.14, "l": 1.145, "units": 1, "pattern": "interdigitated", "dummies": "none"},
+                                                                      EXIT_REFUSED,  r"cap_cmim of 1\.14 x 1\.145 um gets a TopMetal1 plate of 1\.26 x 1\.26 um, under the kit's 1\.64 um"),
+    "capacitors_width_under_top_metal":  ({"w": 2.395},               EXIT_REFUSED,  r"cap_cmim of 2\.395 x 5 um gets a TopMetal1 plate of 1\.26 x"),
+    "capacitors_length_under_top_metal": ({"l": 2.395},               EXIT_REFUSED,  r"cap_cmim of 5 x 2\.395 um gets a TopMetal1 plate of [\d.]+ x 1\.26 um"),
+    "capacitors_strip_under_top_metal":  ({"strip": 2.395},           EXIT_REFUSED,  r"cap_cmim of 2\.395 x 5 um gets a TopMetal1 plate of 1\.26 x"),
+    "capacitors_strip_under_kit":        ({"strip": 1.135},           EXIT_REFUSED,  r"cap_cmim: w = 1\.135 um is outside the kit's 1\.14"),
+    "capacitors_unknown_pattern":        ({"pattern": "abab"},        EXIT_REFUSED,  r"unknown capacitor pattern 'abab'"),
+    "capacitors_no_units":               ({"units": 0},               EXIT_REFUSED,  r"units per capacitor must be a whole number of at least 1, not 0"),
+    "capacitors_fractional_units":       ({"units": 1.5},             EXIT_REFUSED,  r"units per capacitor must be a whole number of at least 1, not 1\.5"),
+    "capacitors_odd_units_centroid":     ({"units": 3},               EXIT_REFUSED,  r"an odd number of units per capacitor \(3\) has no common centroid"),
+    "capacitors_unknown_dummies":        ({"dummies": "edge"},        EXIT_REFUSED,  r"unknown dummy kind 'edge'"),
+    "capacitors_ntap_ring":              ({"ring": "ntap"},           EXIT_REFUSED,  r"a capacitor array sits on the substrate and needs a ptap ring, not ntap"),
+    "capacitors_unreadable_units":       ({"units": "two"},           EXIT_ARGUMENT, r"-rd units=two is not a number"),
+    "capacitors_unreadable_shield":      ({"shield": "yes"},          EXIT_ARGUMENT, r"-rd shield=yes is not 0 or 1"),
+}
+
+CAPACITOR_DRAWS = {
+    "capacitors_base":                  {},
+    "capacitors_narrowest_plates":      {"w": 2.4, "l": 2.4},
+    "capacitors_largest_plate":         {"w": 75, "l": 75, "units": 1, "pattern": "interdigitated", "dummies": "none"},
+    "capacitors_widest_plate":          {"w": 1000, "l": 5.625, "units": 1, "pattern": "interdigitated", "dummies": "none"},
+    "capacitors_one_unit":              {"units": 1, "pattern": "interdigitated"},
+    "capacitors_shielded_unit_dummies": {"shield": 1, "dummies": "unit"},
+}
+
 # ----------------------------------------------------------------------------
 # Refused sizes
 # ----------------------------------------------------------------------------
@@ -126,6 +164,12 @@ def resistor_runs(tmp_path_factory):
     return draw_cases(tmp_path_factory.mktemp("resistor_refusals"), RESISTORS, changes)
 
 
+@pytest.fixture(scope="module")
+def capacitor_runs(tmp_path_factory):
+    changes = {**{case: change for case, (change, *_) in CAPACITOR_REFUSALS.items()}, **CAPACITOR_DRAWS}
+    return draw_cases(tmp_path_factory.mktemp("capacitor_refusals"), CAPACITORS, changes)
+
+
 @pytest.mark.parametrize("case", REFUSALS)
 def test_mirror_refuses(refusals, case):
     _, status, message = REFUSALS[case]
@@ -147,6 +191,24 @@ def test_resistors_draw(resistor_runs, case):
     result, gds = resistor_runs[case]
     assert result.returncode == 0, tail(result)
     assert gds.is_file()
+
+
+@pytest.mark.parametrize("case", CAPACITOR_REFUSALS)
+def test_capacitors_refuse(capacitor_runs, case):
+    _, status, message = CAPACITOR_REFUSALS[case]
+    assert_refused(*capacitor_runs[case], message, status)
+
+
+@pytest.mark.parametrize("case", CAPACITOR_DRAWS)
+def test_capacitors_draw(capacitor_runs, case):
+    result, gds = capacitor_runs[case]
+    assert result.returncode == 0, tail(result)
+    assert gds.is_file()
+
+    settings = {**CAPACITORS, **CAPACITOR_DRAWS[case]}
+    layout = db.Layout()
+    layout.read(str(gds))
+    assert plate_count(layout, layout.cell(case)) == plates_drawn(settings)
 
 
 def test_pair_base_draws(pair_refusals):
@@ -194,6 +256,149 @@ def test_resistor_wells_keep_apart(name):
         assert not region.is_empty(), device
         widest = max(min(polygon.bbox().width(), polygon.bbox().height()) for polygon in region.each()) / step
         assert widest < 2.99, f"well of {device.upper()} is {widest} um wide"
+
+
+# ----------------------------------------------------------------------------
+# Capacitor arrays
+# ----------------------------------------------------------------------------
+CAPACITOR_CELLS = [name for name, entry in sizing.ALL.items() if entry["primitive"] == "capacitor_array"]
+BUSES = (("TopMetal1", "TA"), ("TopMetal1", "TB"), ("Metal5", "BA"), ("Metal5", "BB"))
+
+
+def layer_region(layout, cell, key, flat=True):
+    index = layout.layer(*kit.layer(key))
+    shapes = cell.begin_shapes_rec(index) if flat else cell.shapes(index)
+    return db.Region(shapes).merged()
+
+
+def plate_count(layout, cell):
+    return layer_region(layout, cell, "MIM.drawing").count()
+
+
+def plates_drawn(entry):
+    return 2 * entry["units"] + (2 if entry["dummies"] in ("strip", "unit") else 0)
+
+
+def pin(layout, cell, metal, text):
+    """Pin box on METAL of the label TEXT in CELL itself."""
+    labels = [shape.text for shape in cell.shapes(layout.layer(*kit.layer(f"{metal}.text"))).each() if shape.is_text() and shape.text.string == text]
+    assert len(labels) == 1, f"{cell.name} has {len(labels)} labels {text} on {metal}"
+    point = labels[0].trans.disp
+    boxes = [shape.box for shape in cell.shapes(layout.layer(*kit.layer(f"{metal}.pin"))).each() if shape.is_box() and shape.box.contains(point)]
+    assert len(boxes) == 1, f"{cell.name} has {len(boxes)} {metal} pin boxes under {text}"
+    return boxes[0]
+
+
+def bus(layout, cell, metal, text):
+    """Extent of the bus under the pin TEXT, drawn in CELL itself."""
+    band = pin(layout, cell, metal, text)
+    drawn = layer_region(layout, cell, f"{metal}.drawing", flat=False)
+    row = drawn & db.Region(db.Box(drawn.bbox().left, band.bottom, drawn.bbox().right, band.top))
+    found = [polygon.bbox() for polygon in row.each() if polygon.bbox().overlaps(band)]
+    assert len(found) == 1, f"{cell.name}: no single {metal} bus under {text}"
+    return found[0]
+
+
+def plates_on(layout, cell, metal, text):
+    """MIM plates whose METAL plate is joined to the pin TEXT."""
+    band = pin(layout, cell, metal, text)
+    net = layer_region(layout, cell, f"{metal}.drawing").interacting(db.Region(band))
+    assert net.count() == 1, f"{cell.name}: {metal} under {text} is {net.count()} shapes"
+    return sorted(polygon.bbox() for polygon in layer_region(layout, cell, "MIM.drawing").interacting(net).each())
+
+
+def bus_lengths(layout, cell):
+    return {text: bus(layout, cell, metal, text).width() for metal, text in BUSES}
+
+
+def capacitor_plates(layout, cell, units):
+    """MIM plates of A and B, each found from both of its pins."""
+    plates = {}
+    for device in ("A", "B"):
+        top = plates_on(layout, cell, "TopMetal1", f"T{device}")
+        assert plates_on(layout, cell, "Metal5", f"B{device}") == top, f"{cell.name}: plates of T{device} and B{device} differ"
+        assert len(top) == units, f"{cell.name}: {len(top)} plates on T{device}, expected {units}"
+        plates[device] = top
+    assert not set(plates["A"]) & set(plates["B"]), f"{cell.name}: a plate is on both capacitors"
+    return plates
+
+
+def centroid_gap(plates):
+    """Distance in dbu between the centroids of the plates of A and of B."""
+    centres = [sum(box.center().x for box in plates[device]) / len(plates[device]) for device in ("A", "B")]
+    return abs(centres[0] - centres[1])
+
+
+def built_capacitor(name):
+    gds = GDS / f"{name}.gds"
+    assert gds.is_file(), f"{gds.relative_to(ROOT)} is missing: run make layouts"
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(name)
+    assert cell is not None, f"no {name} cell in {gds.name}"
+    return layout, cell
+
+
+@pytest.mark.parametrize("name", CAPACITOR_CELLS)
+def test_capacitor_plate_count(name):
+    layout, cell = built_capacitor(name)
+    assert plate_count(layout, cell) == plates_drawn(sizing.entry(name))
+
+
+@pytest.mark.parametrize("name", CAPACITOR_CELLS)
+def test_capacitor_buses_equal(name):
+    lengths = bus_lengths(*built_capacitor(name))
+    assert min(lengths.values()) > 0, lengths
+    assert lengths["TA"] == lengths["TB"] and lengths["BA"] == lengths["BB"], f"{name}: bus lengths {lengths} dbu"
+
+
+@pytest.mark.parametrize("name", CAPACITOR_CELLS)
+def test_capacitor_plates_and_centroids(name):
+    entry = sizing.entry(name)
+    layout, cell = built_capacitor(name)
+    plates = capacitor_plates(layout, cell, entry["units"])
+    if entry["pattern"] == "common_centroid":
+        step = kit.rule("grid") / layout.dbu
+        assert centroid_gap(plates) <= step, f"{name}: centroids of A and B {centroid_gap(plates)} dbu apart"
+
+
+# Faults planted in the signed-off array, ABBA, to show that the checks
+# above catch them. A's buses end under its own outer straps, so A's are
+# lengthened and B's shortened.
+@pytest.mark.parametrize("metal, text, change", [
+    ("TopMetal1", "TA", 1), ("TopMetal1", "TB", -1), ("Metal5", "BA", 1), ("Metal5", "BB", -1),
+])
+def test_unequal_bus_is_caught(metal, text, change):
+    layout, cell = built_capacitor("capacitor_array")
+    before = bus_lengths(layout, cell)
+    step = round(kit.rule("grid") / layout.dbu)
+    found = bus(layout, cell, metal, text)
+    index = layout.layer(*kit.layer(f"{metal}.drawing"))
+    end = db.Box(found.right - step, found.bottom, found.right, found.top).moved(step if change > 0 else 0, 0)
+    drawn = db.Region(cell.shapes(index))
+    drawn = drawn + db.Region(end) if change > 0 else drawn - db.Region(end)
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(drawn)
+
+    after = bus_lengths(layout, cell)
+    assert after[text] == before[text] + change * step
+    assert after["TA"] != after["TB"] or after["BA"] != after["BB"]
+
+
+@pytest.mark.parametrize("steps, kept", [(2, True), (4, False), (-4, False)])
+def test_moved_plate_about_one_grid_step(steps, kept):
+    # Moving one of the two plates of A by n steps moves its centroid by n/2.
+    layout, cell = built_capacitor("capacitor_array")
+    step = round(kit.rule("grid") / layout.dbu)
+    outer = capacitor_plates(layout, cell, 2)["A"][-1]
+    mim = layout.layer(*kit.layer("MIM.drawing"))
+    moved = [instance for instance in cell.each_inst() if instance.bbox_per_layer(mim) == outer]
+    assert len(moved) == 1
+    moved[0].transform(db.Trans(steps * step, 0))
+
+    gap = centroid_gap(capacitor_plates(layout, cell, 2))
+    assert gap == abs(steps) * step / 2
+    assert (gap <= step) == kept
 
 
 # ----------------------------------------------------------------------------

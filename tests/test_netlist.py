@@ -2,6 +2,8 @@
 # test_netlist.py   netlists of the signed-off cells
 # ----------------------------------------------------------------------------
 
+import dataclasses
+import math
 import os
 import re
 import shutil
@@ -19,6 +21,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
 
 SUFFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+
+CAPACITOR = "cap_cmim"
 
 # writers by header line, with the command options that select them
 WRITERS = {hdl.HEADER: hdl, plain.HEADER: plain}
@@ -94,6 +98,8 @@ def expected(name):
         return expected_pair(spec)
     if spec["primitive"] == "resistor_pair":
         return expected_resistors(spec)
+    if spec["primitive"] == "capacitor_array":
+        return expected_capacitors(spec)
     raise AssertionError(f"no expected devices for cell {name}")
 
 
@@ -115,6 +121,21 @@ def expected_resistors(spec):
                 "m":     1,
             }
     return found
+
+
+def expected_capacitors(spec):
+    # one device per plate, top plate first, and no dummies
+    return {
+        f"x{name}{number}": {
+            "nodes": [f"T{name.upper()}", f"B{name.upper()}"],
+            "model": CAPACITOR,
+            "w":     spec["w"] * 1e-6,
+            "l":     spec["l"] * 1e-6,
+            "m":     1,
+        }
+        for name in ("a", "b")
+        for number in range(1, spec["units"] + 1)
+    }
 
 
 def expected_mirror(spec):
@@ -196,7 +217,7 @@ def test_header_and_contents(name):
     writer = WRITERS[header(name)]
     assert text == writer.spice(writer.cell(name)), f"cells/{name}.spice differs from what {writer.__name__} writes"
 
-    models = {entry["model"] for entry in [*sizing.FLAVOURS.values(), *sizing.RESISTORS.values()]}
+    models = {entry["model"] for entry in [*sizing.FLAVOURS.values(), *sizing.RESISTORS.values()]} | {CAPACITOR}
     for line in statements(text)[1:-1]:
         assert line[0].lower() == "x", f"element that is not a kit subcircuit: {line}"
     for label, found in read(text)[2].items():
@@ -277,6 +298,37 @@ def test_wrong_kit():
     for name in sizing.ALL:
         with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):
             hdl.cell(name, kit_name="nokit")
+
+
+CAPACITOR_REFUSALS = {
+    "no units":           ((5.0, 5.0, 0),       {},                            kit.SizeError, r"units per capacitor must be a whole number of at least 1, not 0"),
+    "fractional units":   ((5.0, 5.0, 1.5),     {"pattern": "interdigitated"}, kit.SizeError, r"units per capacitor must be a whole number of at least 1, not 1\.5"),
+    "odd units centroid": ((5.0, 5.0, 3),       {},                            kit.SizeError, r"an odd number of units per capacitor \(3\) has no common centroid"),
+    "unknown pattern":    ((5.0, 5.0, 2),       {"pattern": "spiral"},         kit.SizeError, r"unknown capacitor pattern 'spiral'"),
+    "w under kit":        ((1.135, 5.0, 2),     {},                            kit.SizeError, r"cap_cmim: w = 1\.135 um is outside the kit's 1\.14 to 1000(\.0)? um"),
+    "l over kit":         ((5.62, 1000.005, 2), {},                            kit.SizeError, r"cap_cmim: l = 1000\.005 um is outside the kit's 1\.14 to 1000(\.0)? um"),
+    "area under kit":     ((1.14, 1.14, 2),     {},                            kit.SizeError, r"cap_cmim: 1\.2996 um2 is outside the kit's MIM area of 1\.3"),
+    "area over kit":      ((75.0, 75.005, 2),   {},                            kit.SizeError, r"cap_cmim: 5625\.38 um2 is outside the kit's MIM area"),
+    "plate under metal":  ((2.395, 5.0, 2),     {},                            kit.SizeError, r"cap_cmim: w = 2\.395 um gets a TopMetal1 plate of 1\.26 um"),
+    "unknown dummies":    ((5.0, 5.0, 2),       {"dummies": "ring"},           kit.SizeError, r"unknown dummy kind 'ring'"),
+    "nokit":              ((5.0, 5.0, 2),       {"kit_name": "nokit"},         kit.KitError,  r"unknown kit 'nokit'"),
+}
+
+
+@pytest.mark.parametrize("writer", ["hdl", "plain"])
+@pytest.mark.parametrize("case", CAPACITOR_REFUSALS)
+def test_capacitor_refusals(writer, case):
+    args, kwargs, error, message = CAPACITOR_REFUSALS[case]
+    module = hdl if writer == "hdl" else plain
+    with pytest.raises(error, match=message):
+        module.capacitor_array(*args, **kwargs)
+
+
+@pytest.mark.parametrize("writer", ["hdl", "plain"])
+def test_capacitor_sizes_at_kit_limits(writer):
+    module = hdl if writer == "hdl" else plain
+    for w, l in ((2.4, 2.4), (75.0, 75.0), (1000.0, 5.625)):
+        module.capacitor_array(w, l, 2)
 
 
 # ----------------------------------------------------------------------------
@@ -370,7 +422,7 @@ def operating_point(name, folder):
     return values
 
 
-@pytest.mark.parametrize("name", sizing.CELLS)
+@pytest.mark.parametrize("name", [name for name, entry in sizing.CELLS.items() if entry["primitive"] != "capacitor_array"])
 def test_operating_point(name, tmp_path):
     values = operating_point(name, tmp_path)
 
@@ -393,6 +445,148 @@ def test_operating_point(name, tmp_path):
         assert abs(values["iwa"]) < 1e-12, values
     else:
         raise AssertionError(f"no operating-point check for cell {name}")
+
+
+# ----------------------------------------------------------------------------
+# Small-signal capacitance in ngspice
+# ----------------------------------------------------------------------------
+CAPACITOR_CELLS     = [name for name, entry in sizing.CELLS.items() if entry["primitive"] == "capacitor_array"]
+FREQUENCY           = 10e3      # Hz
+CAPACITOR_TOLERANCE = 0.005
+
+# Each top plate is driven alone, so that a plate wired to the other
+# capacitor shows in the current of the held bottom plate.
+SMALL_SIGNAL = """\
+VTA ta 0 dc 0 ac 1
+VBA ba 0 dc 0 ac 0
+VTB tb 0 dc 0 ac 0
+VBB bb 0 dc 0 ac 0
+VSS vss 0 0
+X1 ta ba tb bb vss {name}
+.control
+set num_threads=1
+ac lin 1 {frequency} {frequency}
+let ca = imag(i(vba)) / (2 * pi * {frequency})
+print ca
+alter @vta[acmag] = 0
+alter @vtb[acmag] = 1
+ac lin 1 {frequency} {frequency}
+let cb = imag(i(vbb)) / (2 * pi * {frequency})
+print cb
+.endc
+.end
+"""
+
+
+def capacitor_card():
+    """cap_carea of cap_typ in F/um2 and CJSW of cmim_core in F/um."""
+    models = kit.path("models")
+    corners = (models / "cornerCAP.lib").read_text()
+    section = re.search(r"^\.LIB cap_typ\s*$(.*?)^\.ENDL cap_typ\b", corners, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    assert section, "no corner cap_typ in cornerCAP.lib"
+    area = re.search(r"^\.param\s+cap_carea\s*=\s*(\S+)\s*$", section.group(1), re.MULTILINE | re.IGNORECASE)
+    assert area, "cap_typ sets no cap_carea"
+
+    model = re.search(r"^\.model\s+cmim_core\s+C\s*\((.*)\)", (models / "capacitors_mod.lib").read_text(), re.MULTILINE | re.IGNORECASE)
+    assert model, "no model cmim_core in capacitors_mod.lib"
+    assert re.search(r"\bCJ\s*=\s*cap_carea\b", model.group(1), re.IGNORECASE), model.group(0)
+    sidewall = re.search(r"\bCJSW\s*=\s*(\S+?)[\s)]", model.group(1) + " ", re.IGNORECASE)
+    assert sidewall, f"cmim_core sets no CJSW: {model.group(0)}"
+    return float(area.group(1)), float(sidewall.group(1))
+
+
+def hand_capacitance(spec):
+    area, sidewall = capacitor_card()
+    w, l = spec["w"], spec["l"]
+    return spec["units"] * (area * w * l + sidewall * 2 * (w + l))
+
+
+def small_signal(name, text, folder):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit.path("spiceinit"), folder / ".spiceinit")
+    (folder / "cell.spice").write_text(text)
+    deck = "\n".join([
+        f"* {name} small-signal capacitance",
+        ".include cell.spice",
+        ".lib cornerCAP.lib cap_typ",
+        ".option seed=1",
+        SMALL_SIGNAL.format(name=name, frequency=f"{FREQUENCY:g}"),
+    ])
+    (folder / "deck.spice").write_text(deck)
+
+    environment = dict(os.environ, PDK=kit.KIT, PDK_ROOT=str(kit.root().parent))
+    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=environment, capture_output=True, text=True, timeout=60)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    return capacitances(output)
+
+
+def capacitances(output):
+    values = {}
+    for label in ("ca", "cb"):
+        found = re.findall(rf"^{label} = (\S+)\s*$", output, re.MULTILINE)
+        assert len(found) == 1, f"{len(found)} lines of {label} in ngspice output:\n{output}"
+        try:
+            values[label] = float(found[0])
+        except ValueError:
+            raise AssertionError(f"{label} = {found[0]!r} is not a number") from None
+        assert math.isfinite(values[label]), f"{label} = {found[0]}"
+    return values
+
+
+def capacitance_errors(values, spec):
+    hand = hand_capacitance(spec)
+    return [
+        f"{label} {value * 1e15:.3f} fF, hand value {hand * 1e15:.3f} fF"
+        for label, value in values.items()
+        if abs(value / hand - 1) > CAPACITOR_TOLERANCE
+    ]
+
+
+@pytest.mark.parametrize("name", CAPACITOR_CELLS)
+def test_small_signal_capacitance(name, tmp_path):
+    values = small_signal(name, (CELLS / f"{name}.spice").read_text(), tmp_path)
+    assert capacitance_errors(values, sizing.entry(name)) == []
+
+
+def planted(name, change):
+    found = plain.cell(name)
+    return plain.spice(dataclasses.replace(found, devices=tuple(change(device) for device in found.devices)))
+
+
+# Faults planted in a netlist of the plain writer, to show that the check
+# above catches them. Two units each, so one unit 1.2 % longer moves its
+# capacitor by 0.6 % and one 0.8 % longer by 0.4 %.
+CAPACITOR_FAULTS = {
+    "doubled":        (lambda device: dataclasses.replace(device, w=2 * device.w) if device.name == "xa1" else device, ["ca"]),
+    "swapped":        (lambda device: dataclasses.replace(device, nodes=("TB", "BB")) if device.name == "xa2" else device, ["ca", "cb"]),
+    "past tolerance": (lambda device: dataclasses.replace(device, l=device.l * 1.012) if device.name == "xb1" else device, ["cb"]),
+    "within":         (lambda device: dataclasses.replace(device, l=device.l * 1.008) if device.name == "xb1" else device, []),
+}
+
+
+@pytest.mark.parametrize("fault", CAPACITOR_FAULTS)
+def test_capacitance_fault_is_caught(fault, tmp_path):
+    change, wrong = CAPACITOR_FAULTS[fault]
+    values = small_signal("capacitor_array", planted("capacitor_array", change), tmp_path)
+    errors = capacitance_errors(values, sizing.entry("capacitor_array"))
+    assert [error.split()[0] for error in errors] == wrong, errors
+
+
+GARBLED_CAPACITANCES = {
+    "missing":   "ca = 6.009e-13\n",
+    "twice":     "ca = 6.009e-13\ncb = 6.009e-13\ncb = 6.009e-13\n",
+    "letter":    "ca = 6.0O9e-13\ncb = 6.009e-13\n",
+    "nan":       "ca = nan\ncb = 6.009e-13\n",
+    "empty":     "ca = \ncb = 6.009e-13\n",
+}
+
+
+@pytest.mark.parametrize("case", GARBLED_CAPACITANCES)
+def test_garbled_capacitance_fails(case):
+    with pytest.raises(AssertionError):
+        capacitances(GARBLED_CAPACITANCES[case])
 
 
 # ----------------------------------------------------------------------------

@@ -17,6 +17,8 @@ REPOSITORY = Path(__file__).resolve().parents[1]
 
 MIRROR_PARTS = ["current_mirror_guard_ring", "current_mirror_dummy_left", "current_mirror_dummy_right"]
 PAIR_PARTS   = ["differential_pair_guard_ring", "differential_pair_dummy_left", "differential_pair_dummy_right"]
+CAPACITOR_PARTS = ["capacitor_array_guard_ring", "capacitor_array_dummy_left", "capacitor_array_dummy_right"]
+BUILT = REPOSITORY / "build" / "gds"
 
 
 # ----------------------------------------------------------------------------
@@ -180,10 +182,89 @@ def test_pair_without_dummies_promises_ring_only(tmp_path, capsys):
 
 @pytest.mark.parametrize("name", [name for name, entry in sizing.ALL.items() if "dummies" in entry])
 def test_promised_dummies_follow_sizes(name):
+    # a count for transistors and resistors, a kind for capacitor arrays
     entry = sizing.entry(name)
     dummies = {"dummy_left", "dummy_right"} & set(entry["parts"])
-    assert dummies == ({"dummy_left", "dummy_right"} if entry["dummies"] else set())
+    drawn = entry["dummies"] not in (0, "none")
+    assert dummies == ({"dummy_left", "dummy_right"} if drawn else set())
     assert "guard_ring" in entry["parts"]
+
+
+# ----------------------------------------------------------------------------
+# Capacitor arrays
+# ----------------------------------------------------------------------------
+def test_capacitor_parts_present_pass(tmp_path, capsys):
+    path = draw_cell(tmp_path / "capacitor_array.gds", "capacitor_array", CAPACITOR_PARTS)
+    assert parts.main([str(path)]) == parts.EXIT_PASS
+    assert capsys.readouterr().out.strip() == "capacitor_array: parts ok (guard_ring, dummy_left, dummy_right)"
+
+
+@pytest.mark.parametrize("missing", CAPACITOR_PARTS)
+def test_capacitor_missing_part_is_named(tmp_path, capsys, missing):
+    children = [name for name in CAPACITOR_PARTS if name != missing]
+    path = draw_cell(tmp_path / "capacitor_array.gds", "capacitor_array", children)
+    assert parts.main([str(path)]) == parts.EXIT_FAIL
+    assert capsys.readouterr().out.strip() == f"capacitor_array: missing part {missing}"
+
+
+def test_capacitor_dummy_under_cell_name_of_pcell_fails(tmp_path):
+    # the dummy plates are cmim PCells, which must not stand in for the part
+    path = draw_cell(tmp_path / "capacitor_array.gds", "capacitor_array", [*CAPACITOR_PARTS[:2], "cmim"])
+    assert parts.missing_parts(path) == ["capacitor_array_dummy_right"]
+
+
+def test_shielded_capacitors_need_shield(tmp_path, capsys):
+    name = "caps_shielded_four_units"
+    assert "shield" in sizing.entry(name)["parts"] and sizing.entry(name)["shield"]
+    promised = [f"{name}_{part}" for part in sizing.entry(name)["parts"]]
+    path = draw_cell(tmp_path / f"{name}.gds", name, promised)
+    assert parts.main([str(path)]) == parts.EXIT_PASS
+    assert capsys.readouterr().out.strip() == f"{name}: parts ok (guard_ring, dummy_left, dummy_right, shield)"
+
+    unshielded = [part for part in promised if part != f"{name}_shield"]
+    path = draw_cell(tmp_path / f"{name}.gds", name, unshielded)
+    assert parts.missing_parts(path) == [f"{name}_shield"]
+
+    path = draw_cell(tmp_path / f"{name}.gds", name, promised, empty=[f"{name}_shield"])
+    assert parts.main([str(path)]) == parts.EXIT_FAIL
+    assert capsys.readouterr().out.strip() == f"{name}: missing part {name}_shield (empty)"
+
+
+@pytest.mark.parametrize("name", [name for name, entry in sizing.ALL.items() if entry["primitive"] == "capacitor_array"])
+def test_shield_promised_where_drawn(name):
+    entry = sizing.entry(name)
+    assert ("shield" in entry["parts"]) == entry["shield"]
+
+
+@pytest.mark.parametrize("name", ["caps_no_dummies", "caps_simple_pair"])
+def test_capacitors_without_dummies_promise_ring_only(tmp_path, capsys, name):
+    assert sizing.entry(name)["dummies"] == "none"
+    assert sizing.entry(name)["parts"] == ["guard_ring"]
+    path = draw_cell(tmp_path / f"{name}.gds", name, [f"{name}_guard_ring"])
+    assert parts.main([str(path)]) == parts.EXIT_PASS
+    assert capsys.readouterr().out.strip() == f"{name}: parts ok (guard_ring)"
+
+    path = draw_cell(tmp_path / f"{name}.gds", name, [f"{name}_dummy_left", f"{name}_dummy_right", f"{name}_shield"])
+    assert parts.missing_parts(path) == [f"{name}_guard_ring"]
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_built_capacitor_array_without_dummy(tmp_path, side):
+    built = BUILT / "capacitor_array.gds"
+    assert built.is_file(), f"{built} is missing: run make layouts"
+    assert parts.missing_parts(built) == []
+
+    layout = db.Layout()
+    layout.read(str(built))
+    top = layout.cell("capacitor_array")
+    dummy = layout.cell(f"capacitor_array_dummy_{side}")
+    placed = [instance for instance in top.each_inst() if instance.cell_index == dummy.cell_index()]
+    assert len(placed) == 1
+    placed[0].delete()
+    dummy.delete()
+    path = tmp_path / "capacitor_array.gds"
+    layout.write(str(path))
+    assert parts.missing_parts(path) == [f"capacitor_array_dummy_{side}"]
 
 
 # ----------------------------------------------------------------------------

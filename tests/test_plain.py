@@ -18,6 +18,8 @@ ROOT = Path(__file__).resolve().parents[1]
 
 GUARD = sizing.CELLS["guard_rings"]["devices"]
 
+CAPACITOR_CELLS = [name for name, entry in sizing.ALL.items() if entry["primitive"] == "capacitor_array"]
+
 
 # ----------------------------------------------------------------------------
 # Helpers
@@ -45,9 +47,15 @@ def fingers(text):
 
 
 def merged(devices):
-    """Devices left once Netgen joins the series segments of one resistor on one bulk."""
+    """Devices left once Netgen joins the series segments of one resistor on one
+    bulk and the parallel plates of one capacitor."""
     runs = 0
+    plates = set()
     for number, device in enumerate(devices):
+        if isinstance(device, plain.Capacitor):
+            runs += device.nodes not in plates
+            plates.add(device.nodes)
+            continue
         previous = devices[number - 1] if number else None
         joined = (
             isinstance(device, plain.Resistor) and isinstance(previous, plain.Resistor)
@@ -55,6 +63,19 @@ def merged(devices):
         )
         runs += not joined
     return runs
+
+
+def plates(text):
+    """Nodes, w, l and m of every cap_cmim by instance name."""
+    found = {}
+    for statement in text.replace("\n+", " ").splitlines():
+        fields = statement.split()
+        positional = [field for field in fields if "=" not in field]
+        if len(positional) < 2 or not positional[0].lower().startswith("x") or positional[-1] != plain.CAPACITOR:
+            continue
+        values = {key: value.strip("'\"") for key, value in (field.split("=", 1) for field in fields if "=" in field)}
+        found[positional[0].lower()] = (tuple(positional[1:-1]), values["w"], values["l"], values["m"])
+    return found
 
 
 def refusal(generator, args, kwargs):
@@ -122,6 +143,16 @@ REFUSALS = {
     "resistors w under kit":    ("resistor_pair", ("rsil", 0.495, 4.0, 8), {}),
     "resistors fraction over":  ("resistor_pair", ("rsil", 0.5, 4.0, 8), {"well_fraction": 1.01}),
     "resistors odd centroid":   ("resistor_pair", ("rppd", 0.5, 4.0, 6), {"pattern": "common_centroid"}),
+    "capacitors no units":      ("capacitor_array", (5.0, 5.0, 0), {}),
+    "capacitors half unit":     ("capacitor_array", (5.0, 5.0, 1.5), {"pattern": "interdigitated"}),
+    "capacitors odd centroid":  ("capacitor_array", (5.0, 5.0, 3), {}),
+    "capacitors pattern":       ("capacitor_array", (5.0, 5.0, 2), {"pattern": "spiral"}),
+    "capacitors w under kit":   ("capacitor_array", (1.135, 5.0, 2), {}),
+    "capacitors l over kit":    ("capacitor_array", (5.62, 1000.005, 2), {}),
+    "capacitors off grid":      ("capacitor_array", (5.0, 5.002, 2), {}),
+    "capacitors area under":    ("capacitor_array", (1.14, 1.14, 2), {}),
+    "capacitors area over":     ("capacitor_array", (75.0, 75.005, 2), {}),
+    "capacitors nokit":         ("capacitor_array", (5.0, 5.0, 2), {"kit_name": "nokit"}),
 }
 
 
@@ -130,6 +161,15 @@ def test_refuses_what_hdl21_refuses(case):
     generator, args, kwargs = REFUSALS[case]
     expected = refusal(getattr(hdl, generator), args, kwargs)
     assert refusal(getattr(plain, generator), args, kwargs) == expected
+
+
+@pytest.mark.parametrize("name", CAPACITOR_CELLS)
+def test_capacitor_plates_as_hdl21(name):
+    # Netgen compares the summed area and perimeter of parallel plates, so
+    # the size of every plate is compared here.
+    found = plates(plain.spice(plain.cell(name)))
+    assert len(found) == 2 * sizing.entry(name)["units"]
+    assert found == plates(hdl.spice(hdl.cell(name)))
 
 
 @pytest.mark.parametrize("name", sizing.ALL)
@@ -155,7 +195,14 @@ def test_wider_device_fails(name, tmp_path):
     first, _ = write_both(name, tmp_path)
     found = plain.cell(name)
     changed = dataclasses.replace(found.devices[0], w=found.devices[0].w * 1.03)
-    second = write_changed(dataclasses.replace(found, devices=(changed, *found.devices[1:])), tmp_path)
+
+    # Netgen adds up the areas of parallel plates before it compares them,
+    # so every plate of a capacitor is widened.
+    wider = {found.devices[0]}
+    if isinstance(changed, plain.Capacitor):
+        wider = {device for device in found.devices if device.nodes == changed.nodes}
+    devices = tuple(dataclasses.replace(device, w=device.w * 1.03) if device in wider else device for device in found.devices)
+    second = write_changed(dataclasses.replace(found, devices=devices), tmp_path)
 
     # A wider resistor segment no longer merges in series with its
     # neighbour, so Netgen may see a different device count instead.
@@ -177,6 +224,26 @@ def test_width_about_the_kit_tolerance(factor, matches, tmp_path):
     else:
         with pytest.raises(compare.Mismatch, match="Property errors were found"):
             compare.netlists(first, second, "differential_pair")
+
+
+# One of four plates 3 % wider adds 0.75 % to the summed area, inside the
+# 1 % that the kit's setup allows, so only the plate comparison catches it.
+@pytest.mark.parametrize("count, matches", [(1, True), (2, False), (4, False)])
+def test_plate_width_about_the_kit_tolerance(count, matches, tmp_path):
+    name = "caps_shielded_four_units"
+    assert sizing.entry(name)["units"] == 4
+    first, _ = write_both(name, tmp_path)
+    found = plain.cell(name)
+    wider = {f"xa{number}" for number in range(1, count + 1)}
+    devices = tuple(dataclasses.replace(device, w=device.w * 1.03) if device.name in wider else device for device in found.devices)
+    second = write_changed(dataclasses.replace(found, devices=devices), tmp_path)
+
+    assert plates(second.read_text()) != plates(first.read_text())
+    if matches:
+        compare.netlists(first, second, name)
+    else:
+        with pytest.raises(compare.Mismatch, match="Property errors were found"):
+            compare.netlists(first, second, name)
 
 
 @pytest.mark.parametrize("name", sizing.ALL)

@@ -168,6 +168,15 @@ def resistor_segments(segments, kind, dummies, fraction):
 # ----------------------------------------------------------------------------
 # Capacitor array
 # ----------------------------------------------------------------------------
+CAPACITOR_DUMMIES = ("strip", "unit", "none")
+
+
+def capacitor_dummies(kind):
+    if kind not in CAPACITOR_DUMMIES:
+        raise kit.SizeError(f"unknown dummy kind '{kind}': use {', '.join(CAPACITOR_DUMMIES)}")
+    return kind
+
+
 def capacitor_units(units, kind):
     """Order of the plates of capacitors A and B along the row."""
     if kind not in PAIR_PATTERNS:

@@ -4,11 +4,10 @@
 import pya
 
 from .. import kit, sizing
-from .arrangement import capacitor_units
+from .arrangement import capacitor_dummies, capacitor_units
 from .draw import Canvas, grid, snap_up
 from .guard_ring import ring
 
-DUMMY_KINDS = ("strip", "unit", "none")
 BUS_METAL5  = 1.0           # width of the bottom-plate buses
 
 
@@ -86,11 +85,11 @@ def draw(layout, name, w, l, units, pattern="common_centroid", dummies="strip", 
     and bottom plates on a Metal5 bus, and those of B below it. Dummies at
     the row ends have both plates on the ptap ring (VSS).
     """
+    kit.check_capacitor(w, l)
     order = capacitor_units(units, pattern)
+    capacitor_dummies(dummies)
     if ring_kind != "ptap":
         raise kit.SizeError(f"a capacitor array sits on the substrate and needs a ptap ring, not {ring_kind}")
-    if dummies not in DUMMY_KINDS:
-        raise kit.SizeError(f"unknown dummy kind '{dummies}': use {', '.join(DUMMY_KINDS)}")
     unit = Plate(layout, w, l)
     end = None
     if dummies == "strip":

@@ -175,6 +175,7 @@ def capacitor_array(w, l, units, pattern="common_centroid", dummies="strip", nam
     kit.entry(kit_name)
     kit.check_capacitor(w, l, kit_name)
     arrangement.capacitor_units(units, pattern)
+    arrangement.capacitor_dummies(dummies)
 
     # The dummies have both plates on VSS and stay out of the schematic,
     # because the sign-off LVS drops them. The top plate comes first.

@@ -149,6 +149,7 @@ def capacitor_array(w, l, units, pattern="common_centroid", dummies="strip", nam
     kit.entry(kit_name)
     kit.check_capacitor(w, l, kit_name)
     arrangement.capacitor_units(units, pattern)
+    arrangement.capacitor_dummies(dummies)
 
     # dummies are not in the schematic, and the top plate comes first
     devices = [

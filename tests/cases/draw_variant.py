@@ -8,7 +8,9 @@
 # or with -rd kind=pair and -rd pattern=common_centroid|interdigitated
 # in place of ratio, rows and cascode, or with -rd kind=resistors
 # -rd resistor=rsil -rd w=0.5 -rd l=4 -rd segments=8 -rd pattern=...
-# -rd dummies=1 -rd well_fraction=0.5 -rd ring=ptap.
+# -rd dummies=1 -rd well_fraction=0.5 -rd ring=ptap, or with
+# -rd kind=capacitors -rd w=5 -rd l=5 -rd units=2 -rd pattern=...
+# -rd dummies=strip|unit|none -rd strip=2.4 -rd shield=0|1 -rd ring=ptap,
 # with KLAYOUT_PATH set to the kit's klayout folder. Exit 3 means the
 # generator or the kit refused the sizes, 2 a bad argument, 1 a crash.
 import sys
@@ -21,13 +23,13 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from tafloc import kit  # noqa: E402
-from tafloc.layout import current_mirror, differential_pair, resistor_pair  # noqa: E402
+from tafloc.layout import capacitor_array, current_mirror, differential_pair, resistor_pair  # noqa: E402
 
 EXIT_ARGUMENT = 2
 EXIT_REFUSED  = 3
 EXIT_CRASH    = 1
 
-KINDS = ("mirror", "pair", "resistors")
+KINDS = ("mirror", "pair", "resistors", "capacitors")
 
 
 # ----------------------------------------------------------------------------
@@ -61,6 +63,13 @@ def whole(key, default=None, required=False):
         return int(text)
     except (TypeError, ValueError):
         raise ArgumentError(f"-rd {key}={text} is not a whole number") from None
+
+
+def flag(key, default="0"):
+    text = setting(key, default)
+    if text not in ("0", "1"):
+        raise ArgumentError(f"-rd {key}={text} is not 0 or 1")
+    return text == "1"
 
 
 # ----------------------------------------------------------------------------
@@ -111,7 +120,22 @@ def draw_resistors(layout, cell_name):
     )
 
 
-DRAWERS = {"mirror": draw_mirror, "pair": draw_pair, "resistors": draw_resistors}
+def draw_capacitors(layout, cell_name):
+    return capacitor_array.draw(
+        layout, cell_name,
+        number("w", required=True),
+        number("l", required=True),
+        number("units", required=True),
+        pattern=setting("pattern", "common_centroid"),
+        dummies=setting("dummies", "strip"),
+        strip=number("strip", 2.4),
+        shield=flag("shield"),
+        ring_kind=setting("ring", "ptap"),
+        ring_width=number("ring_width", 1.0),
+    )
+
+
+DRAWERS = {"mirror": draw_mirror, "pair": draw_pair, "resistors": draw_resistors, "capacitors": draw_capacitors}
 
 
 def main():
