@@ -1,11 +1,19 @@
 # ----------------------------------------------------------------------------
 # bench_runs.py   ngspice runs of a bench deck as signoff gives it
 # ----------------------------------------------------------------------------
+import math
 import os
+import re
 import shutil
 import subprocess
 
 from tafloc import kit
+
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+
+class BenchError(Exception):
+    pass
 
 
 def run_bench(folder, text, cell, head, timeout=300):
@@ -36,3 +44,31 @@ def statements(text):
         else:
             joined.append(line)
     return joined
+
+
+# ----------------------------------------------------------------------------
+# Printed figures
+# ----------------------------------------------------------------------------
+def read_figures(returncode, output, names):
+    """Every figure of NAMES printed exactly once as a finite number, or BenchError."""
+    if returncode != 0:
+        raise BenchError(f"ngspice exited with {returncode}:\n{output}")
+
+    found = {}
+    for name in names:
+        printed = re.findall(rf"^{name}\s*=(.*)$", output, re.MULTILINE)
+        if len(printed) != 1:
+            raise BenchError(f"{len(printed)} lines of {name} in the ngspice output, expected one:\n{output}")
+        text = printed[0].strip()
+        if not NUMBER.fullmatch(text) or not math.isfinite(float(text)):
+            raise BenchError(f"{name} = '{text}' is not a finite number")
+        found[name] = float(text)
+    return found
+
+
+def dropped(output, name):
+    return re.sub(rf"^{name}\s*=.*\n", "", output, flags=re.MULTILINE)
+
+
+def replaced(output, name, text):
+    return re.sub(rf"^({name}\s*=).*$", rf"\g<1> {text}", output, flags=re.MULTILINE)

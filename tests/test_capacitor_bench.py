@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from bench_runs import run_bench, statements
+from bench_runs import BenchError, dropped, read_figures, replaced, run_bench, statements
 from tafloc import kit
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,7 +22,6 @@ BOTTOM = CASES / "array_bottom.spice"
 PLANTS = {0.40: CASES / "array_plus.spice", -0.40: CASES / "array_minus.spice"}
 
 FIGURES = ("ca_ff", "cb_ff", "mismatch_pct", "ca_bottom_ff", "cb_bottom_ff")
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 PLATES = {"a": ("TA", "BA"), "b": ("TB", "BB")}
 
 # relative, except where marked
@@ -34,10 +33,6 @@ BOTTOM_ZERO_FF   = 0.01     # fF, absolute
 BOTTOM_SHARE     = 0.20     # of C(A)
 SEEDS            = range(1, 201)
 WORKERS          = min(8, os.cpu_count() or 1)
-
-
-class BenchError(Exception):
-    pass
 
 
 # ----------------------------------------------------------------------------
@@ -52,19 +47,7 @@ def simulate(folder, cell, library="cap_typ", seed=None, deck=None):
 
 
 def figures(returncode, output, names=FIGURES):
-    if returncode != 0:
-        raise BenchError(f"ngspice exited with {returncode}:\n{output}")
-
-    found = {}
-    for name in names:
-        printed = re.findall(rf"^{name}\s*=(.*)$", output, re.MULTILINE)
-        if len(printed) != 1:
-            raise BenchError(f"{len(printed)} lines of {name} in the ngspice output, expected one:\n{output}")
-        text = printed[0].strip()
-        if not NUMBER.fullmatch(text) or not math.isfinite(float(text)):
-            raise BenchError(f"{name} = '{text}' is not a finite number")
-        found[name] = float(text)
-    return found
+    return read_figures(returncode, output, names)
 
 
 @pytest.fixture(scope="module")
@@ -432,14 +415,6 @@ def test_unmeasured_ratio_is_not_printed(tmp_path):
     assert not re.search(r"^mismatch_pct\s*=", output, re.MULTILINE), output
     with pytest.raises(BenchError):
         figures(returncode, output)
-
-
-def dropped(output, name):
-    return re.sub(rf"^{name}\s*=.*\n", "", output, flags=re.MULTILINE)
-
-
-def replaced(output, name, text):
-    return re.sub(rf"^({name}\s*=).*$", rf"\g<1> {text}", output, flags=re.MULTILINE)
 
 
 GARBLES = {

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from bench_runs import run_bench, statements
+from bench_runs import BenchError, dropped, read_figures, replaced, run_bench, statements
 from tafloc import kit, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,7 +19,6 @@ CELL = ROOT / "cells" / "resistor_pair.spice"
 PAIR = sizing.entry("resistor_pair")
 
 FIGURES = ("ra_kohm", "rb_kohm", "mismatch_pct", "ca_ff", "cb_ff", "ca_well_ff", "cb_well_ff")
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 TEMPERATURE = re.compile(r"^Doing analysis at TEMP = (\S+)", re.MULTILINE)
 
 # relative, except where marked
@@ -30,10 +29,6 @@ PLANT_PCT        = 0.40
 PLANT_TOLERANCE  = 0.01     # % of mismatch_pct, absolute
 SPREAD_TOLERANCE = 0.25
 SEEDS            = range(1, 201)
-
-
-class BenchError(Exception):
-    pass
 
 
 # ----------------------------------------------------------------------------
@@ -50,19 +45,7 @@ def simulate(folder, cell, library="res_typ", temp=None, seed=None, deck=None):
 
 
 def figures(returncode, output):
-    if returncode != 0:
-        raise BenchError(f"ngspice exited with {returncode}:\n{output}")
-
-    found = {}
-    for name in FIGURES:
-        printed = re.findall(rf"^{name}\s*=(.*)$", output, re.MULTILINE)
-        if len(printed) != 1:
-            raise BenchError(f"{len(printed)} lines of {name} in the ngspice output, expected one:\n{output}")
-        text = printed[0].strip()
-        if not NUMBER.fullmatch(text) or not math.isfinite(float(text)):
-            raise BenchError(f"{name} = '{text}' is not a finite number")
-        found[name] = float(text)
-    return found
+    return read_figures(returncode, output, FIGURES)
 
 
 def temperatures(output):
@@ -385,14 +368,6 @@ def test_bad_cell_fails(cell, tmp_path):
     assert returncode != 0 or not re.search(r"^ra_kohm\s*=", output, re.MULTILINE), output
     with pytest.raises(BenchError):
         figures(returncode, output)
-
-
-def dropped(output, name):
-    return re.sub(rf"^{name}\s*=.*\n", "", output, flags=re.MULTILINE)
-
-
-def replaced(output, name, text):
-    return re.sub(rf"^({name}\s*=).*$", rf"\g<1> {text}", output, flags=re.MULTILINE)
 
 
 GARBLES = {
