@@ -948,6 +948,15 @@ In the filter the bottom plate goes to the drive node, which is driven
 from a low impedance, and the top plate to the output. The bottom
 plate's own capacitance then loads the driver and not the output.
 
+The sign-off LVS merges the parallel plates of a capacitor and holds the
+sums of their area and perimeter to 1 %. One plate of the two-plate
+capacitor_array drawn 3 % wide is therefore caught, but in a variant of
+four plates a single plate may be up to 4 % off unseen, and a plate with
+w and l exchanged is never seen. tests/test_plain.py shows this in
+Netgen with the kit's setup and compares every plate's w and l of the
+two netlist writers itself. In capacitor_array a wrong plate would also
+show as a ratio error in the mismatch bench.
+
 6.2 Signed-off cell capacitor_array
 -----------------------------------
 
