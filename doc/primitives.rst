@@ -964,8 +964,8 @@ The signed-off cell holds the two capacitors of the filter, each two
 plates of 14.1 um by 14.1 um in the order ABBA, with a strip dummy of
 2.4 um at each end and no shield. From the kit's cap_carea of
 1.5 fF/um2 and CJSW of 0.04 fF/um each capacitor is 600.9 fF at 27 C
-typical in the schematic. The cell is 1686.6 um2 in the sign-off run
-(row capacitor_array_area, within the floorplan line of 2400 um2 for
+typical in the schematic. The cell is 1686.6 um2 in ``signoff run
+signoff/primitives.toml`` (signoff 1.6c, row capacitor_array_area, within the floorplan line of 2400 um2 for
 the two capacitors with strip dummies).
 
 The table below sets the array against the simplest layout of the same

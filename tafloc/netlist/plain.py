@@ -30,23 +30,24 @@ class Device:
 
 
 @dataclass(frozen=True)
-class Resistor:
+class Passive:
     name:  str
     nodes: tuple
     model: str
     w:     float
     l:     float
     m:     int = 1
+
+
+# two kinds, so that the SPICE line and the tests can tell them apart
+@dataclass(frozen=True)
+class Resistor(Passive):
+    pass
 
 
 @dataclass(frozen=True)
-class Capacitor:
-    name:  str
-    nodes: tuple
-    model: str
-    w:     float
-    l:     float
-    m:     int = 1
+class Capacitor(Passive):
+    pass
 
 
 @dataclass(frozen=True)
