@@ -12,10 +12,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tafloc import kit, sizing  # noqa: E402
-from tafloc.layout import capacitor_array, current_mirror, differential_pair, guard_rings, resistor_pair  # noqa: E402
+from tafloc.layout import capacitor_array, current_mirror, differential_pair, resistor_pair, ringed_devices  # noqa: E402
 
 PRIMITIVES = {
-    "guard_rings":       guard_rings.signed_off,
+    "guard_rings":       ringed_devices.signed_off,
     "current_mirror":    current_mirror.signed_off,
     "differential_pair": differential_pair.signed_off,
     "resistor_pair":     resistor_pair.signed_off,

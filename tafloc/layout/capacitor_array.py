@@ -6,7 +6,7 @@ import pya
 from .. import kit, sizing
 from .arrangement import capacitor_dummies, capacitor_units
 from .draw import Canvas, grid, snap_up
-from .guard_ring import ring
+from .tap_ring import ring
 
 BUS_METAL5  = 1.0           # width of the bottom-plate buses
 

@@ -6,7 +6,7 @@ import pya
 from .. import kit, sizing
 from .arrangement import cascode_strips, pattern, rows as split_rows
 from .draw import Canvas, contacts, grid, snap_up, via_stack
-from .guard_ring import clearance, ring
+from .tap_ring import clearance, ring
 from .mos import Geometry, gate_height, pcell, strap_offset
 
 # ----------------------------------------------------------------------------

@@ -6,7 +6,7 @@ import pya
 from .. import kit, sizing
 from .arrangement import pair_strips, pair_units
 from .draw import Canvas, contacts, grid, snap_up, via_stack
-from .guard_ring import clearance, ring
+from .tap_ring import clearance, ring
 from .mos import Geometry, gate_height, pcell, strap_offset
 
 ROW_GAP = 0.3           # Metal1 space between a gate strap and its rail bus

@@ -6,7 +6,7 @@ import pya
 from .. import kit, sizing
 from .arrangement import resistor_chains, resistor_units
 from .draw import Canvas, contacts, grid, snap_up
-from .guard_ring import ring
+from .tap_ring import ring
 
 # The kit's deck generates nBuLay under every part of an n-well that
 # survives an undersize of 1.495 um, less the resistor marker. Wells are kept

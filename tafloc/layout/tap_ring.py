@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# guard_ring.py   ptap and ntap guard rings
+# tap_ring.py   ptap and ntap guard rings around a box
 # ----------------------------------------------------------------------------
 from .. import kit
 from .draw import Canvas, contacts, snap_up

@@ -1,11 +1,11 @@
 # ----------------------------------------------------------------------------
-# guard_rings.py   one NMOS in a ptap ring, one PMOS in an ntap ring
+# ringed_devices.py   signed-off cell of one NMOS and one PMOS in their rings
 # ----------------------------------------------------------------------------
 import pya
 
 from .. import kit, sizing
 from .draw import Canvas, contacts, grid, snap_up
-from .guard_ring import clearance, ring
+from .tap_ring import clearance, ring
 from .mos import Geometry, gate_height, pcell, strap_offset
 
 
