@@ -7,8 +7,10 @@ KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 unexport KLAYOUT_PATH
 
 PYTHON311 ?= $(firstword $(shell command -v python3.11) $(wildcard /root/.pyenv/versions/3.11*/bin/python3.11))
-VENV      := .venv
+VENV      ?= .venv
 PY        := $(VENV)/bin/python
+BASE      := $(VENV)/base.installed
+HDL21     := $(VENV)/hdl21.installed
 CONFIGS   := $(patsubst signoff/%.limits.toml,%,$(wildcard signoff/*.limits.toml))
 BUILT     := $(filter $(CONFIGS),$(basename $(notdir $(wildcard signoff/*.toml))))
 
@@ -17,8 +19,11 @@ BUILT     := $(filter $(CONFIGS),$(basename $(notdir $(wildcard signoff/*.toml))
 CELLS     = $(shell $(PY) -c 'from tafloc import sizing; print(*sizing.ALL)')
 RESISTOR_CELLS = $(shell $(PY) -c 'from tafloc import sizing; print(*(name for name, cell in sizing.ALL.items() if cell["primitive"] == "resistor_pair"))')
 
-# Netlist writer, hdl21 or plain
+# Netlist writer, hdl21 or plain. The plain path neither installs nor imports
+# Hdl21, so its tests leave out those marked hdl21.
 NETLIST   ?= hdl21
+WRITER    := $(if $(filter hdl21,$(NETLIST)),$(HDL21))
+SELECT    := $(if $(filter plain,$(NETLIST)),-m "not hdl21")
 
 .PHONY: all netlists layouts check-parts check-resistors example signoff test probes venv clean
 
@@ -27,19 +32,24 @@ all: netlists layouts check-parts check-resistors signoff
 # ----------------------------------------------------------------------------
 # Python environment
 # ----------------------------------------------------------------------------
-venv: $(PY)
+venv: $(BASE) $(WRITER)
 
-$(PY): requirements.txt
+# Stamps, because bin/python is a link to the interpreter the venv was made from
+$(BASE): requirements.txt
 	@test -n "$(PYTHON311)" || { echo "no Python 3.11 found (set PYTHON311)"; exit 1; }
 	$(PYTHON311) -m venv $(VENV)
 	$(PY) -m pip install --quiet --upgrade pip
 	$(PY) -m pip install --quiet -r requirements.txt
-	@touch $(PY)
+	@touch $(BASE)
+
+$(HDL21): requirements-hdl21.txt $(BASE)
+	$(PY) -m pip install --quiet -r requirements-hdl21.txt
+	@touch $(HDL21)
 
 # ----------------------------------------------------------------------------
 # Views
 # ----------------------------------------------------------------------------
-netlists: $(PY)
+netlists: $(BASE) $(WRITER)
 	@test "$(NETLIST)" = hdl21 || test "$(NETLIST)" = plain || { echo "NETLIST is '$(NETLIST)': use hdl21 or plain"; exit 1; }
 	$(PY) -m tafloc.netlist $(if $(filter plain,$(NETLIST)),--plain )--out cells $(CELLS)
 
@@ -55,13 +65,13 @@ example:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$scratch klayout -zz -r examples/sink_mirror.py; status=$$?; \
 	rm -rf $$scratch; exit $$status
 
-check-parts: $(PY)
+check-parts: $(BASE)
 	@test -n "$(CELLS)" || { echo "no cell names read from tafloc/sizing.py"; exit 1; }
 	$(PY) -m tafloc.checks.parts $(CELLS:%=build/gds/%.gds)
 
-# signoff's LVS compares no resistor size or bulk, so the segments of the
-# extracted resistor pairs are compared with the schematic here.
-check-resistors: $(PY)
+# signoff's LVS compares the merged resistors but not their bulk terminals
+# or the order of their segments, so each extracted segment is compared here.
+check-resistors: $(BASE)
 	@test -n "$(RESISTOR_CELLS)" || { echo "no resistor cells read from tafloc/sizing.py"; exit 1; }
 	signoff extract signoff/primitives.toml $(RESISTOR_CELLS)
 	$(PY) -m tafloc.checks.resistors $(RESISTOR_CELLS)
@@ -77,8 +87,9 @@ signoff:
 	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-test: $(PY) netlists layouts check-parts check-resistors
-	$(PY) -m pytest -q tests
+test: $(BASE) $(WRITER) netlists layouts check-parts check-resistors
+	@test -z '$(SELECT)' || echo "NETLIST=plain: the tests marked hdl21 (the Hdl21 writer and its comparison with the plain writer) are not run"
+	$(PY) -m pytest -q $(SELECT) tests
 	$(MAKE) --no-print-directory signoff
 
 probes:

@@ -15,7 +15,8 @@ import pytest
 
 from tafloc import kit, sizing
 from tafloc.layout import arrangement
-from tafloc.netlist import hdl, plain
+from tafloc import netlist
+from tafloc.netlist import plain
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
@@ -25,8 +26,12 @@ SUFFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 CAPACITOR = "cap_cmim"
 
 # writers by header line, with the command options that select them
-WRITERS = {hdl.HEADER: hdl, plain.HEADER: plain}
-OPTIONS = {hdl.HEADER: [], plain.HEADER: ["--plain"]}
+WRITERS = {netlist.header(name): name for name in netlist.WRITERS}
+OPTIONS = {netlist.header("hdl"): [], netlist.header("plain"): ["--plain"]}
+
+# Hdl21 is imported by the tests that need it, so that the plain path runs without it
+HDL21 = pytest.mark.hdl21
+WRITER_PARAMETERS = [pytest.param("hdl", marks=HDL21), "plain"]
 
 
 # ----------------------------------------------------------------------------
@@ -214,7 +219,7 @@ def test_header_and_contents(name):
     first = text.splitlines()[0]
     assert first.startswith("*") and "tafloc/sizing.py" in first
     assert "not edit by hand" in first
-    writer = WRITERS[header(name)]
+    writer = netlist.writer(WRITERS[header(name)])
     assert text == writer.spice(writer.cell(name)), f"cells/{name}.spice differs from what {writer.__name__} writes"
 
     models = {entry["model"] for entry in [*sizing.FLAVOURS.values(), *sizing.RESISTORS.values()]} | {CAPACITOR}
@@ -233,7 +238,7 @@ def test_command_matches_committed_netlists(tmp_path):
 
     # every path that wrote a cell writes all of them again
     for first, names in groups.items():
-        folder = tmp_path / WRITERS[first].__name__.rsplit(".", 1)[-1]
+        folder = tmp_path / WRITERS[first]
         result = subprocess.run(
             [sys.executable, "-m", "tafloc.netlist", *OPTIONS[first], "--out", str(folder)],
             cwd=ROOT, capture_output=True, text=True,
@@ -266,8 +271,10 @@ def test_command_rejects_unknown_cell(tmp_path):
 # ----------------------------------------------------------------------------
 # Generator parameters
 # ----------------------------------------------------------------------------
-def test_mirror_ratio_and_flavour():
-    _, ports, devices = read(hdl.spice(hdl.current_mirror("hv_nmos", 0.5, 0.45, 3, ratio=2)))
+@pytest.mark.parametrize("writer", WRITER_PARAMETERS)
+def test_mirror_ratio_and_flavour(writer):
+    module = netlist.writer(writer)
+    _, ports, devices = read(module.spice(module.current_mirror("hv_nmos", 0.5, 0.45, 3, ratio=2)))
     assert ports == ["IN", "OUT", "VSS"]
     assert devices["xa"]["model"] == devices["xb"]["model"] == "sg13_hv_nmos"
     assert devices["xa"]["w"] == pytest.approx(1.5e-6)
@@ -275,29 +282,40 @@ def test_mirror_ratio_and_flavour():
     assert (devices["xa"]["ng"], devices["xb"]["ng"]) == (3, 6)
 
 
-def test_size_under_minimum():
+@pytest.mark.parametrize("writer", WRITER_PARAMETERS)
+def test_size_under_minimum(writer):
     with pytest.raises(kit.SizeError, match=r"w = 0.1 um per finger is outside the kit's 0.15 to 10.0 um"):
-        hdl.current_mirror("lv_pmos", 0.1, 0.13, 2)
+        netlist.writer(writer).current_mirror("lv_pmos", 0.1, 0.13, 2)
 
 
-def test_wrong_flavour():
+@pytest.mark.parametrize("writer", WRITER_PARAMETERS)
+def test_wrong_flavour(writer):
+    module = netlist.writer(writer)
     with pytest.raises(kit.SizeError, match="unknown device flavour 'lv_pnp'"):
-        hdl.current_mirror("lv_pnp", 2.0, 0.13, 2)
+        module.current_mirror("lv_pnp", 2.0, 0.13, 2)
 
     devices = {"mn": sizing.CELLS["guard_rings"]["devices"]["mp"], "mp": sizing.CELLS["guard_rings"]["devices"]["mp"]}
     with pytest.raises(kit.SizeError, match="mn: flavour 'lv_pmos' is not nmos"):
-        hdl.guard_rings(devices)
+        module.guard_rings(devices)
 
 
-def test_wrong_ratio():
+@pytest.mark.parametrize("writer", WRITER_PARAMETERS)
+def test_wrong_ratio(writer):
     with pytest.raises(kit.SizeError, match="ratio must be a whole number"):
-        hdl.current_mirror("lv_pmos", 2.0, 0.13, 2, ratio=1.5)
+        netlist.writer(writer).current_mirror("lv_pmos", 2.0, 0.13, 2, ratio=1.5)
 
 
-def test_wrong_kit():
+@pytest.mark.parametrize("writer", WRITER_PARAMETERS)
+def test_wrong_kit(writer):
+    module = netlist.writer(writer)
     for name in sizing.ALL:
         with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):
-            hdl.cell(name, kit_name="nokit")
+            module.cell(name, kit_name="nokit")
+
+
+def test_unknown_writer_is_refused():
+    with pytest.raises(KeyError, match="unknown netlist writer 'nowriter': use hdl or plain"):
+        netlist.writer("nowriter")
 
 
 CAPACITOR_REFUSALS = {
@@ -315,18 +333,18 @@ CAPACITOR_REFUSALS = {
 }
 
 
-@pytest.mark.parametrize("writer", ["hdl", "plain"])
+@pytest.mark.parametrize("writer", WRITER_PARAMETERS)
 @pytest.mark.parametrize("case", CAPACITOR_REFUSALS)
 def test_capacitor_refusals(writer, case):
     args, kwargs, error, message = CAPACITOR_REFUSALS[case]
-    module = hdl if writer == "hdl" else plain
+    module = netlist.writer(writer)
     with pytest.raises(error, match=message):
         module.capacitor_array(*args, **kwargs)
 
 
-@pytest.mark.parametrize("writer", ["hdl", "plain"])
+@pytest.mark.parametrize("writer", WRITER_PARAMETERS)
 def test_capacitor_sizes_at_kit_limits(writer):
-    module = hdl if writer == "hdl" else plain
+    module = netlist.writer(writer)
     for w, l in ((2.4, 2.4), (75.0, 75.0), (1000.0, 5.625)):
         module.capacitor_array(w, l, 2)
 
@@ -617,22 +635,18 @@ def test_mirror_bench_divides_by_iref(iref, tmp_path):
 # ----------------------------------------------------------------------------
 # Entries that no writer can serve
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("writer", ["hdl", "plain"])
+@pytest.mark.parametrize("writer", WRITER_PARAMETERS)
 def test_unknown_primitive_is_refused(writer, monkeypatch):
-    from tafloc.netlist import plain
-
     monkeypatch.setitem(sizing.ALL, "nokit_cell", {"primitive": "nokit_primitive", "ports": ["A"]})
-    module = hdl if writer == "hdl" else plain
+    module = netlist.writer(writer)
     with pytest.raises(KeyError, match="nokit_cell: no netlist generator for primitive 'nokit_primitive'"):
         module.cell("nokit_cell")
 
 
-@pytest.mark.parametrize("writer", ["hdl", "plain"])
+@pytest.mark.parametrize("writer", WRITER_PARAMETERS)
 def test_port_order_against_sizing(writer, monkeypatch):
-    from tafloc.netlist import plain
-
     entry = dict(sizing.entry("differential_pair"), ports=["GB", "GA", "DA", "DB", "TAIL", "VSS"])
     monkeypatch.setitem(sizing.ALL, "differential_pair", entry)
-    module = hdl if writer == "hdl" else plain
+    module = netlist.writer(writer)
     with pytest.raises(ValueError, match=r"differential_pair: generator ports \['GA', 'GB'"):
         module.cell("differential_pair")

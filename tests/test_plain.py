@@ -12,7 +12,8 @@ from pathlib import Path
 import pytest
 
 from tafloc import kit, sizing
-from tafloc.netlist import compare, hdl, plain
+from tafloc import netlist
+from tafloc.netlist import compare, plain
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -24,8 +25,13 @@ CAPACITOR_CELLS = [name for name, entry in sizing.ALL.items() if entry["primitiv
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
+def hdl():
+    """The Hdl21 writer, which only the tests marked hdl21 import."""
+    return netlist.writer("hdl")
+
+
 def write_both(name, folder):
-    return hdl.write(name, folder / "hdl"), plain.write(name, folder / "plain")
+    return hdl().write(name, folder / "hdl"), plain.write(name, folder / "plain")
 
 
 def write_changed(found, folder):
@@ -111,12 +117,13 @@ def test_plain_command_runs_without_hdl21(tmp_path):
         assert (tmp_path / "plain" / f"{name}.spice").read_text() == plain.spice(plain.cell(name)), name
 
 
+@pytest.mark.hdl21
 @pytest.mark.parametrize("name", sizing.ALL)
 def test_ports_and_fingers_as_hdl21(name):
     # The kit's Netgen setup deletes ng before comparing, so the finger
     # counts are compared here.
-    assert list(plain.cell(name).ports) == list(hdl.cell(name).ports) == sizing.entry(name)["ports"]
-    assert fingers(plain.spice(plain.cell(name))) == fingers(hdl.spice(hdl.cell(name)))
+    assert list(plain.cell(name).ports) == list(hdl().cell(name).ports) == sizing.entry(name)["ports"]
+    assert fingers(plain.spice(plain.cell(name))) == fingers(hdl().spice(hdl().cell(name)))
 
 
 REFUSALS = {
@@ -156,32 +163,36 @@ REFUSALS = {
 }
 
 
+@pytest.mark.hdl21
 @pytest.mark.parametrize("case", REFUSALS)
 def test_refuses_what_hdl21_refuses(case):
     generator, args, kwargs = REFUSALS[case]
-    expected = refusal(getattr(hdl, generator), args, kwargs)
+    expected = refusal(getattr(hdl(), generator), args, kwargs)
     assert refusal(getattr(plain, generator), args, kwargs) == expected
 
 
+@pytest.mark.hdl21
 @pytest.mark.parametrize("name", CAPACITOR_CELLS)
 def test_capacitor_plates_as_hdl21(name):
     # Netgen compares the summed area and perimeter of parallel plates, so
     # the size of every plate is compared here.
     found = plates(plain.spice(plain.cell(name)))
     assert len(found) == 2 * sizing.entry(name)["units"]
-    assert found == plates(hdl.spice(hdl.cell(name)))
+    assert found == plates(hdl().spice(hdl().cell(name)))
 
 
+@pytest.mark.hdl21
 @pytest.mark.parametrize("name", sizing.ALL)
 def test_wrong_kit(name):
     with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):
         plain.cell(name, kit_name="nokit")
-    assert refusal(plain.cell, (name,), {"kit_name": "nokit"}) == refusal(hdl.cell, (name,), {"kit_name": "nokit"})
+    assert refusal(plain.cell, (name,), {"kit_name": "nokit"}) == refusal(hdl().cell, (name,), {"kit_name": "nokit"})
 
 
 # ----------------------------------------------------------------------------
 # Netgen comparison with Hdl21
 # ----------------------------------------------------------------------------
+@pytest.mark.hdl21
 @pytest.mark.parametrize("name", sizing.ALL)
 def test_plain_matches_hdl21(name, tmp_path):
     first, second = write_both(name, tmp_path)
@@ -190,6 +201,7 @@ def test_plain_matches_hdl21(name, tmp_path):
     assert result["pins"] == sorted(sizing.entry(name)["ports"])
 
 
+@pytest.mark.hdl21
 @pytest.mark.parametrize("name", sizing.ALL)
 def test_wider_device_fails(name, tmp_path):
     first, _ = write_both(name, tmp_path)
@@ -213,6 +225,7 @@ def test_wider_device_fails(name, tmp_path):
         compare.netlists(first, second, name)
 
 
+@pytest.mark.hdl21
 @pytest.mark.parametrize("factor, matches", [(1.005, True), (1.02, False)])
 def test_width_about_the_kit_tolerance(factor, matches, tmp_path):
     first, _ = write_both("differential_pair", tmp_path)
@@ -228,6 +241,7 @@ def test_width_about_the_kit_tolerance(factor, matches, tmp_path):
 
 # One of four plates 3 % wider adds 0.75 % to the summed area, inside the
 # 1 % that the kit's setup allows, so only the plate comparison catches it.
+@pytest.mark.hdl21
 @pytest.mark.parametrize("count, matches", [(1, True), (2, False), (4, False)])
 def test_plate_width_about_the_kit_tolerance(count, matches, tmp_path):
     name = "caps_shielded_four_units"
@@ -246,6 +260,7 @@ def test_plate_width_about_the_kit_tolerance(count, matches, tmp_path):
             compare.netlists(first, second, name)
 
 
+@pytest.mark.hdl21
 @pytest.mark.parametrize("name", sizing.ALL)
 def test_moved_drain_fails(name, tmp_path):
     first, _ = write_both(name, tmp_path)
@@ -258,6 +273,7 @@ def test_moved_drain_fails(name, tmp_path):
         compare.netlists(first, second, name)
 
 
+@pytest.mark.hdl21
 @pytest.mark.parametrize("name", sizing.ALL)
 def test_removed_device_fails(name, tmp_path):
     first, _ = write_both(name, tmp_path)
