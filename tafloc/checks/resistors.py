@@ -1,8 +1,9 @@
 # ----------------------------------------------------------------------------
 # resistors.py   segment check of resistor pairs against the layout
 # ----------------------------------------------------------------------------
-# The sign-off LVS merges series resistors and does not compare resistor
-# bodies, so a segment of the wrong length or over the wrong well passes it.
+# The sign-off LVS compares each resistor after merging its segments in
+# series, so it sees neither their order nor a length error within 1 % of
+# the whole, and it compares no bulk terminal. Each segment is compared here.
 # Standard library only.
 
 import argparse
