@@ -243,13 +243,12 @@ reports for each corner.
      - -0.77 %, 0.66 %
      - within 2 %
 
-The configuration also holds the row mirror_ratio_margin, the same figure
-within 1.4 %, so that a sigma 20 % higher on other seeds (the sampling
-error of a 40-sample sigma is about 11 %) would still meet the 2 % limit.
-The 40 fixed seeds happen to give a low sigma. With 300 samples
-(``signoff sim signoff/primitives.toml mirror --corner CORNER --samples
-300`` on the extracted netlist) the edges are given below, and they are
-the figures to design with.
+The 40 fixed seeds of the configuration happen to give a low sigma. With
+300 samples (``signoff sim signoff/primitives.toml mirror --corner CORNER
+--samples 300`` on the extracted netlist, signoff 1.6c, made for the
+issue Repairs after Primitives 2 and 3) the edges are given below, and
+they are the figures to design with. The crossing corners ss_bcs_cold and
+ff_wcs_hot are those of Section 10.
 
 .. list-table::
    :header-rows: 1
@@ -271,6 +270,25 @@ the figures to design with.
      - -0.03 %
      - 0.91 %
      - -0.95 %, 0.88 %
+   * - ss_bcs_cold
+     - -0.08 %
+     - 1.15 %
+     - -1.23 %, 1.06 %
+   * - ff_wcs_hot
+     - -0.22 %
+     - 0.91 %
+     - -1.13 %, 0.69 %
+
+At slow_cold the 300-sample sigma is 0.382 %, 29 % above the 0.297 % of
+the configuration's seeds. The configuration also holds the row
+mirror_ratio_margin, the same figure within 1.4 %. Against the
+300-sample mean of -0.08 % it is met by any 40-sample sigma up to
+0.440 %, which is 15 % above the 300-sample sigma. The sampling error of
+a 40-sample sigma is about 11 %, so roughly one draw of 40 samples in ten
+would miss the row although the mirror meets the 2 % limit. Seven other
+draws of 40 samples at slow_cold (``--samples 40 --seed 2`` to ``--seed
+8``) gave sigmas of 0.319 % to 0.430 % and lower edges of -1.07 % to
+-1.32 %, all within the row.
 
 The rows mirror_area, mirror_width and mirror_height and the goal
 mirror_aspect keep the bounding box within 500 um2 and 1:4. The extracted
@@ -680,13 +698,49 @@ and foldings of 34 segments of 172 um (8970.4 um2) and 136 segments of
 43 um (9091.2 um2). The line holds only for R0 below about 77 kOhm, and
 R0 is set by the filter study.
 
-The sign-off LVS compares no resistor size and no resistor bulk terminal.
-A probe that changed one segment's l by 3.75 % and moved one bulk from WA
-to VSS in the schematic still matched. ``make check-resistors`` therefore
-runs ``signoff extract`` on every resistor pair and compares each
-resistor's segments in order from its input port, with w and l to half a
-grid step and the bulk net exactly (tafloc/checks/resistors.py). The item
-stands on signoff/pending as a fault of the tool.
+The sign-off LVS merges each resistor's segments in series and compares
+the merged w and l to 1 %. With every segment of both resistors at
+l = 92 um in the schematic, ``signoff run signoff/primitives.toml --only
+lvs`` (signoff 1.6c) fails resistor_pair with "xa1 is rsil W=0.5 L=6256 in
+the schematic and W=0.5 L=5848 in the layout". An earlier probe that
+changed one segment's l by 3.75 %, which is 0.06 % of the merged resistor,
+still matched. LVS never compares a resistor's bulk terminal. With the
+bulk of resistor A's segments on WA moved to VSS in the schematic, each of
+the five resistor cells still matches in the same run. The table below
+lists these probes, whose patches are in tests/cases/lvs_probes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 34 30
+
+   * - Cell
+     - Change of the schematic
+     - LVS of signoff 1.6c
+   * - resistor_pair
+     - l = 92 um on all 136 segments
+     - fails (6256 um against 5848 um)
+   * - resistor_pair
+     - bulk of xa49 to xa68 on VSS
+     - matches, 136 devices, 7 ports
+   * - resistors_rppd_common_centroid
+     - bulk of xa5 to xa8 on VSS
+     - matches, 16 devices, 7 ports
+   * - resistors_rsil_full_well
+     - bulk of xa1 to xa8 on VSS
+     - matches, 16 devices, 7 ports
+   * - resistors_rsil_interdigitated_full_well
+     - bulk of xa1 to xa4 on VSS
+     - matches, 8 devices, 7 ports
+   * - resistors_rsil_half_well_no_dummies
+     - bulk of xa5 to xa8 on VSS
+     - matches, 16 devices, 7 ports
+
+``make check-resistors`` therefore runs ``signoff extract`` on every
+resistor pair and compares each resistor's segments in order from its
+input port, with w and l to half a grid step and the bulk net exactly
+(tafloc/checks/resistors.py). It stands in for the bulk terminal and for
+the segment order that series merging hides. The lvs_bulk rows of
+signoff/pending keep the fault of the tool open.
 
 5.3 Value and bulk capacitance
 ------------------------------
@@ -1254,7 +1308,7 @@ before anything is written.
 
    * - Module of tafloc.layout
      - Call
-   * - guard_ring
+   * - tap_ring
      - ring(layout, name, kind, inner, width)
    * - current_mirror
      - draw(layout, name, flavour, w, l, fingers, ratio, dummies, ring_kind, ring_width, rows, cascode)

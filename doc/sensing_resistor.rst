@@ -30,7 +30,8 @@ was simulated.
 The deck holds one rsil and one rppd, both with w = 0.5 um, at fixed
 lengths near 80 kOhm (5940 um and 157.3 um), and a second device of each at
 half that length. It was run with ngspice 45 on one thread, from the
-repository root, with the commands below. The run takes about 7 s and
+repository root, with the commands below in a shell whose PDK_ROOT names
+the folder that holds the kit. The run takes about 7 s and
 writes corner.cir and mismatch.cir into its folder.
 
 .. code-block:: sh
@@ -38,8 +39,8 @@ writes corner.cir and mismatch.cir into its folder.
    mkdir -p /tmp/sensing_resistor
    cp benches/studies/sensing_resistor.sp /tmp/sensing_resistor/
    cd /tmp/sensing_resistor
-   cp /opt/pdk/ihp-sg13g2/libs.tech/ngspice/.spiceinit .
-   PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 ngspice -b sensing_resistor.sp
+   cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit .
+   PDK=ihp-sg13g2 ngspice -b sensing_resistor.sp
 
 The analyses of the deck are listed below. Every figure is printed as
 ``name = value`` with the prefix rsil\_ or rppd\_.

@@ -28,16 +28,22 @@ so KLayout runs side by side must not share one.
 `make netlists` writes `cells/NAME.spice` for every cell and variant of
 `tafloc/sizing.py` through Hdl21 and ihp-hdl21, and the committed `cells/` are
 that output. The writer `tafloc.netlist.plain` gives the same circuits from the
-standard library alone, which is useful where Hdl21 is not installed. It is
+standard library alone, for use where Hdl21 cannot be installed. It is
 selected with
 
 ```sh
-make NETLIST=plain netlists
+make NETLIST=plain
+make NETLIST=plain test
 ```
 
-and, without make or the venv, `python3 -m tafloc.netlist --plain` run from the
-root of the clone writes the same files. The first line of every netlist names
-its writer, and `tests/test_netlist.py` requires `cells/` to match that writer.
+With `NETLIST=plain` the venv gets only `requirements.txt`, never
+`requirements-hdl21.txt`, and pytest leaves out the tests marked `hdl21` (the
+Hdl21 writer and its comparison with the plain writer). Without make or the
+venv, `python3 -m tafloc.netlist --plain` run from the root of the clone writes
+the same files. The first line of every netlist names its writer, and
+`tests/test_netlist.py` requires `cells/` to match that writer.
+`tests/test_plain_path.py` runs the plain path from the netlists to the
+named-part check in a venv that holds no Hdl21.
 `tests/test_plain.py` compares both writers cell by cell in Netgen with the
 kit's LVS setup, which holds w and l to 1 % and ignores ng, so the test compares
 the finger counts itself.
@@ -50,10 +56,15 @@ last line. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every
 that failed is listed in `signoff/pending`, which holds every row, cell and fault of
 the specification not met or not built yet.
 
-The sign-off LVS compares no resistor size and no resistor bulk terminal, so
-`make check-resistors` runs `signoff extract` on every resistor pair and compares
-each resistor's segments (w, l and bulk, in order from the input end) with the
-schematic. The item stays on `signoff/pending` as a fault of the tool.
+The sign-off LVS compares each resistor's w and l to 1 % after merging its
+segments in series, but it never compares a resistor's bulk terminal. With the
+bulk of resistor A's segments on WA moved to VSS in the schematic, every
+resistor pair still matches (probe patches in `tests/cases/lvs_probes/`).
+`make check-resistors` therefore runs `signoff extract` on every resistor pair
+and compares each resistor's segments (w, l and bulk, in order from the input
+end) with the schematic, which also covers the segment order that series
+merging hides. The `lvs_bulk` rows of `signoff/pending` keep the fault of the
+tool open.
 
 `signoff/primitives.toml` lists every cell and every generator variant of
 `tafloc/sizing.py`. Each layout that a test uses to show a generator clean is
@@ -65,7 +76,7 @@ deck of its own.
 
 | tool | used for |
 |---|---|
-| Python 3.11 with hdl21, ihp-hdl21, numpy, pytest, klayout (`requirements.txt`) | netlists (the plain writer needs only the standard library), checks, tests |
+| Python 3.11 with numpy, pytest, klayout (`requirements.txt`) and hdl21, ihp-hdl21 (`requirements-hdl21.txt`) | netlists (the plain writer needs only the standard library), checks, tests |
 | KLayout 0.30 with the SG13_dev PCell library of the kit | layouts (`klayout -zz -r layout/build.py`) |
 | ngspice 45 | benches |
 | Magic and Netgen | extraction and LVS inside `signoff`, and Netgen compares the two netlist writers in `tests/test_plain.py` |
