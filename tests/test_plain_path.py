@@ -24,9 +24,10 @@ NETLIST_TESTS = "devices_nets_and_sizes or header_and_contents or committed_netl
 
 
 def make(folder, *arguments):
+    # make exports its command-line variables, NETLIST among them
     environment = dict(os.environ, PDK="ihp-sg13g2")
-    environment.pop("MAKEFLAGS", None)
-    environment.pop("MAKELEVEL", None)
+    for name in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS", "NETLIST", "VENV"):
+        environment.pop(name, None)
     return subprocess.run(["make", "--no-print-directory", *arguments], cwd=folder, env=environment,
                           capture_output=True, text=True, timeout=900)
 

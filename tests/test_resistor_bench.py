@@ -102,18 +102,26 @@ def segments(text, resistor):
         if len(fields) < 5 or not re.fullmatch(rf"x{resistor}\d+", fields[0].lower()):
             continue
         assert fields[4] == "rsil", line
-        sizes = dict(re.findall(r"\b(\w+)='([^']*)'", line))
+        sizes = dict(re.findall(r"\b(\w+)='?([^'\s]+)'?", line))
         assert sizes.get("m", "1") == "1", line
         found.append((fields[3], micrometres(sizes["w"]), micrometres(sizes["l"])))
     assert found, f"no segments of resistor {resistor.upper()} in the cell"
     return found
 
 
+@pytest.mark.parametrize("resistor", ["a", "b"])
+def test_segments_in_both_formats(resistor):
+    cases = ROOT / "tests" / "cases" / "resistors"
+    hdl_format = segments((cases / "pair_hdl.spice").read_text(), resistor)
+    plain_format = segments((cases / "pair_plain.spice").read_text(), resistor)
+    assert hdl_format == plain_format == [("VSS", 0.5, 8.0), ("VSS", 0.5, 8.0), (f"W{resistor.upper()}", 0.5, 8.0), (f"W{resistor.upper()}", 0.5, 8.0)]
+
+
 def lengthened(segment, length_um):
     lines = statements(CELL.read_text())
     found = [index for index, line in enumerate(lines) if line.split()[:1] == [segment]]
     assert len(found) == 1, f"{CELL.name} does not hold segment {segment} once"
-    stretched, count = re.subn(r"\bl='[^']*'", f"l='{length_um:.6f}u'", lines[found[0]])
+    stretched, count = re.subn(r"\bl='?[^'\s]+'?", f"l='{length_um:.6f}u'", lines[found[0]])
     assert count == 1, lines[found[0]]
     lines[found[0]] = stretched
     return "\n".join(lines) + "\n"
@@ -362,7 +370,18 @@ def test_spread_matches_kit(tmp_path):
 # ----------------------------------------------------------------------------
 # Missing and garbled input
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("cell", [None, CELL.read_text().replace("+ rsil", "+ rsilx")], ids=["missing", "unknown_model"])
+def unknown_model():
+    """The cell with its resistor model misspelt, in either writer's format."""
+    text, count = re.subn(r"(?<=\s)rsil(?=\s)", "rsilx", CELL.read_text())
+    assert count > 0, f"no rsil device in {CELL.name}"
+    return text
+
+
+def test_unknown_model_changes_every_segment():
+    assert len(re.findall(r"(?<=\s)rsilx(?=\s)", unknown_model())) == len(segments(CELL.read_text(), "a")) + len(segments(CELL.read_text(), "b"))
+
+
+@pytest.mark.parametrize("cell", [None, unknown_model()], ids=["missing", "unknown_model"])
 def test_bad_cell_fails(cell, tmp_path):
     returncode, output = simulate(tmp_path, cell)
     assert returncode != 0 or not re.search(r"^ra_kohm\s*=", output, re.MULTILINE), output
