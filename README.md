@@ -43,7 +43,8 @@ venv, `python3 -m tafloc.netlist --plain` run from the root of the clone writes
 the same files. The first line of every netlist names its writer, and
 `tests/test_netlist.py` requires `cells/` to match that writer.
 `tests/test_plain_path.py` runs the plain path from the netlists to the
-named-part check in a venv that holds no Hdl21.
+named-part check, and then every test not marked `hdl21`, in a venv that holds
+no Hdl21.
 `tests/test_plain.py` compares both writers cell by cell in Netgen with the
 kit's LVS setup, which holds w and l to 1 % and ignores ng, so the test compares
 the finger counts itself.
