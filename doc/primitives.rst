@@ -706,8 +706,9 @@ the schematic and W=0.5 L=5848 in the layout". An earlier probe that
 changed one segment's l by 3.75 %, which is 0.06 % of the merged resistor,
 still matched. LVS never compares a resistor's bulk terminal. With the
 bulk of resistor A's segments on WA moved to VSS in the schematic, each of
-the five resistor cells still matches in the same run. The table below
-lists these probes, whose patches are in tests/cases/lvs_probes.
+the five resistor cells still matches, each probe in a copy of the project
+and a run of its own. The table below lists these probes, whose patches
+are in tests/cases/lvs_probes.
 
 .. list-table::
    :header-rows: 1
