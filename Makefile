@@ -25,9 +25,9 @@ NETLIST   ?= hdl21
 WRITER    := $(if $(filter hdl21,$(NETLIST)),$(HDL21))
 SELECT    := $(if $(filter plain,$(NETLIST)),-m "not hdl21")
 
-.PHONY: all netlists layouts check-parts check-resistors example signoff test probes venv clean
+.PHONY: all netlists layouts check-parts magic bodies check-resistors example signoff test probes venv clean
 
-all: netlists layouts check-parts check-resistors signoff
+all: netlists layouts check-parts check-resistors bodies signoff
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -69,11 +69,29 @@ check-parts: $(BASE)
 	@test -n "$(CELLS)" || { echo "no cell names read from tafloc/sizing.py"; exit 1; }
 	$(PY) -m tafloc.checks.parts $(CELLS:%=build/gds/%.gds)
 
+# Cells with resistor bodies are signed off on build/bodies/CELL.spice, which
+# their configuration names as $$tied_CELL. Setting it empty with -D gives
+# Magic's own netlist, which goes to build/magic.
+magic: $(BASE)
+	@set -e; for config in $(BUILT); do \
+	  cells=$$($(PY) -m tafloc.netlist.tie_back --list signoff/$$config.toml); \
+	  test -n "$$cells" || continue; \
+	  echo "signoff extract --to build/magic signoff/$$config.toml $$cells"; \
+	  signoff extract $$(printf -- '-D tied_%s= ' $$cells) --to build/magic signoff/$$config.toml $$cells; \
+	done
+
+# every rsil and rppd body tied back to the middle of its own segment
+bodies: magic
+	@set -e; for config in $(BUILT); do \
+	  cells=$$($(PY) -m tafloc.netlist.tie_back --list signoff/$$config.toml); \
+	  test -n "$$cells" || continue; \
+	  $(PY) -m tafloc.netlist.tie_back --extracted build/magic --out build/bodies $$cells; \
+	done
+
 # signoff's LVS compares the merged resistors but not their bulk terminals
 # or the order of their segments, so each extracted segment is compared here.
-check-resistors: $(BASE)
+check-resistors: magic
 	@test -n "$(RESISTOR_CELLS)" || { echo "no resistor cells read from tafloc/sizing.py"; exit 1; }
-	signoff extract signoff/primitives.toml $(RESISTOR_CELLS)
 	$(PY) -m tafloc.checks.resistors $(RESISTOR_CELLS)
 
 # ----------------------------------------------------------------------------
@@ -87,7 +105,7 @@ signoff:
 	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-test: $(BASE) $(WRITER) netlists layouts check-parts check-resistors
+test: $(BASE) $(WRITER) netlists layouts check-parts check-resistors bodies
 	@test -z '$(SELECT)' || echo "NETLIST=plain: the tests marked hdl21 (the Hdl21 writer and its comparison with the plain writer) are not run"
 	$(PY) -m pytest -q $(SELECT) tests
 	$(MAKE) --no-print-directory signoff

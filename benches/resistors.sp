@@ -38,13 +38,16 @@ let mismatch_pct = 100 * (ra / rb - 1)
 print ra_kohm rb_kohm mismatch_pct
 
 * Capacitance flows into the bulk sources, so their imaginary current is
-* positive. 1e15 / omega gives fF.
+* positive. 1e15 / omega gives fF. With the bodies tied back, part of it
+* returns through the other resistor's terminals.
 ac lin 1 10k 10k
 let scale = 1e15 / (2 * pi * 10k)
 let ca_ff = -imag(i(via) + i(voa)) * scale
 let cb_ff = -imag(i(vib2) + i(vob2)) * scale
 let ca_well_ff = imag(i(vwa)) * scale
 let cb_well_ff = imag(i(vwb2)) * scale
-print ca_ff cb_ff ca_well_ff cb_well_ff
+let cab_ff = imag(i(vib) + i(vob)) * scale
+let cba_ff = imag(i(via2) + i(voa2)) * scale
+print ca_ff cb_ff ca_well_ff cb_well_ff cab_ff cba_ff
 .endc
 .end

@@ -51,13 +51,13 @@ def project_copy(folder):
     gds = ROOT / "build" / "gds"
     missing = [name for name in sizing.ALL if not (gds / f"{name}.gds").is_file()]
     assert not missing, f"no layout of {', '.join(missing)} in build/gds: run make layouts first"
-    extracted = ROOT / "build" / "extracted"
     resistors = [name for name, entry in sizing.ALL.items() if entry["primitive"] == "resistor_pair"]
-    missing = [name for name in resistors if not (extracted / f"{name}.spice").is_file()]
-    assert not missing, f"no extraction of {', '.join(missing)} in build/extracted: run make check-resistors first"
     (folder / "build").mkdir()
     (folder / "build" / "gds").symlink_to(gds)
-    (folder / "build" / "extracted").symlink_to(extracted)
+    for views in ("magic", "bodies"):
+        missing = [name for name in resistors if not (ROOT / "build" / views / f"{name}.spice").is_file()]
+        assert not missing, f"no netlist of {', '.join(missing)} in build/{views}: run make bodies first"
+        (folder / "build" / views).symlink_to(ROOT / "build" / views)
     return folder
 
 

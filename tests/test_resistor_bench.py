@@ -18,7 +18,7 @@ BENCH = ROOT / "benches" / "resistors.sp"
 CELL = ROOT / "cells" / "resistor_pair.spice"
 PAIR = sizing.entry("resistor_pair")
 
-FIGURES = ("ra_kohm", "rb_kohm", "mismatch_pct", "ca_ff", "cb_ff", "ca_well_ff", "cb_well_ff")
+FIGURES = ("ra_kohm", "rb_kohm", "mismatch_pct", "ca_ff", "cb_ff", "ca_well_ff", "cb_well_ff", "cab_ff", "cba_ff")
 TEMPERATURE = re.compile(r"^Doing analysis at TEMP = (\S+)", re.MULTILINE)
 
 # relative, except where marked
@@ -283,23 +283,32 @@ def test_bulk_matches_card(nominal):
     assert bulk_errors(figures(*nominal)) == []
 
 
-# The extracted cell adds the capacitance of heads, bends and jumpers to the
-# model's own, so its bulk figures may lie above the hand values, never below.
-EXTRACTED = ROOT / "build" / "extracted" / "resistor_pair.spice"
+# The extracted cell, with its bodies tied back as signoff simulates it, adds
+# the capacitance of heads, bends and jumpers to the model's own, so its bulk
+# figures may lie above the hand values, never below.
+EXTRACTED = ROOT / "build" / "bodies" / "resistor_pair.spice"
 WIRING_ALLOWANCE = 0.10
 
 
 def test_extracted_cell_against_card(tmp_path):
-    assert EXTRACTED.is_file(), f"{EXTRACTED.relative_to(ROOT)} is missing: run make check-resistors"
+    assert EXTRACTED.is_file(), f"{EXTRACTED.relative_to(ROOT)} is missing: run make bodies"
     found = figures(*simulate(tmp_path, EXTRACTED.read_text()))
     values = card()
     for resistor, well in (("a", "WA"), ("b", "WB")):
         parts = segments(CELL.read_text(), resistor)
         hand = resistance_ohm(values, parts) / 1e3
         assert found[f"r{resistor}_kohm"] == pytest.approx(hand, rel=VALUE_TOLERANCE)
+        other = "b" if resistor == "a" else "a"
+        found[f"c{resistor}_ff"] -= found[f"c{resistor}{other}_ff"]
         hands = {f"c{resistor}_ff": bulk_ff(values, parts), f"c{resistor}_well_ff": bulk_ff(values, [part for part in parts if part[0] == well])}
         for name, hand in hands.items():
             assert hand <= found[name] <= hand * (1 + WIRING_ALLOWANCE), f"{name} {found[name]:.2f} fF, hand value {hand:.2f} fF"
+
+    # the 67 faces between A and B, 6.30 fF each in Magic's extraction, and
+    # a little wiring between their terminals
+    faces = 67 * 6.30
+    for name in ("cab_ff", "cba_ff"):
+        assert faces * 0.99 <= found[name] <= faces * 1.05, f"{name} {found[name]:.2f} fF"
 
 
 # Each fault is applied to a copy of the bench, to show that bulk_errors

@@ -313,10 +313,10 @@ def test_cell_missing_from_sizing_cannot_run(capsys):
 
 def test_error_outranks_mismatch(tmp_path, capsys, monkeypatch):
     (tmp_path / "cells").mkdir()
-    (tmp_path / "build" / "extracted").mkdir(parents=True)
+    (tmp_path / "build" / "magic").mkdir(parents=True)
     shutil.copy(SCHEMATICS["hdl"], tmp_path / "cells" / f"{CELL}.spice")
     text = replace_once(case_text(EXTRACTED), "X9 VSS VSS VSS rsil l=8u w=0.5u\n", "")
-    write(tmp_path / "build" / "extracted", f"{CELL}.spice", text)
+    write(tmp_path / "build" / "magic", f"{CELL}.spice", text)
     monkeypatch.setattr(resistors, "REPOSITORY", tmp_path)
 
     assert resistors.main([CELL]) == resistors.EXIT_FAIL
@@ -352,12 +352,14 @@ def test_resistor_pair_layout_matches_schematic():
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not installed, so the resistor pair was not extracted")
 
+    # The configuration signs the cell off tied back, so Magic's own
+    # netlist is asked for with the variable emptied.
     extract = subprocess.run(
-        ["signoff", "extract", "signoff/primitives.toml", REAL_CELL],
+        ["signoff", "extract", "-D", f"tied_{REAL_CELL}=", "--to", "build/magic", "signoff/primitives.toml", REAL_CELL],
         cwd=REPOSITORY, capture_output=True, text=True, timeout=600, env=environment,
     )
     assert extract.returncode == 0, extract.stdout + extract.stderr
-    assert (REPOSITORY / "build" / "extracted" / f"{REAL_CELL}.spice").is_file()
+    assert "extracted by Magic" in (REPOSITORY / "build" / "magic" / f"{REAL_CELL}.spice").read_text()
 
     check = subprocess.run(
         [sys.executable, "-m", "tafloc.checks.resistors", REAL_CELL],

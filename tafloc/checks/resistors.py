@@ -432,7 +432,7 @@ def main(argv=None):
         prog="python -m tafloc.checks.resistors",
         description="Compare the resistor segments of the schematic and the extracted layout.",
     )
-    parser.add_argument("cells", nargs="+", help="cell name, read from cells/CELL.spice and build/extracted/CELL.spice")
+    parser.add_argument("cells", nargs="+", help="cell name, read from cells/CELL.spice and build/magic/CELL.spice")
     parser.add_argument("--schematic", help="schematic netlist of the one cell given")
     parser.add_argument("--extracted", help="extracted netlist of the one cell given")
     arguments = parser.parse_args(argv)
@@ -442,7 +442,7 @@ def main(argv=None):
     status = EXIT_PASS
     for name in arguments.cells:
         schematic = arguments.schematic or REPOSITORY / "cells" / f"{name}.spice"
-        extracted = arguments.extracted or REPOSITORY / "build" / "extracted" / f"{name}.spice"
+        extracted = arguments.extracted or REPOSITORY / "build" / "magic" / f"{name}.spice"
 
         try:
             result = check_cell(name, schematic, extracted)

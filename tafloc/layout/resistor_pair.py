@@ -4,6 +4,7 @@
 import pya
 
 from .. import kit, sizing
+from . import bodies
 from .arrangement import resistor_chains, resistor_units
 from .draw import Canvas, contacts, grid, snap_up
 from .tap_ring import ring
@@ -34,6 +35,11 @@ def segment(layout, kind, w, l):
     if len(heads) != 2:
         raise kit.KitError(f"PCell {name}: {len(heads)} head metals, expected 2")
     implant = pya.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("pSD.drawing")))).bbox().to_dtype(layout.dbu)
+
+    # The tie-back step takes the body as w by l from the PCell's origin.
+    poly = pya.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("GatPoly.drawing")))).bbox().to_dtype(layout.dbu)
+    if abs(poly.left) > 1e-6 or abs(poly.right - w) > 1e-6 or poly.bottom > 1e-6 or poly.top < l - 1e-6:
+        raise kit.KitError(f"PCell {name}: poly {poly} does not hold a body of {w:g} by {l:g} um at the origin")
     return cell, heads, cell.dbbox(), implant
 
 
@@ -216,6 +222,16 @@ def draw(layout, name, kind, w, l, segments, pattern="interdigitated", dummies=1
             else:
                 parts[side].box("Metal1.drawing", min(lefts) + head.left, head.bottom, inner.right + middle, head.top)
         top.place(parts[side].cell)
+
+    # body boxes for the tie-back step, in the order of the current
+    def body(left):
+        return (left, 0.0, left + w, l)
+
+    chained = {}
+    for device, (start, stop) in (("A", ("IA", "OA")), ("B", ("IB", "OB"))):
+        lefts = [left for position, _ in chains[device] for left in (xs[position] if device == "A" else xs[position][::-1])]
+        chained[device] = (start, stop, [body(left) for left in lefts])
+    bodies.record(name, chained, [body(left) for lefts in dummies_at.values() for left in lefts])
 
     # pins
     # A terminal pad is stretched away from the other head of its unit

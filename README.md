@@ -13,8 +13,8 @@ After a clone, two commands are needed.
 
 | command | what it does |
 |---|---|
-| `make` | writes every netlist into `cells/`, draws every layout into `build/gds/`, runs the named-part check, the resistor segment check and `signoff run` on every configuration, then prints each verdict and `signoff/pending` |
-| `make test` | creates the Python 3.11 venv `.venv` when it is missing, runs the same netlists, layouts, named-part check and resistor segment check, then pytest and the same sign-off |
+| `make` | writes every netlist into `cells/`, draws every layout into `build/gds/`, runs the named-part check, the resistor segment check and the body tie-back step, then `signoff run` on every configuration, and prints each verdict and `signoff/pending` |
+| `make test` | creates the Python 3.11 venv `.venv` when it is missing, runs the same netlists, layouts, checks and tie-back step, then pytest and the same sign-off |
 
 CI runs `.ci/run`, which installs the missing Debian packages and calls `make test`
 with an empty `HOME`. Every make target sets `PDK=ihp-sg13g2`, whatever
@@ -61,14 +61,32 @@ The sign-off LVS compares each resistor's w and l to 1 % after merging its
 segments in series, but it never compares a resistor's bulk terminal. With the
 bulk of resistor A's segments on WA moved to VSS in the schematic, every
 resistor pair still matches (probe patches in `tests/cases/lvs_probes/`).
-`make check-resistors` therefore runs `signoff extract` on every resistor pair
-and compares each resistor's segments (w, l and bulk, in order from the input
-end) with the schematic, which also covers the segment order that series
-merging hides. The `lvs_bulk` rows of `signoff/pending` keep the fault of the
+`make check-resistors` therefore compares each resistor's segments in Magic's
+netlist (w, l and bulk, in order from the input end) with the schematic, which
+also covers the segment order that series merging hides. The `lvs_bulk` rows of
+`signoff/pending` keep the fault of the tool open.
+
+Magic extracts every rsil and rppd body a second time as a floating net, so the
+capacitance between neighbouring bodies (about 0.43 pF between the two
+resistors of the filter) would load nothing in the simulated netlist. Every
+cell that holds resistor bodies is therefore signed off on a netlist of the
+project's own, named in its configuration as `extracted = "$tied_CELL"`.
+`make magic` writes Magic's own netlists into `build/magic/` with
+`signoff extract -D tied_CELL=`, and `make bodies` (`tafloc.netlist.tie_back`)
+splits each segment into two halves, ties its body to the middle node and
+writes `build/bodies/CELL.spice`. Each body is placed by its position in the
+box that the layout generator wrote beside the GDS (`build/gds/CELL.bodies.json`),
+and a body that lies in no box or in two, a segment without a body or a netlist
+line the step cannot read stops it. The step keeps the capacitance between
+bodies and from a body to other signal nets and drops a body's capacitance to
+VSS and to its own bulk, which the kit's model carries already. signoff checks
+that this netlist matches the schematic and holds at least half of Magic's
+capacitance. The `pex_coupling` row of `signoff/pending` keeps the fault of the
 tool open.
 
-`signoff/primitives.toml` lists every cell and every generator variant of
-`tafloc/sizing.py`. Each layout that a test uses to show a generator clean is
+`signoff/primitives.toml` lists every primitive cell and every generator variant of
+`tafloc/sizing.py`, and `signoff/thermal_sensor.toml` the sensor's cells as they
+are built. Each layout that a test uses to show a generator clean is
 one of them, drawn by `make layouts` from the entry that also gives its netlist,
 so that signoff runs DRC, LVS and extraction on it. The project runs no rule
 deck of its own.
