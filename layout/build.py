@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tafloc import kit, sizing  # noqa: E402
-from tafloc.layout import capacitor_array, current_mirror, differential_pair, resistor_pair, ringed_devices  # noqa: E402
+from tafloc.layout import bodies, capacitor_array, current_mirror, differential_pair, polyphase_filter, resistor_pair, ringed_devices  # noqa: E402
 
 PRIMITIVES = {
     "guard_rings":       ringed_devices.signed_off,
@@ -20,6 +20,7 @@ PRIMITIVES = {
     "differential_pair": differential_pair.signed_off,
     "resistor_pair":     resistor_pair.signed_off,
     "capacitor_array":   capacitor_array.signed_off,
+    "polyphase_filter":  polyphase_filter.signed_off,
 }
 
 GENERATORS = {name: PRIMITIVES[entry["primitive"]] for name, entry in sizing.ALL.items()}
@@ -34,6 +35,8 @@ def build(name, folder):
     target = folder / f"{name}.gds"
     layout.write(str(target))
     print(f"wrote {target.relative_to(ROOT) if target.is_relative_to(ROOT) else target}")
+    if name in bodies.RECORDS:
+        bodies.write(name, folder / f"{name}.bodies.json")
 
 
 names = [name for name in globals().get("cells", "").split(",") if name] or list(GENERATORS)

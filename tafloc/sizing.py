@@ -226,7 +226,25 @@ VARIANTS = {
     },
 }
 
-ALL = {**CELLS, **VARIANTS}
+# ----------------------------------------------------------------------------
+# Sensor cells
+# ----------------------------------------------------------------------------
+# Built only from the signed-off cells above, which each entry names by
+# role, so that a change of R0 or C in a primitive's entry reaches the
+# sensor too. The parts are the placed primitives.
+SENSOR = {
+    # RC poly-phase filter, its capacitors' bottom plates and the resistors'
+    # wells on the drive nodes
+    "polyphase_filter": {
+        "primitive":  "polyphase_filter",
+        "ports":      ["DP", "DN", "OP", "ON", "VSS"],
+        "resistors":  "resistor_pair",
+        "capacitors": "capacitor_array",
+        "parts":      ["resistors", "capacitors"],
+    },
+}
+
+ALL = {**CELLS, **VARIANTS, **SENSOR}
 
 
 def entry(name):

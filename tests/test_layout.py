@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_layout.py   generator refusals, variants and gate counts
 # ----------------------------------------------------------------------------
+import json
 import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -472,3 +473,97 @@ def test_build_refuses_unknown_cell(tmp_path):
     assert result.returncode != 0, f"build passed an unknown cell\n{tail(result)}"
     assert "no layout generator for cell 'nokit_cell'" in output(result)
     assert not list(tmp_path.glob("*.gds"))
+
+
+# ----------------------------------------------------------------------------
+# Poly-phase filter
+# ----------------------------------------------------------------------------
+# small parts, so that the draw is quick
+FILTER = {"kind": "filter", "resistors": "resistors_rsil_interdigitated_full_well", "capacitors": "caps_no_dummies"}
+
+FILTER_REFUSALS = {
+    "filter_unknown_resistors":       ({"resistors": "nokit_resistors"},   r"resistors 'nokit_resistors' is not a cell of tafloc/sizing\.py"),
+    "filter_unknown_capacitors":      ({"capacitors": "nokit_capacitors"}, r"capacitors 'nokit_capacitors' is not a cell of tafloc/sizing\.py"),
+    "filter_capacitors_as_resistors": ({"resistors": "capacitor_array"},   r"resistors 'capacitor_array' is a capacitor_array, not a resistor_pair"),
+    "filter_resistors_as_capacitors": ({"capacitors": "resistor_pair"},    r"capacitors 'resistor_pair' is a resistor_pair, not a capacitor_array"),
+    "filter_filter_as_resistors":     ({"resistors": "polyphase_filter"},  r"resistors 'polyphase_filter' is a polyphase_filter, not a resistor_pair"),
+}
+
+FILTER_PORTS = sizing.SENSOR["polyphase_filter"]["ports"]
+PIN_METALS   = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+
+
+@pytest.fixture(scope="module")
+def filter_runs(tmp_path_factory):
+    changes = {**{case: change for case, (change, _) in FILTER_REFUSALS.items()}, "filter_small_parts": {}}
+    return draw_cases(tmp_path_factory.mktemp("filter_runs"), FILTER, changes)
+
+
+@pytest.mark.parametrize("case", FILTER_REFUSALS)
+def test_filter_refuses(filter_runs, case):
+    assert_refused(*filter_runs[case], FILTER_REFUSALS[case][1])
+
+
+def test_filter_draws_other_parts(filter_runs):
+    result, gds = filter_runs["filter_small_parts"]
+    assert result.returncode == 0, tail(result)
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell("filter_small_parts")
+    children = {layout.cell(index).name for index in top.each_child_cell()}
+    assert {"filter_small_parts_resistors", "filter_small_parts_capacitors"} <= children
+
+
+def built_filter():
+    gds = GDS / "polyphase_filter.gds"
+    assert gds.is_file(), f"{gds.relative_to(ROOT)} is missing: run make layouts"
+    layout = db.Layout()
+    layout.read(str(gds))
+    return layout, layout.cell("polyphase_filter")
+
+
+def top_labels(layout, cell):
+    """(text, metal, position) of every label drawn in CELL itself."""
+    found = []
+    for metal in PIN_METALS:
+        for shape in cell.shapes(layout.layer(*kit.layer(f"{metal}.text"))).each():
+            if shape.is_text():
+                found.append((shape.text.string, metal, shape.text.trans.disp))
+    return found
+
+
+def test_filter_ports_labelled_once():
+    layout, top = built_filter()
+    labels = top_labels(layout, top)
+    assert sorted(text for text, _, _ in labels) == sorted(FILTER_PORTS)
+
+    # every label on drawn metal of its own layer
+    for text, metal, point in labels:
+        drawn = layer_region(layout, top, f"{metal}.drawing")
+        spot = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+        assert drawn.interacting(spot).count() == 1, text
+
+
+def test_filter_parts_placed_unrotated():
+    layout, top = built_filter()
+    placed = {instance.cell.name: instance.trans for instance in top.each_inst()}
+    assert set(placed) == {f"polyphase_filter_{part}" for part in sizing.SENSOR["polyphase_filter"]["parts"]}
+    assert placed["polyphase_filter_resistors"] == db.Trans()
+    assert placed["polyphase_filter_capacitors"].rot == 0 and not placed["polyphase_filter_capacitors"].is_mirror()
+
+
+def test_filter_body_record():
+    layout, top = built_filter()
+    record = json.loads((GDS / "polyphase_filter.bodies.json").read_text())
+    segments = sizing.entry(sizing.SENSOR["polyphase_filter"]["resistors"])["segments"]
+    assert record["cell"] == "polyphase_filter"
+    chains = {(item["start"], item["stop"]): item["bodies"] for item in record["resistors"]}
+    assert set(chains) == {("DP", "OP"), ("DN", "ON")}
+
+    # The bodies recorded are exactly the drawn ones, each inside the cell.
+    frame = top.dbbox()
+    drawn = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("PolyRes.drawing")))).merged()
+    recorded = [db.DBox(*box) for boxes in [*chains.values(), record["dummies"]] for box in boxes]
+    assert all(frame.contains(box.p1) and frame.contains(box.p2) for box in recorded)
+    assert sorted(str(box.to_itype(layout.dbu)) for box in recorded) == sorted(str(polygon.bbox()) for polygon in drawn.each())
+    assert [len(boxes) for boxes in chains.values()] == [segments, segments]

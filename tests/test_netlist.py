@@ -56,15 +56,22 @@ def statements(text):
     return joined
 
 
-def read(text):
-    lines = statements(text)
-    head = lines[0].split()
-    assert head[0].lower() == ".subckt", f"netlist starts with {lines[0]!r}"
-    assert lines[-1].lower() == ".ends"
-
-    devices = {}
-    for line in lines[1:-1]:
+def subcircuits(text):
+    """Ports and devices of every subcircuit, in the order written."""
+    found = {}
+    devices = None
+    for line in statements(text):
         fields = line.split()
+        if fields[0].lower() == ".subckt":
+            assert devices is None, f"subcircuit {fields[1]} opens inside another"
+            name, ports, devices = fields[1], fields[2:], {}
+            continue
+        if fields[0].lower() == ".ends":
+            assert devices is not None, "an .ENDS closes no subcircuit"
+            found[name] = (ports, devices)
+            devices = None
+            continue
+        assert devices is not None, f"statement outside a subcircuit: {line!r}"
         positional = [field for field in fields if "=" not in field]
         params = dict(field.split("=", 1) for field in fields if "=" in field)
         devices[positional[0].lower()] = {
@@ -72,7 +79,16 @@ def read(text):
             "model": positional[-1],
             **{key.lower(): number(value) for key, value in params.items()},
         }
-    return head[1], head[2:], devices
+    assert devices is None, "the last subcircuit is not closed"
+    assert found, "no subcircuit in the netlist"
+    return found
+
+
+def read(text):
+    """Name, ports and devices of the last subcircuit, the cell itself."""
+    found = subcircuits(text)
+    name = list(found)[-1]
+    return (name, *found[name])
 
 
 # ----------------------------------------------------------------------------
@@ -105,7 +121,19 @@ def expected(name):
         return expected_resistors(spec)
     if spec["primitive"] == "capacitor_array":
         return expected_capacitors(spec)
+    if spec["primitive"] == "polyphase_filter":
+        return expected_filter(name)
     raise AssertionError(f"no expected devices for cell {name}")
+
+
+def expected_filter(name):
+    # Resistor A from DP to OP over a well on DN, B from DN to ON over a
+    # well on DP, each capacitor's top plate on its output.
+    nodes = {
+        "resistors":  ["DP", "OP", "DN", "ON", "DN", "DP", "VSS"],
+        "capacitors": ["OP", "DN", "ON", "DP", "VSS"],
+    }
+    return {f"x{role}": {"nodes": wired, "model": f"{name}_{role}"} for role, wired in nodes.items()}
 
 
 def expected_resistors(spec):
@@ -202,8 +230,12 @@ def test_devices_nets_and_sizes(name):
 
     assert subckt == name
     assert ports == sizing.entry(name)["ports"]
-    assert devices.keys() == expected(name).keys()
-    for label, wanted in expected(name).items():
+    assert_devices(devices, expected(name))
+
+
+def assert_devices(devices, expected_devices):
+    assert devices.keys() == expected_devices.keys()
+    for label, wanted in expected_devices.items():
         found = devices[label]
         assert found["nodes"] == wanted["nodes"], label
         assert found["model"] == wanted["model"], label
@@ -211,6 +243,18 @@ def test_devices_nets_and_sizes(name):
             if key in wanted:
                 assert found[key] == pytest.approx(wanted[key], rel=1e-9), f"{label} {key}"
         assert "ng" in found or "ng" not in wanted, label
+
+
+@pytest.mark.parametrize("name", sizing.SENSOR)
+def test_sensor_parts_are_the_named_cells(name):
+    found = subcircuits((CELLS / f"{name}.spice").read_text())
+    roles = ("resistors", "capacitors")
+    assert list(found) == [*(f"{name}_{role}" for role in roles), name]
+    for role in roles:
+        part = sizing.entry(name)[role]
+        ports, devices = found[f"{name}_{role}"]
+        assert ports == sizing.entry(part)["ports"]
+        assert_devices(devices, expected(part))
 
 
 @pytest.mark.parametrize("name", sizing.ALL)
@@ -222,11 +266,13 @@ def test_header_and_contents(name):
     writer = netlist.writer(WRITERS[header(name)])
     assert text == writer.spice(writer.cell(name)), f"cells/{name}.spice differs from what {writer.__name__} writes"
 
+    # kit subcircuits, or a subcircuit written above
     models = {entry["model"] for entry in [*sizing.FLAVOURS.values(), *sizing.RESISTORS.values()]} | {CAPACITOR}
-    for line in statements(text)[1:-1]:
-        assert line[0].lower() == "x", f"element that is not a kit subcircuit: {line}"
-    for label, found in read(text)[2].items():
-        assert found["model"] in models, label
+    for cell, (_, devices) in subcircuits(text).items():
+        for label, found in devices.items():
+            assert label.startswith("x"), f"{cell}: element that is not a subcircuit: {label}"
+            assert found["model"] in models, f"{cell}: {label}"
+        models.add(cell)
     assert not re.search(r"^\s*\.(lib|include|inc)\b", text, re.IGNORECASE | re.MULTILINE)
 
 
@@ -650,3 +696,40 @@ def test_port_order_against_sizing(writer, monkeypatch):
     module = netlist.writer(writer)
     with pytest.raises(ValueError, match=r"differential_pair: generator ports \['GA', 'GB'"):
         module.cell("differential_pair")
+
+
+# ----------------------------------------------------------------------------
+# Sensor cells
+# ----------------------------------------------------------------------------
+# changes to the filter's entry, None taking a key away
+FILTER_REFUSALS = {
+    "unknown resistors":       ({"resistors": "nokit_resistors"},   r"polyphase_filter: resistors 'nokit_resistors' is not a cell of tafloc/sizing\.py"),
+    "unknown capacitors":      ({"capacitors": "nokit_capacitors"}, r"polyphase_filter: capacitors 'nokit_capacitors' is not a cell of tafloc/sizing\.py"),
+    "no resistors":            ({"resistors": None},                r"polyphase_filter: resistors 'None' is not a cell of tafloc/sizing\.py"),
+    "capacitors as resistors": ({"resistors": "capacitor_array"},   r"polyphase_filter: resistors 'capacitor_array' is a capacitor_array, not a resistor_pair"),
+    "resistors as capacitors": ({"capacitors": "resistors_rsil_full_well"}, r"capacitors 'resistors_rsil_full_well' is a resistor_pair, not a capacitor_array"),
+}
+
+
+def changed_filter(monkeypatch, change):
+    entry = {key: value for key, value in {**sizing.entry("polyphase_filter"), **change}.items() if value is not None}
+    monkeypatch.setitem(sizing.ALL, "polyphase_filter", entry)
+
+
+@pytest.mark.parametrize("writer", WRITER_PARAMETERS)
+@pytest.mark.parametrize("case", FILTER_REFUSALS)
+def test_filter_entry_refusals(writer, case, monkeypatch):
+    change, message = FILTER_REFUSALS[case]
+    changed_filter(monkeypatch, change)
+    with pytest.raises(kit.SizeError, match=message):
+        netlist.writer(writer).cell("polyphase_filter")
+
+
+@pytest.mark.parametrize("writer", WRITER_PARAMETERS)
+def test_filter_follows_the_named_entries(writer, monkeypatch):
+    # other cells of the same primitives, so that the sizes come from the names alone
+    changed_filter(monkeypatch, {"resistors": "resistors_rsil_interdigitated_full_well", "capacitors": "caps_no_dummies"})
+    module = netlist.writer(writer)
+    found = subcircuits(module.spice(module.cell("polyphase_filter")))
+    assert_devices(found["polyphase_filter_resistors"][1], expected("resistors_rsil_interdigitated_full_well"))
+    assert_devices(found["polyphase_filter_capacitors"][1], expected("caps_no_dummies"))

@@ -446,3 +446,46 @@ def test_command_reports_every_file(tmp_path, mirror):
 
 def test_command_without_arguments_fails():
     assert run_command().returncode != 0
+
+
+# ----------------------------------------------------------------------------
+# Sensor cells
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("name", sizing.SENSOR)
+def test_sensor_promises_every_placed_primitive(name):
+    entry = sizing.entry(name)
+    assert entry["parts"] == [role for role in ("resistors", "capacitors") if role in entry]
+
+
+def built_filter():
+    built = BUILT / "polyphase_filter.gds"
+    assert built.is_file(), f"{built} is missing: run make layouts"
+    layout = db.Layout()
+    layout.read(str(built))
+    return built, layout
+
+
+def test_built_filter_parts_pass(capsys):
+    built, _ = built_filter()
+    assert parts.main([str(built)]) == parts.EXIT_PASS
+    assert capsys.readouterr().out.strip() == "polyphase_filter: parts ok (resistors, capacitors)"
+
+
+@pytest.mark.parametrize("part", ["resistors", "capacitors"])
+def test_built_filter_without_part(tmp_path, part):
+    _, layout = built_filter()
+    top = layout.cell("polyphase_filter")
+    child = layout.cell(f"polyphase_filter_{part}")
+    placed = [instance for instance in top.each_inst() if instance.cell_index == child.cell_index()]
+    assert len(placed) == 1
+    placed[0].delete()
+    child.prune_cell()
+    path = tmp_path / "polyphase_filter.gds"
+    layout.write(str(path))
+    assert parts.missing_parts(path) == [f"polyphase_filter_{part}"]
+
+
+def test_filter_part_under_a_wrapper_is_nested(tmp_path):
+    path = draw_cell(tmp_path / "polyphase_filter.gds", "polyphase_filter",
+                     ["polyphase_filter_resistors", "polyphase_filter_capacitors"], nested=["polyphase_filter_capacitors"])
+    assert parts.part_states(path)["polyphase_filter_capacitors"] == "nested"

@@ -21,6 +21,9 @@ GUARD = sizing.CELLS["guard_rings"]["devices"]
 
 CAPACITOR_CELLS = [name for name, entry in sizing.ALL.items() if entry["primitive"] == "capacitor_array"]
 
+# cells of kit devices alone, which the device faults below change
+FLAT_CELLS = [name for name in sizing.ALL if name not in sizing.SENSOR]
+
 
 # ----------------------------------------------------------------------------
 # Helpers
@@ -42,13 +45,22 @@ def write_changed(found, folder):
 
 
 def fingers(text):
+    """Finger or multiplier count of every kit device by subcircuit and name.
+
+    Instances of subcircuits carry no parameters and are left out.
+    """
     counts = {}
+    cell = None
     for statement in text.replace("\n+", " ").splitlines():
         fields = statement.split()
+        if fields and fields[0].lower() == ".subckt":
+            cell = fields[1]
         if fields and fields[0].lower().startswith("x"):
             values = dict(field.split("=", 1) for field in fields if "=" in field)
+            if not values:
+                continue
             key = "ng" if "ng" in values else "m"
-            counts[fields[0].lower()] = (key, int(values[key].strip("'\"")))
+            counts[cell, fields[0].lower()] = (key, int(values[key].strip("'\"")))
     return counts
 
 
@@ -202,7 +214,7 @@ def test_plain_matches_hdl21(name, tmp_path):
 
 
 @pytest.mark.hdl21
-@pytest.mark.parametrize("name", sizing.ALL)
+@pytest.mark.parametrize("name", FLAT_CELLS)
 def test_wider_device_fails(name, tmp_path):
     first, _ = write_both(name, tmp_path)
     found = plain.cell(name)
@@ -261,7 +273,7 @@ def test_plate_width_about_the_kit_tolerance(count, matches, tmp_path):
 
 
 @pytest.mark.hdl21
-@pytest.mark.parametrize("name", sizing.ALL)
+@pytest.mark.parametrize("name", FLAT_CELLS)
 def test_moved_drain_fails(name, tmp_path):
     first, _ = write_both(name, tmp_path)
     found = plain.cell(name)
@@ -274,12 +286,47 @@ def test_moved_drain_fails(name, tmp_path):
 
 
 @pytest.mark.hdl21
-@pytest.mark.parametrize("name", sizing.ALL)
+@pytest.mark.parametrize("name", FLAT_CELLS)
 def test_removed_device_fails(name, tmp_path):
     first, _ = write_both(name, tmp_path)
     found = plain.cell(name)
     second = write_changed(dataclasses.replace(found, devices=found.devices[:-1]), tmp_path)
     with pytest.raises(compare.Mismatch, match="do not match|failed pin matching"):
+        compare.netlists(first, second, name)
+
+
+def rewired(instance, changes):
+    nodes = tuple(changes.get(index, node) for index, node in enumerate(instance.nodes))
+    return dataclasses.replace(instance, nodes=nodes)
+
+
+def widened(instance):
+    part = instance.cell
+    first = dataclasses.replace(part.devices[0], w=part.devices[0].w * 1.03)
+    return dataclasses.replace(instance, cell=dataclasses.replace(part, devices=(first, *part.devices[1:])))
+
+
+# Faults planted in the filter, by instance: a capacitor turned over, the
+# well of A on the other drive node, one wider segment and a part left out.
+FILTER_FAULTS = {
+    "plates swapped":    ("xcapacitors", lambda instance: rewired(instance, {0: instance.nodes[1], 1: instance.nodes[0]})),
+    "well on DP":        ("xresistors",  lambda instance: rewired(instance, {4: "DP"})),
+    "wider segment":     ("xresistors",  widened),
+    "capacitors absent": ("xcapacitors", lambda instance: None),
+}
+
+
+@pytest.mark.hdl21
+@pytest.mark.parametrize("fault", FILTER_FAULTS)
+def test_filter_fault_fails(fault, tmp_path):
+    name = "polyphase_filter"
+    first, _ = write_both(name, tmp_path)
+    found = plain.cell(name)
+    label, change = FILTER_FAULTS[fault]
+    assert label in {instance.name for instance in found.devices}
+    devices = tuple(change(instance) if instance.name == label else instance for instance in found.devices)
+    second = write_changed(dataclasses.replace(found, devices=tuple(device for device in devices if device)), tmp_path)
+    with pytest.raises(compare.Mismatch):
         compare.netlists(first, second, name)
 
 
@@ -337,6 +384,29 @@ def test_garbled_netgen_output_fails(case):
     output, text = GARBLED[case]
     with pytest.raises(compare.ComparisonError):
         compare.verdict(output, text, "cell")
+
+
+# Netgen reads a subcircuit's property errors as a match of the top cell
+# and names them after the final result.
+SUBCELL_ERRORS = MATCHED.replace(".\nLogging", ".\n\nThe following cells had property errors:\n sub\n\nLogging")
+SUBCELL = {"name": ["sub", "sub"], "devices": [[["rsil", 4]], [["rsil", 4]]], "nets": [9, 9], "badnets": [], "badelements": [], "pins": [["A"], ["A"]]}
+
+
+def with_subcell(**changes):
+    return json.dumps([{**SUBCELL, **changes}, *json.loads(report())])
+
+
+@pytest.mark.parametrize("output, text, matches", [
+    (MATCHED,        with_subcell(),                                                     True),
+    (SUBCELL_ERRORS, with_subcell(),                                                     False),
+    (MATCHED,        with_subcell(properties=[[["rsil:x1", [["w", "5e-7"]]], ["rsil:x1", [["w", "5.15e-7"]]]]]), False),
+])
+def test_subcell_property_errors_fail(output, text, matches):
+    if matches:
+        assert compare.verdict(output, text, "cell")["devices"] == 2
+    else:
+        with pytest.raises(compare.Mismatch):
+            compare.verdict(output, text, "cell")
 
 
 def fake_netgen(folder, body, monkeypatch):

@@ -4,6 +4,7 @@
 
 import json
 import os
+import re
 import shutil
 import signal
 import subprocess
@@ -12,9 +13,10 @@ from pathlib import Path
 
 from .. import kit
 
-TIMEOUT       = 120                             # s, one Netgen run
-MATCH         = ["Circuits match uniquely."]    # the only passing final result
-UNMATCHED_PIN = "(no matching pin)"
+TIMEOUT         = 120                             # s, one Netgen run
+MATCH           = ["Circuits match uniquely."]    # the only passing final result
+UNMATCHED_PIN   = "(no matching pin)"
+PROPERTY_ERRORS = re.compile(r"Property errors were found|had property errors")
 
 
 class ComparisonError(Exception):
@@ -48,16 +50,21 @@ def final_result(output):
     return found
 
 
-def top_report(report, cell):
-    # The JSON report holds one entry per compared circuit. Pin tables of
-    # the kit models come first, so the top cell is looked up by name.
+def circuits(report):
+    """Entries of the JSON report, one per compared circuit."""
     try:
         entries = json.loads(report)
     except json.JSONDecodeError as error:
         raise ComparisonError(f"Netgen JSON report does not parse: {error}") from None
     if not isinstance(entries, list):
         raise ComparisonError("Netgen JSON report is not a list of circuits")
+    return entries
 
+
+def top_report(report, cell):
+    # Pin tables of the kit models come first, so the top cell is looked up
+    # by name.
+    entries = circuits(report)
     tops = [entry for entry in entries if isinstance(entry, dict) and entry.get("name") == [cell, cell]]
     if len(tops) != 1:
         raise ComparisonError(f"Netgen JSON report has {len(tops)} entries for cell {cell}, expected exactly one")
@@ -72,8 +79,10 @@ def verdict(output, report, cell):
     result = final_result(output)
     top = top_report(report, cell)
 
-    # Final result and properties
-    if result != MATCH or "Property errors were found" in output or top.get("properties"):
+    # Final result and properties. Netgen names a subcircuit with property
+    # errors only after a final result that reads as a match.
+    below = [entry for entry in circuits(report) if isinstance(entry, dict) and entry is not top]
+    if result != MATCH or PROPERTY_ERRORS.search(output) or top.get("properties") or any(entry.get("properties") for entry in below):
         raise Mismatch(f"{cell}: Netgen final result: {' '.join(result)}\n{output}")
     if top["badnets"] or top["badelements"]:
         raise Mismatch(f"{cell}: Netgen reports unmatched nets or devices despite its final result")

@@ -6,9 +6,53 @@
 from .. import kit, sizing
 
 
-def generate(writer, name, kit_name=kit.KIT):
-    """Call the generator of WRITER (hdl or plain) for cell NAME with its sizes."""
+# ----------------------------------------------------------------------------
+# Sensor cells
+# ----------------------------------------------------------------------------
+# primitive that each role of a sensor cell must name
+ROLES = {"resistors": "resistor_pair", "capacitors": "capacitor_array"}
+
+# Nets of the filter's parts. Each capacitor has its top plate on the
+# output and its bottom plate on the drive node that the layout generator
+# gives it, and the well under the output end of each resistor follows
+# that drive node.
+FILTER_PORTS = ("DP", "DN", "OP", "ON", "VSS")
+FILTER_NETS  = {
+    "resistors":  {"IA": "DP", "OA": "OP", "IB": "DN", "OB": "ON", "WA": "DN", "WB": "DP", "VSS": "VSS"},
+    "capacitors": {"TA": "OP", "BA": "DN", "TB": "ON", "BB": "DP", "VSS": "VSS"},
+}
+
+
+def part(name, role, found):
+    """Entry of FOUND, the cell that sensor cell NAME uses as ROLE."""
+    if role not in ROLES:
+        raise kit.SizeError(f"{name}: unknown role '{role}': use one of {', '.join(ROLES)}")
+    if not isinstance(found, str) or found not in sizing.ALL:
+        raise kit.SizeError(f"{name}: {role} '{found}' is not a cell of tafloc/sizing.py")
+    primitive = sizing.ALL[found]["primitive"]
+    if primitive != ROLES[role]:
+        raise kit.SizeError(f"{name}: {role} '{found}' is a {primitive}, not a {ROLES[role]}")
+    return sizing.ALL[found]
+
+
+def used(name, role):
+    """Name of the cell that sensor cell NAME uses as ROLE in tafloc/sizing.py."""
+    found = sizing.entry(name).get(role)
+    part(name, role, found)
+    return found
+
+
+def generate(writer, name, kit_name=kit.KIT, cell=None):
+    """Call the generator of WRITER (hdl or plain) for cell NAME with its sizes.
+
+    The result is named CELL, by default NAME.
+    """
     spec = sizing.entry(name)
+    if spec["primitive"] == "polyphase_filter":
+        cell = cell or name
+        parts = {role: generate(writer, used(name, role), kit_name, f"{cell}_{role}") for role in ROLES}
+        return writer.polyphase_filter(parts["resistors"], parts["capacitors"], name=cell, kit_name=kit_name)
+    name = cell or name
 
     if spec["primitive"] == "guard_rings":
         return writer.guard_rings(spec["devices"], name, kit_name)

@@ -189,6 +189,19 @@ def capacitor_array(w, l, units, pattern="common_centroid", dummies="strip", nam
 
 
 # ----------------------------------------------------------------------------
+# Sensor cells
+# ----------------------------------------------------------------------------
+def polyphase_filter(resistors, capacitors, name="polyphase_filter", kit_name=kit.KIT):
+    kit.entry(kit_name)
+    module = h.Module(name=name)
+    nets = {port: module.add(h.Port(name=port)) for port in entries.FILTER_PORTS}
+    for role, part in (("resistors", resistors), ("capacitors", capacitors)):
+        wiring = entries.FILTER_NETS[role]
+        module.add(part(**{port: nets[wiring[port]] for port in part.ports}), name=role)
+    return module
+
+
+# ----------------------------------------------------------------------------
 # Signed-off cells
 # ----------------------------------------------------------------------------
 def cell(name, kit_name=kit.KIT):

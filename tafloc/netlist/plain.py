@@ -57,6 +57,13 @@ class Cell:
     devices: tuple
 
 
+@dataclass(frozen=True)
+class Instance:
+    name:  str
+    nodes: tuple
+    cell:  Cell
+
+
 # ----------------------------------------------------------------------------
 # Devices
 # ----------------------------------------------------------------------------
@@ -162,6 +169,19 @@ def capacitor_array(w, l, units, pattern="common_centroid", dummies="strip", nam
 
 
 # ----------------------------------------------------------------------------
+# Sensor cells
+# ----------------------------------------------------------------------------
+def polyphase_filter(resistors, capacitors, name="polyphase_filter", kit_name=kit.KIT):
+    kit.entry(kit_name)
+    parts = {"resistors": resistors, "capacitors": capacitors}
+    instances = tuple(
+        Instance(f"x{role}", tuple(entries.FILTER_NETS[role][port] for port in part.ports), part)
+        for role, part in parts.items()
+    )
+    return Cell(name, entries.FILTER_PORTS, instances)
+
+
+# ----------------------------------------------------------------------------
 # Signed-off cells
 # ----------------------------------------------------------------------------
 def cell(name, kit_name=kit.KIT):
@@ -180,6 +200,8 @@ def micro(value):
 
 
 def line(device):
+    if isinstance(device, Instance):
+        return " ".join([device.name, *device.nodes, device.cell.name])
     if isinstance(device, Capacitor):
         return " ".join([device.name, *device.nodes, device.model, f"w={micro(device.w)}", f"l={micro(device.l)}", f"m={device.m}"])
     if isinstance(device, Resistor):
@@ -190,10 +212,23 @@ def line(device):
     ])
 
 
+def subcircuits(found, written=None):
+    """FOUND and every cell that it instances, each once, instanced cells first."""
+    written = {} if written is None else written
+    for device in found.devices:
+        if isinstance(device, Instance):
+            subcircuits(device.cell, written)
+    if written.setdefault(found.name, found) != found:
+        raise ValueError(f"two different subcircuits are named {found.name}")
+    return list(written.values())
+
+
 def spice(found):
-    lines = [HEADER, "", f".SUBCKT {found.name} {' '.join(found.ports)}"]
-    lines += [line(device) for device in found.devices]
-    lines += [".ENDS"]
+    lines = [HEADER]
+    for each in subcircuits(found):
+        lines += ["", f".SUBCKT {each.name} {' '.join(each.ports)}"]
+        lines += [line(device) for device in each.devices]
+        lines += [".ENDS"]
     return "\n".join(lines) + "\n"
 
 

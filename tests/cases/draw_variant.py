@@ -11,8 +11,10 @@
 # -rd dummies=1 -rd well_fraction=0.5 -rd ring=ptap, or with
 # -rd kind=capacitors -rd w=5 -rd l=5 -rd units=2 -rd pattern=...
 # -rd dummies=strip|unit|none -rd strip=2.4 -rd shield=0|1 -rd ring=ptap,
-# with KLAYOUT_PATH set to the kit's klayout folder. Exit 3 means the
-# generator or the kit refused the sizes, 2 a bad argument, 1 a crash.
+# or with -rd kind=filter -rd resistors=CELL -rd capacitors=CELL naming
+# cells of tafloc/sizing.py, with KLAYOUT_PATH set to the kit's klayout
+# folder. Exit 3 means the generator or the kit refused the sizes, 2 a bad
+# argument, 1 a crash.
 import sys
 import traceback
 from pathlib import Path
@@ -23,13 +25,13 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from tafloc import kit  # noqa: E402
-from tafloc.layout import capacitor_array, current_mirror, differential_pair, resistor_pair  # noqa: E402
+from tafloc.layout import capacitor_array, current_mirror, differential_pair, polyphase_filter, resistor_pair  # noqa: E402
 
 EXIT_ARGUMENT = 2
 EXIT_REFUSED  = 3
 EXIT_CRASH    = 1
 
-KINDS = ("mirror", "pair", "resistors", "capacitors")
+KINDS = ("mirror", "pair", "resistors", "capacitors", "filter")
 
 
 # ----------------------------------------------------------------------------
@@ -135,7 +137,15 @@ def draw_capacitors(layout, cell_name):
     )
 
 
-DRAWERS = {"mirror": draw_mirror, "pair": draw_pair, "resistors": draw_resistors, "capacitors": draw_capacitors}
+def draw_filter(layout, cell_name):
+    return polyphase_filter.draw(
+        layout, cell_name,
+        setting("resistors", required=True),
+        setting("capacitors", required=True),
+    )
+
+
+DRAWERS = {"mirror": draw_mirror, "pair": draw_pair, "resistors": draw_resistors, "capacitors": draw_capacitors, "filter": draw_filter}
 
 
 def main():
