@@ -52,11 +52,11 @@ def project_copy(folder):
     missing = [name for name in sizing.ALL if not (gds / f"{name}.gds").is_file()]
     assert not missing, f"no layout of {', '.join(missing)} in build/gds: run make layouts first"
     resistors = [name for name, entry in sizing.ALL.items() if entry["primitive"] == "resistor_pair"]
-    (folder / "build").mkdir()
-    (folder / "build" / "gds").symlink_to(gds)
     for views in ("magic", "bodies"):
         missing = [name for name in resistors if not (ROOT / "build" / views / f"{name}.spice").is_file()]
-        assert not missing, f"no netlist of {', '.join(missing)} in build/{views}: run make bodies first"
+        assert not missing, f"no extraction of {', '.join(missing)} in build/{views}: run make bodies first"
+    (folder / "build").mkdir(parents=True)
+    for views in ("gds", "magic", "bodies"):
         (folder / "build" / views).symlink_to(ROOT / "build" / views)
     return folder
 
