@@ -22,9 +22,11 @@ findings as the project's table, with the check that will show each one is
 handled. A second review of the plan added five cases, which are kept in
 Section 4.
 
-Release 1 contains the primitives only. Every part of the sensor named
-below is not built yet, and its row stays on the pending list until the
-check named with it passes.
+Release 1 contains the primitives. Of the sensor, only the poly-phase
+filter is built (*Poly-phase filter*). Every other part of the sensor
+named below is not built yet, and its row stays on the pending list until
+the check named with it passes. Findings 14 to 27 come from the later
+reviews and probes of *Design review of the plan*.
 
 2 Findings
 ==========
@@ -194,7 +196,9 @@ signoff/thermal_sensor.toml unless stated otherwise.
        the row capacitor_array_area. The array of small plates with strip
        dummies is 1686.6 um2 in the sign-off run, against 1259.1 um2 for
        two plain plates of the same value (*Tafloc primitives*, Section
-       6.2).
+       6.2). The filter built from the two is 11085 um2, 1.7 % over their
+       two lines, and the filter study weighs area against current and
+       lock time (*Poly-phase filter*, Sections 1 and 5.5).
    * - 11
      - With the driver current counted, the supply current reaches 45 to
        47 uA at fast, -40 C, and the wider drivers of finding 2 push it
@@ -205,8 +209,13 @@ signoff/thermal_sensor.toml unless stated otherwise.
        together.
      - supply_current row at fast, -40 C. The resistor pair draws the
        bootstrapped fraction as a parameter (*Tafloc primitives*, Section
-       5.1). The filter study, the filter and the drivers are not built
-       yet.
+       5.1). The filter study (*Poly-phase filter*, Section 5) traded R0,
+       C, the arrangement and the well fraction against current, area and
+       lock time with the bodies tied back, and keeps R0 at 80 kOhm and
+       the fraction at 29.4 %. The signed-off filter draws 29.13 uA from
+       ideal drivers at fast, -40 C (ppf_drive_current row), 31.5 uA with
+       the 2.4 uA of drivers, against the 33 uA line. The drivers and the
+       loop bench are not built yet.
    * - 12
      - supply_current and lock_time had different temperature lists, so
        the loop bench ran twice for each point.
@@ -224,6 +233,150 @@ signoff/thermal_sensor.toml unless stated otherwise.
      - resolution rows (stretch) and the datasheet note
        (handover:doc:datasheet). Noise model and datasheet are not built
        yet.
+   * - 14
+     - Magic extracts each rsil body as a floating net, so about 0.43 pF
+       between the bodies of A and B is missing from the simulated
+       netlist. With the bodies tied back the lock period rose by 27 %.
+     - serious
+     - Every cell with rsil bodies is signed off on the project's
+       tied-back netlist (make bodies, tafloc.netlist.tie_back). The
+       filter study chooses C, R0 and the arrangement with the coupling
+       included.
+     - ppf_period_model and ppf_swing_model rows of
+       signoff/thermal_sensor.toml, run on the tied-back filter, and the
+       filter study (*Poly-phase filter*, Sections 2 and 5). Re-measured
+       on the step's netlist the period rose by 25.5 % at tt, 27 C and
+       27.4 % at fast, -40 C. ppf_period_model is met (worst +0.497 %),
+       and ppf_swing_model is missed (worst -4.23 %) and stands on
+       signoff/pending. pex_coupling:resistor_pair keeps the fault of the
+       tool open with the step as its stand-in.
+   * - 15
+     - Tying the bodies back with all of Magic's capacitance counts the
+       body-to-bulk capacitance twice. A fault whose patch changes such a
+       layout would be simulated on the clean netlist.
+     - serious
+     - The step keeps only body-to-body and body-to-signal capacitance
+       and drops the capacitance to VSS and the own bulk. Every fault
+       build that changes such a layout runs make bodies.
+     - tests/test_tie_back.py: the dropped and kept capacitors of a case,
+       the refusals, two bodies swapped in both orders, and the attached
+       capacitance against the hand value of the kit's Magic sidewall
+       rule (1.88 % below it in every group). The capacitance to signal
+       nets (about 12 fF per resistor) has no hand value within 5 % and
+       is a listed miss. The fault missing_resistor_dummy builds with
+       make layouts bodies, and tests/test_signoff_config.py requires
+       that of every fault whose patch touches a generator of a cell with
+       bodies. The open_startup_net fault is not built yet.
+   * - 16
+     - An offset bench that prints no figure outside its search range
+       turns the half-W fault into a crash, which is no catch.
+     - serious
+     - The offset bench searches at least +-100 mV at the detector input
+       and prints a figure for the half-W part.
+     - zc_half_width fault on zc_offset (named on the pending row
+       thermal_sensor:spec:zc_offset). The detector and its offset bench
+       are not built yet.
+   * - 17
+     - Chopping every period makes the lock period alternate, and a loop
+       that corrects a fraction g of its error per period settles within
+       0.05 % only for g below about 0.3.
+     - serious
+     - Chopping is judged by a loop run with an alternating 3 sigma
+       offset planted, and the fast lock-point method nets the pump
+       charge over two periods if chopping is chosen.
+     - Detector study and the loop bench with the planted offset. Not
+       built yet.
+   * - 18
+     - Releasing the equalising pulse through the detector replica
+       releases it late by the detector delay, and the boost stage adds
+       its own delay.
+     - serious
+     - The release comes from Q's falling edge through a copy of the
+       drive chain only, a copy of the boost stage sits in the detector's
+       output path, and the release has a 7 ps line of its own.
+     - Open-path supply row of the detector layout. Not built yet.
+   * - 19
+     - A Q-path replica loaded by a second filter would draw another 29
+       uA at fast, -40 C.
+     - serious
+     - The replica drives a capacitive copy of about one eighth of the
+       load, with its current and area in the drivers' lines.
+     - Drive-chain row and supply_current row. The drive chain and its
+       replica are not built yet (thermal_sensor:lvs:q_path_replica).
+   * - 20
+     - With the gates equalised at 0.9 V the hv pair's tail sits at 0.144
+       V at ss, -40 C, 1.08 V and 4 uA.
+     - serious
+     - Equalising voltage about 1.0 V, so that the tail has 0.22 V and
+       the gates span 0.10 to 1.90 V at 1.32 V.
+     - Detector runs at slow, -40 C and 1.08 V (named on the pending row
+       thermal_sensor:lvs:zero_crossing_detector). Not built yet.
+   * - 21
+     - The filter's slope at the crossing scales with the supply, so
+       every slope-dependent part of the detector delay moves with it
+       (0.07 to 0.23 ns to the differential zero at ss, -40 C against a
+       12 ps line).
+     - fatal
+     - The detector senses the differential zero of a linear, fully
+       differential front end. The filter study gives the slope and the
+       edge timing of one degree for every candidate.
+     - Open-path supply row and the early supply run (named on the
+       pending row thermal_sensor:lvs:drive_chain). The filter study
+       gives 154 ps and 4.1 mV per degree at fast, -40 C for its chosen
+       point (*Poly-phase filter*, Section 5.7). The detector is not
+       built yet.
+   * - 22
+     - A 7.4 kOhm boosted switch on about 1 pF needs some 7 ns, so a 2 ns
+       pulse releases unsettled gates.
+     - serious
+     - Switches and pulse let the gate nodes settle fully before the
+       release.
+     - Equalising-switch case run (named on the pending row
+       thermal_sensor:lvs:equalising_switches). Not built yet.
+   * - 23
+     - The loop locks where d(T/4) = V_os/(2k), so the offset's weight is
+       half of the first estimate.
+     - serious
+     - The offset bench reports d(T/4) at the trip point, and its hand
+       value carries the factor 2k.
+     - Offset bench test against the hand value, supply_sensitivity_mc.
+       Not built yet.
+   * - 24
+     - Detector front ends at 2 to 4 uA moved their output zero by 87 to
+       198 ps over the supply range, against a 12 ps line.
+     - fatal
+     - The detector study chooses among a wide-range front end enabled
+       around the crossing, current taken from the filter, a
+       slope-matched Q-path replica and a longer lock period.
+     - Open-path supply row and supply_sensitivity. The filter study
+       gives each candidate's period, slope and current for that choice
+       (*Poly-phase filter*, Sections 5.4 and 5.7). The detector is not
+       built yet.
+   * - 25
+     - A regulated drive rail with 2 pF and a 1 to 2 uA amplifier sagged
+       150 to 380 mV at each edge.
+     - serious
+     - The regulated rail is no fallback at this size.
+     - Detector study. Not built yet.
+   * - 26
+     - Drivers with a final stage of 4 um NMOS and 8 um PMOS moved the
+       crossing by 67 to 111 ps after the P edge.
+     - serious
+     - The final stage is some 10 to 30 times wider, and the drive-chain
+       row shows the result.
+     - Drive-chain row and the early supply run. The drive chain is not
+       built yet (thermal_sensor:lvs:drive_chain).
+   * - 27
+     - A front end enabled around the crossing still moved its zero by 48
+       to 171 ps, while the difference against a copy fed through a
+       low-pass of the filter's RC changed by only -5.0 to +8.7 ps.
+     - serious
+     - The slope-matched Q-path replica is the leading way, with an RC is
+       rsil and cmim like the filter.
+     - Open-path supply row and detector study. The filter study notes
+       that only 40.0 of the filter's 67.3 ns of RC at tt, 27 C is R0 C,
+       so a replica must carry the same share of coupling and rsil
+       capacitance (*Poly-phase filter*, Section 5.7). Not built yet.
 
 3 Monte Carlo corners in release 1
 ==================================
@@ -307,8 +460,9 @@ given below in the same form.
      - 3.31 mV
      - within 10 mV
 
-The resistor_mismatch results of the same run on the resistor pair are
-given below in the same form.
+The resistor_mismatch results on the resistor pair are given below in
+the same form, from ``signoff run signoff/primitives.toml --only spec``
+on its tied-back netlist (2026-12-21).
 
 .. list-table::
    :header-rows: 1
@@ -319,15 +473,15 @@ given below in the same form.
      - 3 sigma
      - Limit
    * - tt
-     - -0.008 %
+     - 0.005 %
      - 0.153 %
      - within 0.5 %
    * - slow_cold
-     - -0.008 %
-     - 0.154 %
+     - 0.005 %
+     - 0.153 %
      - within 0.5 %
    * - fast_hot
-     - -0.008 %
+     - 0.005 %
      - 0.153 %
      - within 0.5 %
 

@@ -736,10 +736,10 @@ are in tests/cases/lvs_probes.
      - bulk of xa5 to xa8 on VSS
      - matches, 16 devices, 7 ports
 
-``make check-resistors`` therefore runs ``signoff extract`` on every
-resistor pair and compares each resistor's segments in order from its
-input port, with w and l to half a grid step and the bulk net exactly
-(tafloc/checks/resistors.py). It stands in for the bulk terminal and for
+``make check-resistors`` therefore reads Magic's netlist of every
+resistor pair (``make magic``, build/magic) and compares each resistor's
+segments in order from its input port, with w and l to half a grid step
+and the bulk net exactly (tafloc/checks/resistors.py). It stands in for the bulk terminal and for
 the segment order that series merging hides. The lvs_bulk rows of
 signoff/pending keep the fault of the tool open.
 
@@ -748,11 +748,12 @@ signoff/pending keep the fault of the tool open.
 
 The bench benches/resistors.sp applies 0.1 V across each resistor and
 prints its value, and from an AC run at 10 kHz with both ends of one
-resistor driven together it prints the resistor's bulk capacitance and the
-part of it that returns through the well. The values below come from the
-stretch rows resistor_value_a and resistor_value_b of ``signoff run
-signoff/primitives.toml`` (signoff 1.6c, extracted netlist). A and B agree
-to the last digit printed.
+resistor driven together it prints the resistor's capacitance and the
+parts of it that return through the well and through the other resistor.
+The values below come from the stretch rows resistor_value_a and
+resistor_value_b of ``signoff run signoff/primitives.toml --only spec``
+(signoff 1.6c, tied-back netlist, 2026-12-21). A and B agree to the last
+digit printed.
 
 .. list-table::
    :header-rows: 1
@@ -777,36 +778,60 @@ to the last digit printed.
 
 The ratios to 27 C at tt are 0.79365 at -40 C and 1.18081 at 85 C, which
 are 1 + TC1 dT + TC2 dT2 with the kit's TC1 of 3100 ppm/K and TC2 of
-0.3 ppm/K2. The bulk capacitance is 596.45 fF per resistor at every corner
-and temperature (rows resistor_bulk_a and resistor_bulk_b), or
-7.46 fF/kOhm, of which 170.22 fF returns through the well (rows
-resistor_well_a and resistor_well_b). The model's area and perimeter
-capacitance of 90 aF/um2 and 25 aF/um at each terminal give 562.8 fF for
-68 segments and 165.5 fF for the 20 over the well. The remaining 6 % is
-the capacitance of heads, bends and jumpers in the extraction.
-tests/test_resistor_bench.py holds the bench on the schematic to these hand
-values: the value within 0.3 %, the temperature ratios within 0.1 % and
-the capacitances within 5 %.
+0.3 ppm/K2.
 
 Magic extracts every resistor body a second time as a floating net with
 its own capacitance. The body's capacitance to its bulk is carried by the
-model, so nothing is counted twice. The capacitance between neighbouring
-bodies, however, is left on these floating nets, where it loads nothing.
-In the extraction of resistor_pair it is 6.30 fF for each pair of
-neighbouring 86 um bodies, or about 0.07 fF/um, and the 67 faces between
-a segment of A and one of B add up to about 0.42 pF. No simulated netlist
-holds that coupling, so the filter study must add it to its decks, and the
-item stands on signoff/pending. signoff's figure resistor_pair.wiring_fF
-(1664.7 fF in the sign-off run) counts these floating nets too, so it
-overstates the capacitance that loads the ports.
+model, but the capacitance between neighbouring bodies would load nothing
+on these floating nets. The resistor pair and its variants are therefore
+signed off on the netlist of the tie-back step (``make bodies``), in which
+each segment is split into two halves whose middle node carries the
+segment's body, and the capacitance between bodies and from a body to
+other signal nets is kept (*Poly-phase filter*, Section 2). In it the
+neighbouring 86 um bodies of resistor_pair carry 6.30 fF each, 1.88 %
+below the hand value of the kit's Magic sidewall rule, and the 67 faces
+between a segment of A and one of B add up to 422.1 fF. signoff's figure
+resistor_pair.wiring_fF is 944.8 fF on that netlist.
+
+The capacitances printed by the bench at every corner of the same run
+(``signoff run signoff/primitives.toml --only spec``, 2026-12-21) are
+given below. They do not change with the corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Row (figure)
+     - Value
+     - Meaning
+   * - resistor_bulk_a and _b (ca_ff, cb_ff)
+     - 1031.31 fF
+     - one resistor, both ends driven, to every other net
+   * - resistor_coupling_a and _b (cab_ff, cba_ff)
+     - 435.32 fF
+     - the part of it that returns through the other resistor's
+       terminals
+   * - resistor_well_a and _b (ca_well_ff, cb_well_ff)
+     - 169.95 fF
+     - the part of it that returns through the resistor's own well
+
+The rest, 595.99 fF per resistor (7.45 fF/kOhm), returns through VSS and
+the well. The model's area and perimeter capacitance of 90 aF/um2 and
+25 aF/um at each terminal give 562.8 fF for 68 segments and 165.5 fF for
+the 20 over the well. The remaining 6 % is the capacitance of heads,
+bends and jumpers in the extraction, and the 0.3 % that the split adds to
+the perimeter of each segment. tests/test_resistor_bench.py holds the bench
+on the schematic to these hand values (the value within 0.3 %, the
+temperature ratios within 0.1 % and the capacitances within 5 %) and on
+the tied-back netlist to the coupling of the 67 faces.
 
 5.4 Matching
 ------------
 
-The table below gives resistors.mismatch_pct, R(A)/R(B) - 1, from the same
-signoff run (40 samples at each corner with fixed seeds). The mean and the
-3 sigma spread are taken from the mean plus and minus 3 sigma that signoff
-reports for each corner.
+The table below gives resistors.mismatch_pct, R(A)/R(B) - 1, from the
+spec run of Section 5.3 on the tied-back netlist (40 samples at each
+corner with fixed seeds). The mean and the 3 sigma spread are taken from
+the mean plus and minus 3 sigma that signoff reports for each corner.
 
 .. list-table::
    :header-rows: 1
@@ -818,24 +843,24 @@ reports for each corner.
      - Edges
      - Limit
    * - tt
-     - -0.008 %
+     - 0.005 %
      - 0.153 %
-     - -0.162 %, 0.145 %
+     - -0.148 %, 0.158 %
      - within 0.5 %
    * - slow_cold
-     - -0.008 %
-     - 0.154 %
-     - -0.162 %, 0.145 %
+     - 0.005 %
+     - 0.153 %
+     - -0.149 %, 0.158 %
      - within 0.5 %
    * - fast_hot
-     - -0.008 %
+     - 0.005 %
      - 0.153 %
-     - -0.161 %, 0.145 %
+     - -0.148 %, 0.157 %
      - within 0.5 %
 
 With 300 samples (``signoff sim signoff/primitives.toml resistors --corner
-CORNER --samples 300`` on the extracted netlist) the edges are given below,
-and they are the figures to design with.
+tt,slow_cold,fast_hot --samples 300 -j 6``, tied-back netlist, 2026-12-21)
+the edges are given below, and they are the figures to design with.
 
 .. list-table::
    :header-rows: 1
@@ -846,30 +871,32 @@ and they are the figures to design with.
      - 3 sigma
      - Edges
    * - tt
-     - 0.002 %
-     - 0.141 %
-     - -0.140 %, 0.143 %
+     - 0.001 %
+     - 0.135 %
+     - -0.133 %, 0.136 %
    * - slow_cold
-     - 0.002 %
-     - 0.141 %
-     - -0.140 %, 0.143 %
+     - 0.001 %
+     - 0.135 %
+     - -0.134 %, 0.136 %
    * - fast_hot
-     - 0.002 %
-     - 0.141 %
-     - -0.139 %, 0.142 %
+     - 0.001 %
+     - 0.134 %
+     - -0.133 %, 0.135 %
 
 The mismatch parameters of the kit's r3_cmc model (1.2 %um on the sheet
 resistance, 0.01 um^1.5 on width and length) give a segment a sigma of
 0.276 %, and the 18 Ohm of heads carry none. Over 68 independent segments
-the ratio's hand value is a sigma of 0.0466 %, a 3 sigma of 0.140 %,
-which the 300-sample figure matches within 1 %. The locked limit of 0.5 %
-is 3.5 times the figure.
+the ratio's hand value is a sigma of 0.0466 %, a 3 sigma of 0.140 %. The
+tied-back netlist draws each half of a segment on its own, at twice the
+variance on half the resistance, which gives the same hand value, and the
+300-sample figure lies 4 % below it, within the 4 % that 300 samples
+resolve. The locked limit of 0.5 % is 3.7 times the figure.
 tests/test_resistor_bench.py requires the 3 sigma of 200 schematic
-samples at tt to lie within 25 % of it (0.135 % was found), and it plants
-a ratio of +0.40 % and -0.40 % by lengthening one segment of A or of B,
-which the bench must return within 0.01 %. The figure hardly changes
-with the corner, because the model's mismatch does not scale with the
-sheet resistance and the seeds are the same.
+samples at tt to lie within 25 % of the hand value (0.135 % was found),
+and it plants a ratio of +0.40 % and -0.40 % by lengthening one segment
+of A or of B, which the bench must return within 0.01 %. The figure hardly
+changes with the corner, because the model's mismatch does not scale with
+the sheet resistance and the seeds are the same.
 
 5.5 Variants
 ------------
@@ -1350,9 +1377,10 @@ area and their matching figure at each corner. Every figure comes from
 one ``signoff run signoff/primitives.toml`` (signoff 1.6c, extracted
 netlists, 40 samples at each corner with signoff's fixed seeds) made for
 the issue Primitives 4, and the mean and 3 sigma are read from the mean
-plus and minus 3 sigma that the run reports. The matching figures of the
-300-sample runs in Sections 3.3, 4.3, 5.4 and 6.4 are the ones to design
-with.
+plus and minus 3 sigma that the run reports. The resistor pair's figures
+are the exception: they come from the spec run on its tied-back netlist
+(Section 5.4). The matching figures of the 300-sample runs in Sections
+3.3, 4.3, 5.4 and 6.4 are the ones to design with.
 
 .. list-table::
    :header-rows: 1
@@ -1385,9 +1413,9 @@ with.
    * - resistor_pair
      - 8902.6
      - resistors.mismatch_pct (within 0.5 %)
-     - -0.008 %, 0.153 %
-     - -0.008 %, 0.154 %
-     - -0.008 %, 0.153 %
+     - 0.005 %, 0.153 %
+     - 0.005 %, 0.153 %
+     - 0.005 %, 0.153 %
    * - capacitor_array
      - 1686.6
      - capacitors.mismatch_pct (within 0.5 %)
@@ -1436,7 +1464,8 @@ the areas and the printed figures among them, runs at all five corners.
 
 The results of ``signoff run signoff/primitives.toml`` (signoff 1.6c, 40
 samples at each corner) made for the issue Primitives 4 are given below,
-as mean and 3 sigma read from the edges that the run reports.
+as mean and 3 sigma read from the edges that the run reports, except the
+resistors row, which comes from the spec run of Section 5.4.
 
 .. list-table::
    :header-rows: 1
@@ -1455,8 +1484,8 @@ as mean and 3 sigma read from the edges that the run reports.
      - 0.06 mV, 3.31 mV
      - within 10 mV (own 5 mV)
    * - resistors.mismatch_pct
-     - -0.008 %, 0.153 %
-     - -0.008 %, 0.154 %
+     - 0.005 %, 0.153 %
+     - 0.005 %, 0.153 %
      - within 0.5 %
    * - capacitors.mismatch_pct
      - -0.049 %, 0.176 %
