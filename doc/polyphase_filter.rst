@@ -1212,6 +1212,22 @@ The items below are open after this release of the filter.
 * ppf_swing_model is missed by 1.5 to 2.2 % at every corner (Section 3)
   and stands on signoff/pending. The filter study finds it met once the
   output parasitics of the capacitor array fall below about half.
+  Most of the coupling between OP and ON is not between the plates but
+  between each plate and the other capacitor's TopMetal1 bus, which runs
+  the whole row beside it. Three probes changed the array's generator in
+  a scratch copy (keywords not committed) and ran the filter through
+  make's layout, Magic and tie-back steps and ``signoff sim
+  signoff/thermal_sensor.toml ppf_model --corner fast,tt --at temp=-40``
+  on 2026-12-21. Moving both buses 3 um further from the plates cut the
+  coupling from 6.43 to 3.69 fF and the worst swing error at fast, -40 C
+  from -4.23 to -3.68 %. Adding 3 um between the plates of A and B as well
+  gave 2.64 fF and -3.43 %. Adding the 3 um between the plates alone gave
+  5.38 fF and -3.98 %. The outputs' capacitance to VSS (10.8 fF on OP and
+  12.0 fF on ON in the combined probe) then dominates. It comes from the
+  dummy strips beside the plates of A and from the Metal3 risers, of which
+  ON's runs the full height of the cell, so shields under the risers on
+  the drive node of the same half and dummies on the bottom-plate net of
+  their neighbour are the next changes to try.
 * The study's choice (C = 0.5 pF, grouped order) is not drawn. The
   signed-off filter keeps 0.6 pF and the interdigitated order, so its
   longest period leaves 31.5 drive periods in 20 us at slow, 85 C.

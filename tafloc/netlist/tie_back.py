@@ -199,22 +199,12 @@ def read_extracted(path, cell):
             else:
                 others.append(line)
         elif kind == "c":
-            if len(words) != 4:
-                raise TieBackError(f"{where}: cannot read capacitor '{line}'")
-            try:
-                value = spice_value(words[3])
-            except ValueError:
-                raise TieBackError(f"{where}: capacitor {name} has unreadable value {words[3]}") from None
+            value = two_terminal(words, where, "capacitor")
             if not value >= 0.0:
                 raise TieBackError(f"{where}: capacitor {name} has value {words[3]}")
             capacitors.append((name, words[1], words[2], value))
         elif kind == "r":
-            if len(words) != 4:
-                raise TieBackError(f"{where}: cannot read resistor '{line}'")
-            try:
-                value = spice_value(words[3])
-            except ValueError:
-                raise TieBackError(f"{where}: resistor {name} has unreadable value {words[3]}") from None
+            value = two_terminal(words, where, "resistor")
             if GROUND in words[1:3] and value >= FLOATING_TIE:
                 floating.add(words[2] if words[1] == GROUND else words[1])
             else:
@@ -226,6 +216,16 @@ def read_extracted(path, cell):
     if not ended:
         raise TieBackError(f"{path}: subcircuit {cell} has no .ends")
     return ports, segments, capacitors, floating, others
+
+
+def two_terminal(words, where, kind):
+    """Value of a plain capacitor or resistor line, NAME NODE NODE VALUE."""
+    if len(words) != 4:
+        raise TieBackError(f"{where}: cannot read {kind} '{' '.join(words)}'")
+    try:
+        return spice_value(words[3])
+    except ValueError:
+        raise TieBackError(f"{where}: {kind} {words[0]} has unreadable value {words[3]}") from None
 
 
 # ----------------------------------------------------------------------------
