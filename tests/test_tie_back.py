@@ -192,6 +192,23 @@ def test_body_outside_every_box(tmp_path):
     refused(tmp_path, "floating net net_0_68_0 lies in no body box", record=record)
 
 
+# A body's name spells a corner of its box, so the box may miss it by no
+# more than tie_back.EDGE.
+@pytest.mark.parametrize("shift, placed", [(0.5 * tie_back.EDGE, True), (2 * tie_back.EDGE, False)])
+def test_box_edge_tolerance(tmp_path, shift, placed):
+    record = json.loads(RECORD.read_text())
+    record["resistors"][0]["bodies"][0][0] = 0.68 + shift
+    if placed:
+        run(tmp_path, record=record)
+    else:
+        refused(tmp_path, "floating net net_0_68_0 lies in no body box", record=record)
+
+
+def test_weak_tie_is_no_floating_net(tmp_path):
+    text = replace_once(NETLIST.read_text(), "net_0_68_0 0 1e15", "net_0_68_0 0 1e11")
+    refused(tmp_path, "segments X9 have no floating body net", netlist=text)
+
+
 def test_body_in_two_boxes(tmp_path):
     record = json.loads(RECORD.read_text())
     record["dummies"][0] = [0.0, 0.0, 0.68, 4.0]
