@@ -86,7 +86,8 @@ filter.
      - resistors, capacitors (make check-parts)
 
 DRC, LVS and extraction of the cell pass in signoff/thermal_sensor.toml
-(LVS: 140 devices and 5 ports), in the run of make test on this commit.
+(LVS: 140 devices and 5 ports) in the sign-off run of ``make test`` on a
+clean clone (signoff 1.6c, 2026-12-21).
 LVS compares resistors after series merging and never their bulk
 terminal, so the wells were compared by reading Magic's netlist
 (build/magic/polyphase_filter.spice): the last 20 segments of the chain

@@ -295,7 +295,7 @@ def middle(segment):
     return f"{segment.resistor.lower()}_body_{segment.index + 1}"
 
 
-def tie_back(cell, extracted, record, kit_values=None):
+def tie_back(cell, extracted, record):
     """Magic's netlist of CELL with every body tied back, as text, and the attached capacitance."""
     record_cell, chains, dummies = read_record(record)
     if record_cell not in (None, cell):
@@ -321,7 +321,7 @@ def tie_back(cell, extracted, record, kit_values=None):
     defaults = {}
     for segment, _ in ordered:
         if segment.model not in defaults:
-            defaults[segment.model] = kit_values or model_defaults(segment.model)
+            defaults[segment.model] = model_defaults(segment.model)
         lines += halves(segment, defaults[segment.model])
     lines += others
 
