@@ -192,10 +192,14 @@ def draw(layout, name, w, l, units, pattern="common_centroid", dummies="strip", 
 # ----------------------------------------------------------------------------
 # Cells of tafloc/sizing.py
 # ----------------------------------------------------------------------------
-def signed_off(layout, name="capacitor_array"):
-    size = sizing.entry(name)
+def from_entry(layout, name, size):
+    """Draw cell NAME with the sizes of a capacitor_array entry of tafloc/sizing.py."""
     return draw(
         layout, name, size["w"], size["l"], size["units"],
         pattern=size["pattern"], dummies=size["dummies"], strip=size["strip"],
         shield=size["shield"], ring_kind=size["ring"], ring_width=size["ring_width"],
     )
+
+
+def signed_off(layout, name="capacitor_array"):
+    return from_entry(layout, name, sizing.entry(name))

@@ -80,22 +80,8 @@ def draw(layout, name, resistors="resistor_pair", capacitors="capacitor_array"):
     and those of IB and OA at the right, each from its resistor terminal to
     its capacitor bus.
     """
-    found = {
-        "resistors": entries.part(name, "resistors", resistors),
-        "capacitors": entries.part(name, "capacitors", capacitors),
-    }
-    size = found["resistors"]
-    resistor_cell = resistor_pair.draw(
-        layout, f"{name}_resistors", size["resistor"], size["w"], size["l"], size["segments"],
-        pattern=size["pattern"], dummies=size["dummies"], well_fraction=size["well_fraction"],
-        ring_kind=size["ring"], ring_width=size["ring_width"],
-    )
-    size = found["capacitors"]
-    capacitor_cell = capacitor_array.draw(
-        layout, f"{name}_capacitors", size["w"], size["l"], size["units"],
-        pattern=size["pattern"], dummies=size["dummies"], strip=size["strip"],
-        shield=size["shield"], ring_kind=size["ring"], ring_width=size["ring_width"],
-    )
+    resistor_cell = resistor_pair.from_entry(layout, f"{name}_resistors", entries.part(name, "resistors", resistors))
+    capacitor_cell = capacitor_array.from_entry(layout, f"{name}_capacitors", entries.part(name, "capacitors", capacitors))
     top = Canvas(layout, name)
 
     # capacitors on top of the resistors, rings abutting and centred

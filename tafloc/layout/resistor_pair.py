@@ -256,10 +256,14 @@ def draw(layout, name, kind, w, l, segments, pattern="interdigitated", dummies=1
 # ----------------------------------------------------------------------------
 # Cells of tafloc/sizing.py
 # ----------------------------------------------------------------------------
-def signed_off(layout, name="resistor_pair"):
-    size = sizing.entry(name)
+def from_entry(layout, name, size):
+    """Draw cell NAME with the sizes of a resistor_pair entry of tafloc/sizing.py."""
     return draw(
         layout, name, size["resistor"], size["w"], size["l"], size["segments"],
         pattern=size["pattern"], dummies=size["dummies"], well_fraction=size["well_fraction"],
         ring_kind=size["ring"], ring_width=size["ring_width"],
     )
+
+
+def signed_off(layout, name="resistor_pair"):
+    return from_entry(layout, name, sizing.entry(name))
