@@ -250,21 +250,31 @@ def test_capacitors_without_dummies_promise_ring_only(tmp_path, capsys, name):
 
 @pytest.mark.parametrize("side", ["left", "right"])
 def test_built_capacitor_array_without_dummy(tmp_path, side):
-    built = BUILT / "capacitor_array.gds"
-    assert built.is_file(), f"{built} is missing: run make layouts"
+    built, layout = built_cell("capacitor_array")
     assert parts.missing_parts(built) == []
+    path = without_part(layout, "capacitor_array", f"capacitor_array_dummy_{side}", tmp_path)
+    assert parts.missing_parts(path) == [f"capacitor_array_dummy_{side}"]
 
+
+def built_cell(name):
+    built = BUILT / f"{name}.gds"
+    assert built.is_file(), f"{built} is missing: run make layouts"
     layout = db.Layout()
     layout.read(str(built))
-    top = layout.cell("capacitor_array")
-    dummy = layout.cell(f"capacitor_array_dummy_{side}")
-    placed = [instance for instance in top.each_inst() if instance.cell_index == dummy.cell_index()]
+    return built, layout
+
+
+def without_part(layout, name, part, folder):
+    """A copy of the built cell NAME with its one instance of PART removed."""
+    top = layout.cell(name)
+    child = layout.cell(part)
+    placed = [instance for instance in top.each_inst() if instance.cell_index == child.cell_index()]
     assert len(placed) == 1
     placed[0].delete()
-    dummy.delete()
-    path = tmp_path / "capacitor_array.gds"
+    child.prune_cell()
+    path = folder / f"{name}.gds"
     layout.write(str(path))
-    assert parts.missing_parts(path) == [f"capacitor_array_dummy_{side}"]
+    return path
 
 
 # ----------------------------------------------------------------------------
@@ -457,31 +467,16 @@ def test_sensor_promises_every_placed_primitive(name):
     assert entry["parts"] == [role for role in ("resistors", "capacitors") if role in entry]
 
 
-def built_filter():
-    built = BUILT / "polyphase_filter.gds"
-    assert built.is_file(), f"{built} is missing: run make layouts"
-    layout = db.Layout()
-    layout.read(str(built))
-    return built, layout
-
-
 def test_built_filter_parts_pass(capsys):
-    built, _ = built_filter()
+    built, _ = built_cell("polyphase_filter")
     assert parts.main([str(built)]) == parts.EXIT_PASS
     assert capsys.readouterr().out.strip() == "polyphase_filter: parts ok (resistors, capacitors)"
 
 
 @pytest.mark.parametrize("part", ["resistors", "capacitors"])
 def test_built_filter_without_part(tmp_path, part):
-    _, layout = built_filter()
-    top = layout.cell("polyphase_filter")
-    child = layout.cell(f"polyphase_filter_{part}")
-    placed = [instance for instance in top.each_inst() if instance.cell_index == child.cell_index()]
-    assert len(placed) == 1
-    placed[0].delete()
-    child.prune_cell()
-    path = tmp_path / "polyphase_filter.gds"
-    layout.write(str(path))
+    _, layout = built_cell("polyphase_filter")
+    path = without_part(layout, "polyphase_filter", f"polyphase_filter_{part}", tmp_path)
     assert parts.missing_parts(path) == [f"polyphase_filter_{part}"]
 
 

@@ -234,7 +234,7 @@ def test_floating_net_that_is_no_body(tmp_path):
 def test_segment_missing_from_record(tmp_path):
     record = json.loads(RECORD.read_text())
     del record["resistors"][0]["bodies"][-1]
-    refused(tmp_path, "resistor A: 3 segments from IA to OA, the layout draws 3|resistor A: 4 segments", record=record)
+    refused(tmp_path, "resistor A: 4 segments from IA to OA, the layout draws 3", record=record)
 
 
 def test_branching_chain(tmp_path):
