@@ -80,7 +80,8 @@ filter.
      - Metal3 risers over the ring sides (ON and DP on the left, DN and OP
        on the right), each ending in a via stack on its capacitor bus
    * - bounding box
-     - 97.36 x 113.86 um, 11085 um2, against 10900 um2 for the two lines of
+     - 97.36 x 113.86 um, 11085 um2 (polyphase_filter.area_um2 of the
+       sign-off run named below), against 10900 um2 for the two lines of
        the floorplan (resistors 8500 um2, capacitors 2400 um2)
    * - named parts
      - resistors, capacitors (make check-parts)
