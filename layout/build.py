@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tafloc import kit, sizing  # noqa: E402
-from tafloc.layout import bodies, capacitor_array, current_mirror, differential_pair, polyphase_filter, resistor_pair, ringed_devices  # noqa: E402
+from tafloc.layout import bodies, capacitor_array, current_mirror, differential_pair, drivers, logic, polyphase_filter, resistor_pair, ringed_devices  # noqa: E402
 
 PRIMITIVES = {
     "guard_rings":       ringed_devices.signed_off,
@@ -21,6 +21,10 @@ PRIMITIVES = {
     "resistor_pair":     resistor_pair.signed_off,
     "capacitor_array":   capacitor_array.signed_off,
     "polyphase_filter":  polyphase_filter.signed_off,
+    "inverter":          logic.signed_off,
+    "transmission_gate": logic.signed_off,
+    "drive_chain":       drivers.signed_off,
+    "q_path_replica":    drivers.signed_off,
 }
 
 GENERATORS = {name: PRIMITIVES[entry["primitive"]] for name, entry in sizing.ALL.items()}

@@ -148,6 +148,17 @@ def check_device(key, w, l, fingers=1, name=KIT):
             raise SizeError(f"{key}: {label} = {value} um is off the {grid} um grid")
 
 
+def check_logic(nmos, pmos, strength, name=KIT):
+    """lv flavours of a logic cell and its strength, the fingers of each device."""
+    for key, wanted, role in ((nmos, "n", "nmos"), (pmos, "p", "pmos")):
+        require_polarity(key, wanted, role)
+        if key.split("_")[0] != "lv":
+            raise SizeError(f"{role}: flavour '{key}' is not an lv device")
+    most = min(int(rule(f"{flavour(key)['pcell']}_maxNG", name)) for key in (nmos, pmos))
+    if int(strength) != strength or not 1 <= strength <= most:
+        raise SizeError(f"strength must be a whole number of fingers from 1 to {most}, not {strength}")
+
+
 def resistor(kind):
     if kind not in sizing.RESISTORS:
         raise SizeError(f"unknown resistor '{kind}': use one of {', '.join(sizing.RESISTORS)}")

@@ -227,6 +227,92 @@ VARIANTS = {
 }
 
 # ----------------------------------------------------------------------------
+# Logic cells
+# ----------------------------------------------------------------------------
+# lv cells on one row height, with a ptap strip under the VSS rail and an
+# ntap strip under the VDD rail. The strength is the number of fingers of
+# each device, so cells of one finger width abut whatever their strength.
+LOGIC = {
+    "inverter": {
+        "primitive": "inverter",
+        "ports":     ["A", "Y", "VDD", "VSS"],
+        "nmos":      "lv_nmos",
+        "pmos":      "lv_pmos",
+        "l":         0.13,
+        "wn":        1.0,
+        "wp":        2.0,
+        "strength":  1,
+        "parts":     ["ptap", "ntap"],
+    },
+    "inverter_x4": {
+        "primitive": "inverter",
+        "ports":     ["A", "Y", "VDD", "VSS"],
+        "nmos":      "lv_nmos",
+        "pmos":      "lv_pmos",
+        "l":         0.13,
+        "wn":        1.0,
+        "wp":        2.0,
+        "strength":  4,
+        "parts":     ["ptap", "ntap"],
+    },
+    "transmission_gate": {
+        "primitive": "transmission_gate",
+        "ports":     ["A", "B", "C", "CB", "VDD", "VSS"],
+        "nmos":      "lv_nmos",
+        "pmos":      "lv_pmos",
+        "l":         0.13,
+        "wn":        1.0,
+        "wp":        2.0,
+        "strength":  1,
+        "parts":     ["ptap", "ntap"],
+    },
+}
+
+# ----------------------------------------------------------------------------
+# Drivers
+# ----------------------------------------------------------------------------
+# Tapered chains of the lv inverter named by "inverter", whose flavours and
+# finger widths they take; "stages" are the strengths of the inverters,
+# first to last. The load of the Q-path replica is one cap_cmim of w by l um,
+# or None. The replica's one-finger last stage into 7.65 um of cap_cmim
+# follows the chain's delay and its on-resistance term over the supply
+# (Drive chain, Q-path replica and logic cells, Section 5).
+DRIVERS = {
+    "drive_chain": {
+        "primitive": "drive_chain",
+        "ports":     ["P", "PB", "DP", "DN", "VDD", "VSS"],
+        "inverter":  "inverter",
+        "stages":    [1, 3, 6, 16],
+        "parts":     ["chain_p", "chain_n"],
+    },
+    "q_path_replica": {
+        "primitive": "q_path_replica",
+        "ports":     ["Q", "QD", "VDD", "VSS"],
+        "inverter":  "inverter",
+        "stages":    [1, 3, 6, 1],
+        "load":      {"w": 7.65, "l": 7.65},
+        "parts":     ["chain", "load"],
+    },
+    # a final stage of 48 fingers and a 10 um load, so that both
+    # generators are shown clean at the wide end too
+    "drive_chain_x48": {
+        "primitive": "drive_chain",
+        "ports":     ["P", "PB", "DP", "DN", "VDD", "VSS"],
+        "inverter":  "inverter",
+        "stages":    [1, 4, 16, 48],
+        "parts":     ["chain_p", "chain_n"],
+    },
+    "q_path_replica_x48": {
+        "primitive": "q_path_replica",
+        "ports":     ["Q", "QD", "VDD", "VSS"],
+        "inverter":  "inverter",
+        "stages":    [1, 4, 16, 48],
+        "load":      {"w": 10.0, "l": 10.0},
+        "parts":     ["chain", "load"],
+    },
+}
+
+# ----------------------------------------------------------------------------
 # Sensor cells
 # ----------------------------------------------------------------------------
 # Built only from the signed-off cells above, which each entry names by
@@ -244,7 +330,7 @@ SENSOR = {
     },
 }
 
-ALL = {**CELLS, **VARIANTS, **SENSOR}
+ALL = {**CELLS, **VARIANTS, **LOGIC, **DRIVERS, **SENSOR}
 
 
 def entry(name):

@@ -567,3 +567,200 @@ def test_filter_body_record():
     assert all(frame.contains(box.p1) and frame.contains(box.p2) for box in recorded)
     assert sorted(str(box.to_itype(layout.dbu)) for box in recorded) == sorted(str(polygon.bbox()) for polygon in drawn.each())
     assert [len(boxes) for boxes in chains.values()] == [segments, segments]
+
+
+# ----------------------------------------------------------------------------
+# Logic cells
+# ----------------------------------------------------------------------------
+LOGIC_CELLS = list(sizing.LOGIC)
+
+LOGIC = {"kind": "inverter", "nmos": "lv_nmos", "pmos": "lv_pmos", "wn": 1, "wp": 2, "l": 0.13, "strength": 1}
+
+STRENGTH = r"strength must be a whole number of fingers from 1 to 100, not "
+
+LOGIC_REFUSALS = {
+    "inverter_no_strength":         ({"strength": 0},                              STRENGTH + "0"),
+    "inverter_fractional_strength": ({"strength": 1.5},                            STRENGTH + r"1\.5"),
+    "inverter_too_many_fingers":    ({"strength": 101},                            STRENGTH + "101"),
+    "inverter_hv_nmos":             ({"nmos": "hv_nmos"},                          r"nmos: flavour 'hv_nmos' is not an lv device"),
+    "inverter_nmos_as_pmos":        ({"pmos": "lv_nmos"},                          r"pmos: flavour 'lv_nmos' is not pmos"),
+    "inverter_width_under_via":     ({"wn": 0.285},                                r"wn = 0\.285 um leaves no room for a drain via \(0\.29 um at least\)"),
+    "gate_no_strength":             ({"kind": "transmission_gate", "strength": 0}, STRENGTH + "0"),
+    "gate_unknown_flavour":         ({"kind": "transmission_gate", "nmos": "lv_npn"}, r"unknown device flavour 'lv_npn'"),
+    "gate_width_under_tracks":      ({"kind": "transmission_gate", "wp": 0.785},   r"wp = 0\.785 um leaves no room for the A and B tracks \(0\.79 um at least\)"),
+}
+
+# strengths that no cell of tafloc/sizing.py has
+LOGIC_DRAWS = {
+    "inverter_three_fingers": {"strength": 3},
+    "gate_two_fingers":       {"kind": "transmission_gate", "strength": 2},
+    "gate_three_fingers":     {"kind": "transmission_gate", "strength": 3},
+}
+
+
+@pytest.fixture(scope="module")
+def logic_runs(tmp_path_factory):
+    changes = {**{case: change for case, (change, _) in LOGIC_REFUSALS.items()}, **LOGIC_DRAWS}
+    return draw_cases(tmp_path_factory.mktemp("logic_runs"), LOGIC, changes)
+
+
+def built(folder, names):
+    """Layout, top cell and GDS path of each cell of NAMES, drawn by layout/build.py into FOLDER."""
+    result = klayout_run(BUILD, {"cells": ",".join(names), "out": folder}, klayout_environment())
+    assert result.returncode == 0, f"build exit {result.returncode}\n{tail(result)}"
+    found = {}
+    for name in names:
+        layout = db.Layout()
+        layout.read(str(folder / f"{name}.gds"))
+        found[name] = (layout, layout.cell(name), folder / f"{name}.gds")
+    return found
+
+
+@pytest.fixture(scope="module")
+def logic_cells(tmp_path_factory):
+    return built(tmp_path_factory.mktemp("logic_cells"), LOGIC_CELLS)
+
+
+@pytest.mark.parametrize("case", LOGIC_REFUSALS)
+def test_logic_refuses(logic_runs, case):
+    assert_refused(*logic_runs[case], LOGIC_REFUSALS[case][1])
+
+
+@pytest.mark.parametrize("case", LOGIC_DRAWS)
+def test_logic_draws(logic_runs, case):
+    result, gds = logic_runs[case]
+    assert result.returncode == 0, tail(result)
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(case)
+    assert gate_count(layout, top) == 2 * LOGIC_DRAWS[case]["strength"]
+    assert sorted(text for text, _, _ in top_labels(layout, top)) == sorted(sizing.entry(LOGIC_DRAWS[case].get("kind", "inverter"))["ports"])
+
+
+@pytest.mark.parametrize("name", LOGIC_CELLS)
+def test_logic_pins_parts_and_gates(logic_cells, name):
+    layout, top, gds = logic_cells[name]
+    entry = sizing.entry(name)
+    labels = top_labels(layout, top)
+    assert sorted(text for text, _, _ in labels) == sorted(entry["ports"])
+    for text, metal, _ in labels:
+        pin(layout, top, metal, text)
+    assert parts.missing_parts(gds, name) == []
+    assert gate_count(layout, top) == 2 * entry["strength"]
+
+
+def test_logic_cells_abut(logic_cells):
+    # Every cell of one finger width has the same frame and rails, and its
+    # rails and well run from edge to edge, so that neighbours share them.
+    frames = {}
+    for name, (layout, top, _) in logic_cells.items():
+        box = top.bbox()
+        rails = {net: pin(layout, top, "Metal1", net) for net in ("VSS", "VDD")}
+        well = layer_region(layout, top, "NWell.drawing")
+        assert box.left == 0 and box.bottom == 0, name
+        assert well.count() == 1 and (well.bbox().left, well.bbox().right, well.bbox().top) == (0, box.right, box.top), name
+        for net, rail in rails.items():
+            assert (rail.left, rail.right) == (0, box.right), f"{name}: {net} rail"
+        frames[name] = (box.height(), *((rail.bottom, rail.top) for rail in rails.values()))
+    assert len(set(frames.values())) == 1, frames
+    widths = {name: top.bbox().width() for name, (_, top, _) in logic_cells.items()}
+    assert widths["inverter_x4"] > widths["inverter"], widths
+
+
+# ----------------------------------------------------------------------------
+# Drivers
+# ----------------------------------------------------------------------------
+DRIVER_CELLS = list(sizing.DRIVERS)
+
+CHAINS = {"kind": "drive_chain", "nmos": "lv_nmos", "pmos": "lv_pmos", "wn": 1, "wp": 2, "l": 0.13, "stages": "1,3,8,24", "load": "6x6"}
+
+STAGE = r"strength must be a whole number of fingers from 1 to 100, not "
+
+DRIVER_REFUSALS = {
+    "chain_no_stages":              ({"stages": ""},                                r"stages must list 1 to 6 inverter strengths, not \[\]"),
+    "chain_seven_stages":           ({"stages": "1,1,2,2,4,4,8"},                   r"stages must list 1 to 6 inverter strengths"),
+    "chain_stage_of_zero":          ({"stages": "1,0,8"},                           r"stage 2: " + STAGE + "0"),
+    "chain_fractional_stage":       ({"stages": "1,1.5"},                           r"stage 2: " + STAGE + r"1\.5"),
+    "chain_hv_pmos":                ({"pmos": "hv_pmos"},                           r"stage 1: pmos: flavour 'hv_pmos' is not an lv device"),
+    "replica_no_stages":            ({"kind": "q_path_replica", "stages": ""},      r"stages must list 1 to 6 inverter strengths, not \[\]"),
+    "replica_load_under_kit":       ({"kind": "q_path_replica", "load": "1.1x6"},   r"cap_cmim: w = 1\.1 um is outside the kit's 1\.14"),
+    "replica_load_under_top_metal": ({"kind": "q_path_replica", "load": "6x2.395"}, r"cap_cmim: l = 2\.395 um gets a TopMetal1 plate of 1\.26 um"),
+}
+
+# stage lists and loads that no cell of tafloc/sizing.py has
+DRIVER_DRAWS = {
+    "chain_one_stage":       {"stages": "5"},
+    "chain_six_stages":      {"stages": "1,2,4,8,16,32"},
+    "replica_no_load":       {"kind": "q_path_replica", "stages": "2,6", "load": "none"},
+    "replica_smallest_load": {"kind": "q_path_replica", "stages": "1,3", "load": "2.4x2.4"},
+    "replica_tall_load":     {"kind": "q_path_replica", "stages": "1", "load": "3x20"},
+}
+
+
+def chain_count(entry):
+    return 2 if entry["primitive"] == "drive_chain" else 1
+
+
+def labels_below_top(layout, top):
+    """Labels in the cells under TOP, which the chains leave to the top cell."""
+    found = []
+    for index in top.called_cells():
+        for metal in PIN_METALS:
+            found += [shape.text.string for shape in layout.cell(index).shapes(layout.layer(*kit.layer(f"{metal}.text"))).each() if shape.is_text()]
+    return found
+
+
+@pytest.fixture(scope="module")
+def driver_runs(tmp_path_factory):
+    changes = {**{case: change for case, (change, _) in DRIVER_REFUSALS.items()}, **DRIVER_DRAWS}
+    return draw_cases(tmp_path_factory.mktemp("driver_runs"), CHAINS, changes)
+
+
+@pytest.fixture(scope="module")
+def driver_cells(tmp_path_factory):
+    return built(tmp_path_factory.mktemp("driver_cells"), DRIVER_CELLS)
+
+
+@pytest.mark.parametrize("case", DRIVER_REFUSALS)
+def test_drivers_refuse(driver_runs, case):
+    assert_refused(*driver_runs[case], DRIVER_REFUSALS[case][1])
+
+
+@pytest.mark.parametrize("case", DRIVER_DRAWS)
+def test_drivers_draw(driver_runs, case):
+    result, gds = driver_runs[case]
+    assert result.returncode == 0, tail(result)
+    settings = {**CHAINS, **DRIVER_DRAWS[case]}
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(case)
+    strengths = [int(item) for item in settings["stages"].split(",")]
+    assert gate_count(layout, top) == 2 * chain_count({"primitive": settings["kind"]}) * sum(strengths)
+    assert sorted(text for text, _, _ in top_labels(layout, top)) == sorted(sizing.entry(settings["kind"])["ports"])
+    assert plate_count(layout, top) == (settings["kind"] == "q_path_replica" and settings["load"] != "none")
+
+
+@pytest.mark.parametrize("name", DRIVER_CELLS)
+def test_driver_pins_parts_and_gates(driver_cells, name):
+    layout, top, gds = driver_cells[name]
+    entry = sizing.entry(name)
+    labels = top_labels(layout, top)
+    assert sorted(text for text, _, _ in labels) == sorted(entry["ports"])
+    for text, metal, _ in labels:
+        pin(layout, top, metal, text)
+    assert not labels_below_top(layout, top)
+    assert parts.missing_parts(gds, name) == []
+    assert gate_count(layout, top) == 2 * chain_count(entry) * sum(entry["stages"])
+    assert plate_count(layout, top) == (1 if entry.get("load") else 0)
+
+
+@pytest.mark.parametrize("name", [name for name, entry in sizing.DRIVERS.items() if entry["primitive"] == "drive_chain"])
+def test_drive_chain_rows_share_the_well(driver_cells, name):
+    # the upper row mirrored onto the lower one, with one NWell and one VDD rail between them
+    layout, top, _ = driver_cells[name]
+    placed = {instance.cell.name: instance.trans for instance in top.each_inst()}
+    assert not placed[f"{name}_chain_p"].is_mirror() and placed[f"{name}_chain_n"].is_mirror()
+    assert layer_region(layout, top, "NWell.drawing").count() == 1
+    vdd = pin(layout, top, "Metal1", "VDD")
+    rails = layer_region(layout, top, "Metal1.drawing").interacting(db.Region(vdd))
+    assert rails.count() == 1 and rails.bbox().width() == top.bbox().width()

@@ -123,7 +123,46 @@ def expected(name):
         return expected_capacitors(spec)
     if spec["primitive"] == "polyphase_filter":
         return expected_filter(name)
+    if spec["primitive"] in LOGIC_NODES:
+        return expected_logic(spec)
+    if spec["primitive"] in CHAINS:
+        return expected_drivers(spec)
     raise AssertionError(f"no expected devices for cell {name}")
+
+
+# NMOS and PMOS nodes of each logic primitive, bodies on the rails
+LOGIC_NODES = {
+    "inverter":          (["Y", "A", "VSS", "VSS"], ["Y", "A", "VDD", "VDD"]),
+    "transmission_gate": (["A", "C", "B", "VSS"],   ["A", "CB", "B", "VDD"]),
+}
+
+
+def expected_logic(spec):
+    nmos, pmos = LOGIC_NODES[spec["primitive"]]
+    return {
+        "xn": device(spec["nmos"], spec["wn"], spec["l"], spec["strength"], nmos),
+        "xp": device(spec["pmos"], spec["wp"], spec["l"], spec["strength"], pmos),
+    }
+
+
+# input and output of every chain of a driver cell
+CHAINS = {"drive_chain": [("P", "DP"), ("PB", "DN")], "q_path_replica": [("Q", "QD")]}
+
+
+def expected_drivers(spec):
+    # An inverter per stage on the named inverter's devices, its output
+    # DRAIN1, DRAIN2 and on to the port, and the load's top plate on VSS.
+    stage = sizing.entry(spec["inverter"])
+    devices = {}
+    for source, drain in CHAINS[spec["primitive"]]:
+        nets = [source, *(f"{drain}{number}" for number in range(1, len(spec["stages"]))), drain]
+        for number, strength in enumerate(spec["stages"], start=1):
+            gate, output = nets[number - 1], nets[number]
+            devices[f"x{drain.lower()}{number}n"] = device(stage["nmos"], stage["wn"], stage["l"], strength, [output, gate, "VSS", "VSS"])
+            devices[f"x{drain.lower()}{number}p"] = device(stage["pmos"], stage["wp"], stage["l"], strength, [output, gate, "VDD", "VDD"])
+    if spec.get("load"):
+        devices["xload"] = {"nodes": ["VSS", "QD"], "model": CAPACITOR, "w": spec["load"]["w"] * 1e-6, "l": spec["load"]["l"] * 1e-6, "m": 1}
+    return devices
 
 
 def expected_filter(name):
@@ -396,6 +435,118 @@ def test_capacitor_sizes_at_kit_limits(writer):
 
 
 # ----------------------------------------------------------------------------
+# Logic generators
+# ----------------------------------------------------------------------------
+LOGIC = {"nmos": "lv_nmos", "pmos": "lv_pmos", "wn": 1.0, "wp": 2.0, "l": 0.13}
+
+LOGIC_PORTS = {"inverter": ["A", "Y", "VDD", "VSS"], "transmission_gate": ["A", "B", "C", "CB", "VDD", "VSS"]}
+
+LOGIC_REFUSALS = {
+    "no strength":         ({"strength": 0},          kit.SizeError, r"strength must be a whole number of fingers from 1 to 100, not 0"),
+    "fractional strength": ({"strength": 1.5},        kit.SizeError, r"strength must be a whole number of fingers from 1 to 100, not 1\.5"),
+    "too many fingers":    ({"strength": 101},        kit.SizeError, r"strength must be a whole number of fingers from 1 to 100, not 101"),
+    "hv nmos":             ({"nmos": "hv_nmos"},      kit.SizeError, r"nmos: flavour 'hv_nmos' is not an lv device"),
+    "pmos as nmos":        ({"nmos": "lv_pmos"},      kit.SizeError, r"nmos: flavour 'lv_pmos' is not nmos"),
+    "unknown pmos":        ({"pmos": "lv_pnp"},       kit.SizeError, r"unknown device flavour 'lv_pnp'"),
+    "wp under kit":        ({"wp": 0.1},              kit.SizeError, r"w = 0\.1 um per finger is outside the kit's 0\.15 to 10\.0 um"),
+    "nokit":               ({"kit_name": "nokit"},    kit.KitError,  r"unknown kit 'nokit'"),
+}
+
+
+@pytest.mark.parametrize("writer", WRITER_PARAMETERS)
+@pytest.mark.parametrize("primitive", LOGIC_NODES)
+def test_logic_strength_sets_fingers(writer, primitive):
+    module = netlist.writer(writer)
+    _, ports, devices = read(module.spice(getattr(module, primitive)(**LOGIC, strength=3)))
+    assert ports == LOGIC_PORTS[primitive]
+    assert_devices(devices, expected_logic({**LOGIC, "primitive": primitive, "strength": 3}))
+    assert (devices["xn"]["w"], devices["xp"]["w"]) == (pytest.approx(3e-6), pytest.approx(6e-6))
+
+
+@pytest.mark.parametrize("writer", WRITER_PARAMETERS)
+@pytest.mark.parametrize("primitive", LOGIC_NODES)
+@pytest.mark.parametrize("case", LOGIC_REFUSALS)
+def test_logic_refusals(writer, primitive, case):
+    change, error, message = LOGIC_REFUSALS[case]
+    module = netlist.writer(writer)
+    with pytest.raises(error, match=message):
+        getattr(module, primitive)(**{**LOGIC, "strength": 1, **change})
+
+
+# ----------------------------------------------------------------------------
+# Driver generators
+# ----------------------------------------------------------------------------
+STAGE_DEVICES = {key: sizing.entry("inverter")[key] for key in ("nmos", "pmos", "wn", "wp", "l")}
+
+DRIVER_PORTS = {"drive_chain": ["P", "PB", "DP", "DN", "VDD", "VSS"], "q_path_replica": ["Q", "QD", "VDD", "VSS"]}
+
+STAGE = r"strength must be a whole number of fingers from 1 to 100, not "
+
+DRIVER_REFUSALS = {
+    "no stages":        ({"stages": []},                    r"stages must list 1 to 6 inverter strengths, not \[\]"),
+    "seven stages":     ({"stages": [1, 1, 2, 2, 4, 4, 8]}, r"stages must list 1 to 6 inverter strengths"),
+    "stage of zero":    ({"stages": [1, 0, 8]},             r"stage 2: " + STAGE + "0"),
+    "fractional stage": ({"stages": [1, 1.5]},              r"stage 2: " + STAGE + r"1\.5"),
+    "stage over kit":   ({"stages": [101]},                 r"stage 1: " + STAGE + "101"),
+    "hv nmos":          ({"nmos": "hv_nmos"},               r"stage 1: nmos: flavour 'hv_nmos' is not an lv device"),
+    "nokit":            ({"kit_name": "nokit"},             r"unknown kit 'nokit'"),
+}
+
+LOAD_REFUSALS = {
+    "plate under kit":       ({"w": 1.1, "l": 6.0},   r"cap_cmim: w = 1\.1 um is outside the kit's 1\.14"),
+    "area under kit":        ({"w": 1.14, "l": 1.14}, r"cap_cmim: 1\.2996 um2 is outside the kit's MIM area"),
+    "plate under top metal": ({"w": 6.0, "l": 2.395}, r"cap_cmim: l = 2\.395 um gets a TopMetal1 plate of 1\.26 um"),
+    "one side":              ({"w": 6.0},             r"load must be None or the plate sides"),
+}
+
+
+@pytest.mark.parametrize("writer", WRITER_PARAMETERS)
+@pytest.mark.parametrize("primitive", CHAINS)
+@pytest.mark.parametrize("stages", [[5], [1, 2, 4, 8, 16, 48]])
+def test_driver_stages_set_fingers(writer, primitive, stages):
+    module = netlist.writer(writer)
+    load = {"w": 3.0, "l": 20.0} if primitive == "q_path_replica" else None
+    extra = {"load": load} if load else {}
+    _, ports, devices = read(module.spice(getattr(module, primitive)(**STAGE_DEVICES, stages=stages, **extra)))
+    assert ports == DRIVER_PORTS[primitive]
+    assert_devices(devices, expected_drivers({"primitive": primitive, "inverter": "inverter", "stages": stages, "load": load}))
+
+
+@pytest.mark.parametrize("writer", WRITER_PARAMETERS)
+def test_replica_without_load(writer):
+    module = netlist.writer(writer)
+    _, ports, devices = read(module.spice(module.q_path_replica(**STAGE_DEVICES, stages=[2, 6], load=None)))
+    assert ports == DRIVER_PORTS["q_path_replica"]
+    assert_devices(devices, expected_drivers({"primitive": "q_path_replica", "inverter": "inverter", "stages": [2, 6], "load": None}))
+
+
+@pytest.mark.parametrize("writer", WRITER_PARAMETERS)
+@pytest.mark.parametrize("primitive", CHAINS)
+@pytest.mark.parametrize("case", DRIVER_REFUSALS)
+def test_driver_refusals(writer, primitive, case):
+    change, message = DRIVER_REFUSALS[case]
+    module = netlist.writer(writer)
+    error = kit.KitError if case == "nokit" else kit.SizeError
+    with pytest.raises(error, match=message):
+        getattr(module, primitive)(**{**STAGE_DEVICES, "stages": [1, 3], **change})
+
+
+@pytest.mark.parametrize("writer", WRITER_PARAMETERS)
+@pytest.mark.parametrize("case", LOAD_REFUSALS)
+def test_load_refusals(writer, case):
+    load, message = LOAD_REFUSALS[case]
+    with pytest.raises(kit.SizeError, match=message):
+        netlist.writer(writer).q_path_replica(**STAGE_DEVICES, stages=[1, 3], load=load)
+
+
+@pytest.mark.parametrize("writer", WRITER_PARAMETERS)
+def test_driver_names_no_other_inverter(writer, monkeypatch):
+    monkeypatch.setitem(sizing.ALL, "drive_chain", {**sizing.entry("drive_chain"), "inverter": "nokit_inverter"})
+    with pytest.raises(kit.SizeError, match=r"drive_chain: inverter 'nokit_inverter' is not a cell of tafloc/sizing\.py"):
+        netlist.writer(writer).cell("drive_chain")
+
+
+# ----------------------------------------------------------------------------
 # Operating point in ngspice
 # ----------------------------------------------------------------------------
 MIRROR    = sizing.CELLS["current_mirror"]
@@ -445,6 +596,32 @@ BENCHES = {
         "probes": {"ra": "-0.1 / i(via)", "rb": "-0.1 / i(vib)", "iwa": "i(vwa)"},
     },
 }
+
+
+# Inverter with its input at either rail, and a transmission gate on and off
+# with 0.1 V across it.
+LOGIC_BENCHES = {
+    "inverter": {
+        "sources": [
+            "VDD vdd 0 1.2",
+            "VLOW low 0 0",
+            "VHIGH high 0 1.2",
+        ],
+        "instance": "X1 low yh vdd 0 inverter\nX2 high yl vdd 0 inverter",
+        "probes": {"yh": "v(yh)", "yl": "v(yl)"},
+    },
+    "transmission_gate": {
+        "sources": [
+            "VDD vdd 0 1.2",
+            "VAON aon 0 0.6",
+            "VAOFF aoff 0 0.6",
+            "VB b 0 0.5",
+        ],
+        "instance": "X1 aon b vdd 0 vdd 0 transmission_gate\nX2 aoff b 0 vdd vdd 0 transmission_gate",
+        "probes": {"ion": "-i(vaon)", "ioff": "-i(vaoff)"},
+    },
+}
+BENCHES.update(LOGIC_BENCHES)
 
 
 def operating_point(name, folder):
@@ -509,6 +686,16 @@ def test_operating_point(name, tmp_path):
         assert abs(values["iwa"]) < 1e-12, values
     else:
         raise AssertionError(f"no operating-point check for cell {name}")
+
+
+@pytest.mark.parametrize("name", LOGIC_BENCHES)
+def test_logic_operating_point(name, tmp_path):
+    values = operating_point(name, tmp_path)
+    if name == "inverter":
+        assert values["yh"] > 1.19 and values["yl"] < 0.01, values
+    else:
+        # more than 10 uA through the gate when on, and under 1 nA when off
+        assert values["ion"] > 10e-6 and abs(values["ioff"]) < 1e-9, values
 
 
 # ----------------------------------------------------------------------------

@@ -172,6 +172,17 @@ REFUSALS = {
     "capacitors area under":    ("capacitor_array", (1.14, 1.14, 2), {}),
     "capacitors area over":     ("capacitor_array", (75.0, 75.005, 2), {}),
     "capacitors nokit":         ("capacitor_array", (5.0, 5.0, 2), {"kit_name": "nokit"}),
+    "inverter no strength":     ("inverter", ("lv_nmos", "lv_pmos", 1.0, 2.0, 0.13, 0), {}),
+    "inverter half strength":   ("inverter", ("lv_nmos", "lv_pmos", 1.0, 2.0, 0.13, 1.5), {}),
+    "inverter too many":        ("inverter", ("lv_nmos", "lv_pmos", 1.0, 2.0, 0.13, 101), {}),
+    "inverter hv pmos":         ("inverter", ("lv_nmos", "hv_pmos", 1.0, 2.0, 0.13, 1), {}),
+    "gate devices swapped":     ("transmission_gate", ("lv_pmos", "lv_nmos", 1.0, 2.0, 0.13, 1), {}),
+    "gate w under minimum":     ("transmission_gate", ("lv_nmos", "lv_pmos", 0.145, 2.0, 0.13, 1), {}),
+    "chain no stages":          ("drive_chain", ("lv_nmos", "lv_pmos", 1.0, 2.0, 0.13, []), {}),
+    "chain stage of zero":      ("drive_chain", ("lv_nmos", "lv_pmos", 1.0, 2.0, 0.13, [1, 0]), {}),
+    "chain half stage":         ("drive_chain", ("lv_nmos", "lv_pmos", 1.0, 2.0, 0.13, [1.5]), {}),
+    "replica load under kit":   ("q_path_replica", ("lv_nmos", "lv_pmos", 1.0, 2.0, 0.13, [1, 3]), {"load": {"w": 1.1, "l": 6.0}}),
+    "replica seven stages":     ("q_path_replica", ("lv_nmos", "lv_pmos", 1.0, 2.0, 0.13, [1] * 7), {"load": None}),
 }
 
 
@@ -229,9 +240,11 @@ def test_wider_device_fails(name, tmp_path):
     second = write_changed(dataclasses.replace(found, devices=devices), tmp_path)
 
     # A wider resistor segment no longer merges in series with its
-    # neighbour, so Netgen may see a different device count instead.
+    # neighbour, so Netgen may see a different device count instead. A
+    # wider first stage in one of the drive chain's two like chains fails
+    # Netgen's pin matching too, with the property error listed after it.
     expected = "Property errors were found"
-    if isinstance(changed, plain.Resistor):
+    if isinstance(changed, plain.Resistor) or sizing.entry(name)["primitive"] == "drive_chain":
         expected += "|failed pin matching"
     with pytest.raises(compare.Mismatch, match=expected):
         compare.netlists(first, second, name)

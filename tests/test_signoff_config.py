@@ -14,7 +14,7 @@ SIGNOFF = Path(__file__).resolve().parents[1] / "signoff"
 # the configuration that signs off each group of cells
 CONFIGS = {
     "primitives.toml":     {**sizing.CELLS, **sizing.VARIANTS},
-    "thermal_sensor.toml": sizing.SENSOR,
+    "thermal_sensor.toml": {**sizing.LOGIC, **sizing.DRIVERS, **sizing.SENSOR},
 }
 
 

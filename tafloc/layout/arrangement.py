@@ -186,3 +186,36 @@ def capacitor_units(units, kind):
     if kind == "common_centroid" and units % 2:
         raise kit.SizeError(f"an odd number of units per capacitor ({int(units)}) has no common centroid in one row: use an even count")
     return pair_order(int(units), kind)
+
+
+# ----------------------------------------------------------------------------
+# Inverter chains
+# ----------------------------------------------------------------------------
+MOST_STAGES = 6
+
+
+def chain_stages(nmos, pmos, stages, kit_name=kit.KIT):
+    """Strengths of a tapered inverter chain, first stage to last, each checked."""
+    if not isinstance(stages, (list, tuple)) or not 1 <= len(stages) <= MOST_STAGES:
+        raise kit.SizeError(f"stages must list 1 to {MOST_STAGES} inverter strengths, not {stages!r}")
+    for number, strength in enumerate(stages, start=1):
+        try:
+            kit.check_logic(nmos, pmos, strength, kit_name)
+        except kit.SizeError as error:
+            raise kit.SizeError(f"stage {number}: {error}") from None
+    return [int(strength) for strength in stages]
+
+
+def chain_nets(source, drain, count):
+    """Input net of every stage and the output of the last: SOURCE, DRAIN1 and on to DRAIN."""
+    return [source, *(f"{drain}{number}" for number in range(1, count)), drain]
+
+
+def chain_load(load, kit_name=kit.KIT):
+    """Plate sides of the load cap_cmim, or None for no load."""
+    if load is None:
+        return None
+    if not isinstance(load, dict) or sorted(load) != ["l", "w"]:
+        raise kit.SizeError(f"load must be None or the plate sides {{'w': um, 'l': um}}, not {load!r}")
+    kit.check_capacitor(load["w"], load["l"], kit_name)
+    return dict(load)

@@ -10,7 +10,7 @@ from .. import kit, sizing
 # Sensor cells
 # ----------------------------------------------------------------------------
 # primitive that each role of a sensor cell must name
-ROLES = {"resistors": "resistor_pair", "capacitors": "capacitor_array"}
+ROLES = {"resistors": "resistor_pair", "capacitors": "capacitor_array", "inverter": "inverter"}
 
 # Nets of the filter's parts. Each capacitor has its top plate on the
 # output and its bottom plate on the drive node that the layout generator
@@ -50,7 +50,7 @@ def generate(writer, name, kit_name=kit.KIT, cell=None):
     spec = sizing.entry(name)
     if spec["primitive"] == "polyphase_filter":
         cell = cell or name
-        parts = {role: generate(writer, used(name, role), kit_name, f"{cell}_{role}") for role in ROLES}
+        parts = {role: generate(writer, used(name, role), kit_name, f"{cell}_{role}") for role in FILTER_NETS}
         return writer.polyphase_filter(parts["resistors"], parts["capacitors"], name=cell, kit_name=kit_name)
     name = cell or name
 
@@ -77,6 +77,18 @@ def generate(writer, name, kit_name=kit.KIT, cell=None):
             spec["w"], spec["l"], spec["units"], spec["pattern"],
             dummies=spec["dummies"], name=name, kit_name=kit_name,
         )
+    if spec["primitive"] in ("inverter", "transmission_gate"):
+        generator = getattr(writer, spec["primitive"])
+        return generator(
+            spec["nmos"], spec["pmos"], spec["wn"], spec["wp"], spec["l"], spec["strength"],
+            name=name, kit_name=kit_name,
+        )
+    if spec["primitive"] in ("drive_chain", "q_path_replica"):
+        stage = part(name, "inverter", spec.get("inverter"))
+        sizes = (stage["nmos"], stage["pmos"], stage["wn"], stage["wp"], stage["l"], spec["stages"])
+        if spec["primitive"] == "drive_chain":
+            return writer.drive_chain(*sizes, name=name, kit_name=kit_name)
+        return writer.q_path_replica(*sizes, load=spec["load"], name=name, kit_name=kit_name)
     raise KeyError(f"{name}: no netlist generator for primitive '{spec['primitive']}'")
 
 

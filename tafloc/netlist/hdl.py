@@ -189,6 +189,74 @@ def capacitor_array(w, l, units, pattern="common_centroid", dummies="strip", nam
 
 
 # ----------------------------------------------------------------------------
+# Logic cells
+# ----------------------------------------------------------------------------
+def inverter(nmos, pmos, wn, wp, l, strength=1, name="inverter", kit_name=kit.KIT):
+    kit.entry(kit_name)
+    kit.check_logic(nmos, pmos, strength, kit_name)
+
+    module = h.Module(name=name)
+    A, Y, VDD, VSS = (module.add(h.Port(name=port)) for port in ("A", "Y", "VDD", "VSS"))
+    module.add(mos(nmos, wn, l, strength, kit_name)(d=Y, g=A, s=VSS, b=VSS), name="n")
+    module.add(mos(pmos, wp, l, strength, kit_name)(d=Y, g=A, s=VDD, b=VDD), name="p")
+    return module
+
+
+def transmission_gate(nmos, pmos, wn, wp, l, strength=1, name="transmission_gate", kit_name=kit.KIT):
+    kit.entry(kit_name)
+    kit.check_logic(nmos, pmos, strength, kit_name)
+
+    module = h.Module(name=name)
+    A, B, C, CB, VDD, VSS = (module.add(h.Port(name=port)) for port in ("A", "B", "C", "CB", "VDD", "VSS"))
+    module.add(mos(nmos, wn, l, strength, kit_name)(d=A, g=C, s=B, b=VSS), name="n")
+    module.add(mos(pmos, wp, l, strength, kit_name)(d=A, g=CB, s=B, b=VDD), name="p")
+    return module
+
+
+# ----------------------------------------------------------------------------
+# Drivers
+# ----------------------------------------------------------------------------
+def chain(module, nets, nmos, pmos, wn, wp, l, stages, source, drain, kit_name=kit.KIT):
+    """Inverters of STAGES fingers from SOURCE to DRAIN in MODULE, named by DRAIN and stage."""
+    names = arrangement.chain_nets(source, drain, len(stages))
+    for net in names:
+        if net not in nets:
+            nets[net] = module.add(h.Signal(name=net))
+    for number, strength in enumerate(stages, start=1):
+        a, y = nets[names[number - 1]], nets[names[number]]
+        stage = f"{drain.lower()}{number}"
+        module.add(mos(nmos, wn, l, strength, kit_name)(d=y, g=a, s=nets["VSS"], b=nets["VSS"]), name=f"{stage}n")
+        module.add(mos(pmos, wp, l, strength, kit_name)(d=y, g=a, s=nets["VDD"], b=nets["VDD"]), name=f"{stage}p")
+
+
+def drive_chain(nmos, pmos, wn, wp, l, stages, name="drive_chain", kit_name=kit.KIT):
+    kit.entry(kit_name)
+    stages = arrangement.chain_stages(nmos, pmos, stages, kit_name)
+
+    module = h.Module(name=name)
+    nets = {port: module.add(h.Port(name=port)) for port in ("P", "PB", "DP", "DN", "VDD", "VSS")}
+    chain(module, nets, nmos, pmos, wn, wp, l, stages, "P", "DP", kit_name)
+    chain(module, nets, nmos, pmos, wn, wp, l, stages, "PB", "DN", kit_name)
+    return module
+
+
+def q_path_replica(nmos, pmos, wn, wp, l, stages, load=None, name="q_path_replica", kit_name=kit.KIT):
+    kit.entry(kit_name)
+    stages = arrangement.chain_stages(nmos, pmos, stages, kit_name)
+    load = arrangement.chain_load(load, kit_name)
+
+    module = h.Module(name=name)
+    nets = {port: module.add(h.Port(name=port)) for port in ("Q", "QD", "VDD", "VSS")}
+    chain(module, nets, nmos, pmos, wn, wp, l, stages, "Q", "QD", kit_name)
+
+    # top plate on VSS, written first
+    if load:
+        device = capacitor_module()(CapacitorParams(w=micro(load["w"]), l=micro(load["l"])))
+        module.add(device(p=nets["VSS"], n=nets["QD"]), name="load")
+    return module
+
+
+# ----------------------------------------------------------------------------
 # Sensor cells
 # ----------------------------------------------------------------------------
 def polyphase_filter(resistors, capacitors, name="polyphase_filter", kit_name=kit.KIT):

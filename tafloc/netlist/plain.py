@@ -169,6 +169,67 @@ def capacitor_array(w, l, units, pattern="common_centroid", dummies="strip", nam
 
 
 # ----------------------------------------------------------------------------
+# Logic cells
+# ----------------------------------------------------------------------------
+def inverter(nmos, pmos, wn, wp, l, strength=1, name="inverter", kit_name=kit.KIT):
+    kit.entry(kit_name)
+    kit.check_logic(nmos, pmos, strength, kit_name)
+
+    return Cell(name, ("A", "Y", "VDD", "VSS"), (
+        mos("xn", ("Y", "A", "VSS", "VSS"), nmos, wn, l, strength, kit_name),
+        mos("xp", ("Y", "A", "VDD", "VDD"), pmos, wp, l, strength, kit_name),
+    ))
+
+
+def transmission_gate(nmos, pmos, wn, wp, l, strength=1, name="transmission_gate", kit_name=kit.KIT):
+    kit.entry(kit_name)
+    kit.check_logic(nmos, pmos, strength, kit_name)
+
+    return Cell(name, ("A", "B", "C", "CB", "VDD", "VSS"), (
+        mos("xn", ("A", "C", "B", "VSS"), nmos, wn, l, strength, kit_name),
+        mos("xp", ("A", "CB", "B", "VDD"), pmos, wp, l, strength, kit_name),
+    ))
+
+
+# ----------------------------------------------------------------------------
+# Drivers
+# ----------------------------------------------------------------------------
+def chain(nmos, pmos, wn, wp, l, stages, source, drain, kit_name=kit.KIT):
+    """Inverters of STAGES fingers from SOURCE to DRAIN, named by DRAIN and stage."""
+    nets = arrangement.chain_nets(source, drain, len(stages))
+    devices = []
+    for number, strength in enumerate(stages, start=1):
+        a, y = nets[number - 1], nets[number]
+        stage = f"x{drain.lower()}{number}"
+        devices.append(mos(f"{stage}n", (y, a, "VSS", "VSS"), nmos, wn, l, strength, kit_name))
+        devices.append(mos(f"{stage}p", (y, a, "VDD", "VDD"), pmos, wp, l, strength, kit_name))
+    return devices
+
+
+def drive_chain(nmos, pmos, wn, wp, l, stages, name="drive_chain", kit_name=kit.KIT):
+    kit.entry(kit_name)
+    stages = arrangement.chain_stages(nmos, pmos, stages, kit_name)
+
+    devices = [
+        *chain(nmos, pmos, wn, wp, l, stages, "P", "DP", kit_name),
+        *chain(nmos, pmos, wn, wp, l, stages, "PB", "DN", kit_name),
+    ]
+    return Cell(name, ("P", "PB", "DP", "DN", "VDD", "VSS"), tuple(devices))
+
+
+def q_path_replica(nmos, pmos, wn, wp, l, stages, load=None, name="q_path_replica", kit_name=kit.KIT):
+    kit.entry(kit_name)
+    stages = arrangement.chain_stages(nmos, pmos, stages, kit_name)
+    load = arrangement.chain_load(load, kit_name)
+
+    # top plate on VSS, written first
+    devices = chain(nmos, pmos, wn, wp, l, stages, "Q", "QD", kit_name)
+    if load:
+        devices.append(Capacitor("xload", ("VSS", "QD"), CAPACITOR, load["w"], load["l"]))
+    return Cell(name, ("Q", "QD", "VDD", "VSS"), tuple(devices))
+
+
+# ----------------------------------------------------------------------------
 # Sensor cells
 # ----------------------------------------------------------------------------
 def polyphase_filter(resistors, capacitors, name="polyphase_filter", kit_name=kit.KIT):

@@ -12,8 +12,12 @@
 # -rd kind=capacitors -rd w=5 -rd l=5 -rd units=2 -rd pattern=...
 # -rd dummies=strip|unit|none -rd strip=2.4 -rd shield=0|1 -rd ring=ptap,
 # or with -rd kind=filter -rd resistors=CELL -rd capacitors=CELL naming
-# cells of tafloc/sizing.py, with KLAYOUT_PATH set to the kit's klayout
-# folder. Exit 3 means the generator or the kit refused the sizes, 2 a bad
+# cells of tafloc/sizing.py, or with -rd kind=inverter|transmission_gate
+# -rd nmos=lv_nmos -rd pmos=lv_pmos -rd wn=1 -rd wp=2 -rd l=0.13
+# -rd strength=1, or with -rd kind=drive_chain|q_path_replica and the same
+# devices, -rd stages=1,3,8,24 and for the replica -rd load=6x6|none,
+# with KLAYOUT_PATH set to the kit's klayout folder.
+# Exit 3 means the generator or the kit refused the sizes, 2 a bad
 # argument, 1 a crash.
 import sys
 import traceback
@@ -25,13 +29,13 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from tafloc import kit  # noqa: E402
-from tafloc.layout import capacitor_array, current_mirror, differential_pair, polyphase_filter, resistor_pair  # noqa: E402
+from tafloc.layout import capacitor_array, current_mirror, differential_pair, drivers, logic, polyphase_filter, resistor_pair  # noqa: E402
 
 EXIT_ARGUMENT = 2
 EXIT_REFUSED  = 3
 EXIT_CRASH    = 1
 
-KINDS = ("mirror", "pair", "resistors", "capacitors", "filter")
+KINDS = ("mirror", "pair", "resistors", "capacitors", "filter", "inverter", "transmission_gate", "drive_chain", "q_path_replica")
 
 
 # ----------------------------------------------------------------------------
@@ -65,6 +69,33 @@ def whole(key, default=None, required=False):
         return int(text)
     except (TypeError, ValueError):
         raise ArgumentError(f"-rd {key}={text} is not a whole number") from None
+
+
+def numbers(key):
+    """Comma-separated numbers; an empty value is an empty list."""
+    text = globals().get(key)
+    if text is None:
+        raise ArgumentError(f"missing -rd {key}=VALUE")
+    found = []
+    for item in filter(None, text.split(",")):
+        try:
+            value = float(item)
+        except ValueError:
+            raise ArgumentError(f"-rd {key}={text} is not a list of numbers") from None
+        found.append(int(value) if value.is_integer() else value)
+    return found
+
+
+def plate(key):
+    """Plate sides WxL in um, or none."""
+    text = setting(key, "none")
+    if text == "none":
+        return None
+    try:
+        w, l = (float(side) for side in text.split("x"))
+    except ValueError:
+        raise ArgumentError(f"-rd {key}={text} is not WxL or none") from None
+    return {"w": w, "l": l}
 
 
 def flag(key, default="0"):
@@ -145,7 +176,32 @@ def draw_filter(layout, cell_name):
     )
 
 
-DRAWERS = {"mirror": draw_mirror, "pair": draw_pair, "resistors": draw_resistors, "capacitors": draw_capacitors, "filter": draw_filter}
+def draw_logic(layout, cell_name):
+    cell, _ = logic.GENERATORS[setting("kind")](
+        layout, cell_name,
+        setting("nmos", "lv_nmos"),
+        setting("pmos", "lv_pmos"),
+        number("wn", required=True),
+        number("wp", required=True),
+        number("l", 0.13),
+        number("strength", required=True),
+    )
+    return cell
+
+
+def draw_driver(layout, cell_name):
+    devices = (setting("nmos", "lv_nmos"), setting("pmos", "lv_pmos"), number("wn", 1.0), number("wp", 2.0), number("l", 0.13))
+    if setting("kind") == "drive_chain":
+        cell, _ = drivers.drive_chain(layout, cell_name, *devices, numbers("stages"))
+    else:
+        cell, _ = drivers.q_path_replica(layout, cell_name, *devices, numbers("stages"), plate("load"))
+    return cell
+
+
+DRAWERS = {
+    "mirror": draw_mirror, "pair": draw_pair, "resistors": draw_resistors, "capacitors": draw_capacitors, "filter": draw_filter,
+    "inverter": draw_logic, "transmission_gate": draw_logic, "drive_chain": draw_driver, "q_path_replica": draw_driver,
+}
 
 
 def main():

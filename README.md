@@ -86,7 +86,8 @@ tool open.
 
 `signoff/primitives.toml` lists every primitive cell and every generator variant of
 `tafloc/sizing.py`, and `signoff/thermal_sensor.toml` the sensor's cells as they
-are built. Each layout that a test uses to show a generator clean is
+are built, among them the lv logic cells (`LOGIC` in `tafloc/sizing.py`) and their
+variants. Each layout that a test uses to show a generator clean is
 one of them, drawn by `make layouts` from the entry that also gives its netlist,
 so that signoff runs DRC, LVS and extraction on it. The project runs no rule
 deck of its own.
@@ -136,6 +137,32 @@ It runs like the mirror example:
 ```sh
 PDK=ihp-sg13g2 KLAYOUT_PATH=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout TMPDIR=$(mktemp -d) klayout -zz -r examples/filter_caps.py
 ```
+
+The lv logic cells come from `tafloc.layout.logic`. The call
+
+```python
+cell, pins = logic.inverter(layout, "stage", "lv_nmos", "lv_pmos", 1.0, 2.0, 0.13, strength=3)
+```
+
+draws an inverter of three fingers per device into the cell `stage` and returns
+the cell and the metal and box of each pin (A on Metal1, Y on Metal2, VDD and
+VSS on the Metal1 rails); `logic.transmission_gate` takes the same arguments.
+Cells of one finger width have the same height, rails and well whatever their
+strength, so that they abut side by side.
+
+The drivers of the filter come from `tafloc.layout.drivers`. The call
+
+```python
+cell, pins = drivers.q_path_replica(layout, "replica", "lv_nmos", "lv_pmos", 1.0, 2.0, 0.13, [1, 3, 6, 1], {"w": 7.65, "l": 7.65})
+```
+
+draws a row of abutting inverters of 1, 3, 6 and 1 fingers from Q to QD and a
+7.65 um cap_cmim right of it, its bottom plate (Metal5) on QD and its top plate
+(TopMetal1) on VSS; `{"w": ..., "l": ...}` may be `None` for no load.
+`drivers.drive_chain` takes the same devices and stages and draws the chains P
+to DP and PB to DN as two rows, the upper one mirrored onto the lower one's VDD
+rail. In `tafloc/sizing.py` (`DRIVERS`) each entry names the `LOGIC` inverter
+whose devices it takes and lists one to six stage strengths, first to last.
 
 Such a layout is not signed off until it is an entry of `tafloc/sizing.py` and a
 cell of a configuration. The generators, their parameters and the figures of
