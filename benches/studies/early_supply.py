@@ -64,7 +64,7 @@ def header_of(folder):
     """The corner's libraries, temperature and supply that signoff wrote ahead of the deck."""
     lines = []
     for line in (folder / "run.sp").read_text().splitlines():
-        if line.startswith(".include"):
+        if line.startswith(".include") and "cells.spice" in line:
             break
         lines.append(line)
     if not any(line.startswith(".temp") for line in lines):

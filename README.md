@@ -138,31 +138,24 @@ It runs like the mirror example:
 PDK=ihp-sg13g2 KLAYOUT_PATH=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout TMPDIR=$(mktemp -d) klayout -zz -r examples/filter_caps.py
 ```
 
-The lv logic cells come from `tafloc.layout.logic`. The call
-
-```python
-cell, pins = logic.inverter(layout, "stage", "lv_nmos", "lv_pmos", 1.0, 2.0, 0.13, strength=3)
-```
-
-draws an inverter of three fingers per device into the cell `stage` and returns
-the cell and the metal and box of each pin (A on Metal1, Y on Metal2, VDD and
-VSS on the Metal1 rails); `logic.transmission_gate` takes the same arguments.
+The lv logic cells come from `tafloc.layout.logic`.
+`logic.inverter(layout, name, nmos, pmos, wn, wp, l, strength)` draws an
+inverter of `strength` fingers per device into the cell `name` and returns the
+cell and the metal and box of each pin (A on Metal1, Y on Metal2, VDD and VSS on
+the Metal1 rails), and `logic.transmission_gate` takes the same arguments.
 Cells of one finger width have the same height, rails and well whatever their
 strength, so that they abut side by side.
 
-The drivers of the filter come from `tafloc.layout.drivers`. The call
-
-```python
-cell, pins = drivers.q_path_replica(layout, "replica", "lv_nmos", "lv_pmos", 1.0, 2.0, 0.13, [1, 3, 6, 1], {"w": 7.65, "l": 7.65})
-```
-
-draws a row of abutting inverters of 1, 3, 6 and 1 fingers from Q to QD and a
-7.65 um cap_cmim right of it, its bottom plate (Metal5) on QD and its top plate
-(TopMetal1) on VSS; `{"w": ..., "l": ...}` may be `None` for no load.
+The drivers of the filter come from `tafloc.layout.drivers`.
+`drivers.q_path_replica(layout, name, nmos, pmos, wn, wp, l, stages, load)`
+draws a row of abutting inverters of the strengths in `stages` from Q to QD and
+a cap_cmim of `load` (`{"w": ..., "l": ...}` in um, or `None`) right of it, its
+bottom plate (Metal5) on QD and its top plate (TopMetal1) on VSS.
 `drivers.drive_chain` takes the same devices and stages and draws the chains P
 to DP and PB to DN as two rows, the upper one mirrored onto the lower one's VDD
 rail. In `tafloc/sizing.py` (`DRIVERS`) each entry names the `LOGIC` inverter
 whose devices it takes and lists one to six stage strengths, first to last.
+Their sizes and figures are in the datasheet `doc/drive_chain.rst`.
 
 Such a layout is not signed off until it is an entry of `tafloc/sizing.py` and a
 cell of a configuration. The generators, their parameters and the figures of
