@@ -22,8 +22,10 @@ findings as the project's table, with the check that will show each one is
 handled. A second review of the plan added five cases, which are kept in
 Section 4.
 
-Release 1 contains the primitives. Of the sensor, only the poly-phase
-filter is built (*Poly-phase filter*). Every other part of the sensor
+Release 1 contains the primitives. Of the sensor, the poly-phase filter
+(*Poly-phase filter*), the drive chain with its Q-path replica and the lv
+inverter and transmission gate (*Drive chain, Q-path replica and logic
+cells*) are built. Every other part of the sensor
 named below is not built yet, and its row stays on the pending list until
 the check named with it passes. Findings 14 to 27 come from the later
 reviews and probes of *Design review of the plan*.
@@ -56,9 +58,12 @@ signoff/thermal_sensor.toml unless stated otherwise.
        the same load and through replicas of the detector's lv stages. The
        supply bench is run on the drivers, filter and detector before the
        loop is drawn.
-     - supply_sensitivity row, and the early supply run on drive chain,
-       filter and detector (thermal_sensor:run:early_supply). Drive chain,
-       replica and detector are not built yet.
+     - drive_skew_supply row (the drive chain against its Q-path replica
+       within 10 ps from 1.08 to 1.32 V at every corner and temperature)
+       and the early supply run at fast, -40 C (*Drive chain, Q-path
+       replica and logic cells*, Sections 4 and 6). The supply_sensitivity
+       row and the detector's part of the early supply run need the
+       detector (thermal_sensor:lvs:zero_crossing_detector).
    * - 2
      - Every drive node carries the current of both filter halves, so the
        drivers' on-resistance counts about twice against R. Drivers of
@@ -67,8 +72,10 @@ signoff/thermal_sensor.toml unless stated otherwise.
      - The on-resistance has a line of its own in the supply sensitivity
        budget. The drivers are sized against supply current and supply
        sensitivity together.
-     - supply_sensitivity and supply_current rows. The drive chain is not
-       built yet.
+     - drive_resistance_supply (printed), drive_skew_supply and
+       drive_current rows, and the on-resistance term of the early supply
+       run (*Drive chain, Q-path replica and logic cells*, Sections 4 to
+       6). The supply_sensitivity and supply_current rows need the loop.
    * - 3
      - The crossing slope scales with V_A, which is the supply, so the
        detector offset appears as about 0.2 C/V per mV. A part at the
@@ -301,8 +308,11 @@ signoff/thermal_sensor.toml unless stated otherwise.
      - serious
      - The replica drives a capacitive copy of about one eighth of the
        load, with its current and area in the drivers' lines.
-     - Drive-chain row and supply_current row. The drive chain and its
-       replica are not built yet (thermal_sensor:lvs:q_path_replica).
+     - drive_skew_supply and drive_current rows. The replica drives a
+       cap_cmim of 89 fF at 27 C typical, about one seventh of the
+       filter's C, and its current counts in drive_current (*Drive chain,
+       Q-path replica and logic cells*, Sections 3 and 4). The
+       supply_current row needs the loop.
    * - 20
      - With the gates equalised at 0.9 V the hv pair's tail sits at 0.144
        V at ss, -40 C, 1.08 V and 4 uA.
@@ -364,8 +374,10 @@ signoff/thermal_sensor.toml unless stated otherwise.
      - serious
      - The final stage is some 10 to 30 times wider, and the drive-chain
        row shows the result.
-     - Drive-chain row and the early supply run. The drive chain is not
-       built yet (thermal_sensor:lvs:drive_chain).
+     - drive_skew_supply row and the early supply run. The final stage
+       has 16 um NMOS and 32 um PMOS, four times the probe's, and the
+       replica follows the rest of the on-resistance term (*Drive chain,
+       Q-path replica and logic cells*, Sections 5 and 6).
    * - 27
      - A front end enabled around the crossing still moved its zero by 48
        to 171 ps, while the difference against a copy fed through a

@@ -53,11 +53,27 @@ def drive_run(reuse, earlier):
     log = folder / "post.log"
     if not log.is_file():
         raise SystemExit(f"the drive bench wrote no {log}")
-    figures = {name: float(value) for name, value in FIGURE.findall(log.read_text())}
+    return folder, read_figures(log)
+
+
+def degree_timing(period):
+    """Timing gain and the edge timing of one degree at lock period PERIOD."""
+    gain = 1 / (0.25 - ppf.timing_gain(period, period / ppf.LOCK_RATIO, 1.0))
+    return gain, DEGREE * period / gain
+
+
+def read_figures(log):
+    """Figures that the drive bench printed into LOG, each one a number."""
+    figures = {}
+    for name, value in FIGURE.findall(log.read_text()):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise SystemExit(f"{log}: {name} = {value} is not a number") from None
     for name in ("period_ns", "cross_shift_ps", "skew_shift_ps", "chain_shift_ps", "resistance_shift_ps"):
         if name not in figures:
             raise SystemExit(f"{log} holds no {name}")
-    return folder, figures
+    return figures
 
 
 def header_of(folder):
@@ -78,7 +94,7 @@ def header_of(folder):
 def ideal_crossings(folder, period):
     """Crossing after the DP edge of the extracted filter on ideal sources, at each supply."""
     header = header_of(folder)
-    simulator = bench.Simulator(header.parent, header, (folder / "cells.spice").resolve())
+    simulator = bench.Simulator(header.parent.resolve(), header.resolve(), (folder / "cells.spice").resolve())
     rc = period / ppf.LOCK_RATIO
     return {
         supply: bench.transient(simulator, f"tran_{supply:g}", period, rc, supply, bench.SETTLE_PERIODS)["crossing"]
@@ -94,8 +110,7 @@ def main():
 
     folder, figures = drive_run(options.reuse, options.earlier)
     period = figures["period_ns"] * 1e-9
-    gain = 1 / (0.25 - ppf.timing_gain(period, period / ppf.LOCK_RATIO, 1.0))
-    degree = DEGREE * period / gain
+    gain, degree = degree_timing(period)
     span = SUPPLIES[1] - SUPPLIES[0]
 
     print(f"lock period {period * 1e9:.2f} ns, timing gain {gain:.3f}, one degree {degree * 1e12:.1f} ps of edge timing")
