@@ -105,9 +105,12 @@ signoff:
 	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
+# one pytest-xdist worker a core, each with run folders of its own
+JOBS ?= $(shell nproc)
+
 test: $(BASE) $(WRITER) netlists layouts check-parts check-resistors bodies
 	@test -z '$(SELECT)' || echo "NETLIST=plain: the tests marked hdl21 (the Hdl21 writer and its comparison with the plain writer) are not run"
-	$(PY) -m pytest -q $(SELECT) tests
+	$(PY) -m pytest -q -n $(JOBS) --durations=20 $(SELECT) tests
 	$(MAKE) --no-print-directory signoff
 
 probes:

@@ -6,10 +6,18 @@ import os
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 from tafloc import kit
 
+ROOT = Path(__file__).resolve().parents[1]
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+
+def run_folder(name):
+    """build/runs/pytest/WORKER/NAME: each pytest-xdist worker, and a run
+    without workers, keeps its bench runs in a folder of its own."""
+    return ROOT / "build" / "runs" / "pytest" / os.environ.get("PYTEST_XDIST_WORKER", "main") / name
 
 
 class BenchError(Exception):

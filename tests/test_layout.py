@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 import json
 import re
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -129,16 +128,10 @@ CAPACITOR_DRAWS = {
 # ----------------------------------------------------------------------------
 # Refused sizes
 # ----------------------------------------------------------------------------
-def draw_cases(folder, base, changes):
-    """Run the variant driver once for each case, every case from BASE with its changes."""
-    environment = klayout_environment()
-
-    def attempt(case):
-        settings = {**base, **changes[case], "name": case, "out": folder / f"{case}.gds"}
-        return case, klayout_run(DRIVER, settings, environment), folder / f"{case}.gds"
-
-    with ThreadPoolExecutor(max_workers=8) as pool:
-        return {case: (result, gds) for case, result, gds in pool.map(attempt, changes)}
+def draw_case(folder, base, change, case):
+    """Run the variant driver once, on BASE with CHANGE, and return its result and GDS path."""
+    gds = folder / f"{case}.gds"
+    return klayout_run(DRIVER, {**base, **change, "name": case, "out": gds}), gds
 
 
 def assert_refused(result, gds, message, status=EXIT_REFUSED):
@@ -147,62 +140,40 @@ def assert_refused(result, gds, message, status=EXIT_REFUSED):
     assert not gds.exists(), f"{gds.name} was written although the sizes were refused"
 
 
-@pytest.fixture(scope="module")
-def refusals(tmp_path_factory):
-    changes = {case: change for case, (change, *_) in REFUSALS.items()}
-    return draw_cases(tmp_path_factory.mktemp("refusals"), BASE, changes)
-
-
-@pytest.fixture(scope="module")
-def pair_refusals(tmp_path_factory):
-    changes = {**{case: change for case, (change, _) in PAIR_REFUSALS.items()}, "pair_base": {}}
-    return draw_cases(tmp_path_factory.mktemp("pair_refusals"), PAIR, changes)
-
-
-@pytest.fixture(scope="module")
-def resistor_runs(tmp_path_factory):
-    changes = {**{case: change for case, (change, _) in RESISTOR_REFUSALS.items()}, **RESISTOR_DRAWS}
-    return draw_cases(tmp_path_factory.mktemp("resistor_refusals"), RESISTORS, changes)
-
-
-@pytest.fixture(scope="module")
-def capacitor_runs(tmp_path_factory):
-    changes = {**{case: change for case, (change, *_) in CAPACITOR_REFUSALS.items()}, **CAPACITOR_DRAWS}
-    return draw_cases(tmp_path_factory.mktemp("capacitor_refusals"), CAPACITORS, changes)
-
-
 @pytest.mark.parametrize("case", REFUSALS)
-def test_mirror_refuses(refusals, case):
-    _, status, message = REFUSALS[case]
-    assert_refused(*refusals[case], message, status)
+def test_mirror_refuses(tmp_path, case):
+    change, status, message = REFUSALS[case]
+    assert_refused(*draw_case(tmp_path, BASE, change, case), message, status)
 
 
 @pytest.mark.parametrize("case", PAIR_REFUSALS)
-def test_pair_refuses(pair_refusals, case):
-    assert_refused(*pair_refusals[case], PAIR_REFUSALS[case][1])
+def test_pair_refuses(tmp_path, case):
+    change, message = PAIR_REFUSALS[case]
+    assert_refused(*draw_case(tmp_path, PAIR, change, case), message)
 
 
 @pytest.mark.parametrize("case", RESISTOR_REFUSALS)
-def test_resistors_refuse(resistor_runs, case):
-    assert_refused(*resistor_runs[case], RESISTOR_REFUSALS[case][1])
+def test_resistors_refuse(tmp_path, case):
+    change, message = RESISTOR_REFUSALS[case]
+    assert_refused(*draw_case(tmp_path, RESISTORS, change, case), message)
 
 
 @pytest.mark.parametrize("case", RESISTOR_DRAWS)
-def test_resistors_draw(resistor_runs, case):
-    result, gds = resistor_runs[case]
+def test_resistors_draw(tmp_path, case):
+    result, gds = draw_case(tmp_path, RESISTORS, RESISTOR_DRAWS[case], case)
     assert result.returncode == 0, tail(result)
     assert gds.is_file()
 
 
 @pytest.mark.parametrize("case", CAPACITOR_REFUSALS)
-def test_capacitors_refuse(capacitor_runs, case):
-    _, status, message = CAPACITOR_REFUSALS[case]
-    assert_refused(*capacitor_runs[case], message, status)
+def test_capacitors_refuse(tmp_path, case):
+    change, status, message = CAPACITOR_REFUSALS[case]
+    assert_refused(*draw_case(tmp_path, CAPACITORS, change, case), message, status)
 
 
 @pytest.mark.parametrize("case", CAPACITOR_DRAWS)
-def test_capacitors_draw(capacitor_runs, case):
-    result, gds = capacitor_runs[case]
+def test_capacitors_draw(tmp_path, case):
+    result, gds = draw_case(tmp_path, CAPACITORS, CAPACITOR_DRAWS[case], case)
     assert result.returncode == 0, tail(result)
     assert gds.is_file()
 
@@ -212,9 +183,9 @@ def test_capacitors_draw(capacitor_runs, case):
     assert plate_count(layout, layout.cell(case)) == plates_drawn(settings)
 
 
-def test_pair_base_draws(pair_refusals):
+def test_pair_base_draws(tmp_path):
     # the sizes every refusal starts from, so that each refusal comes from its one change
-    result, gds = pair_refusals["pair_base"]
+    result, gds = draw_case(tmp_path, PAIR, {}, "pair_base")
     assert result.returncode == 0, tail(result)
     assert gds.is_file()
 
@@ -493,19 +464,14 @@ FILTER_PORTS = sizing.SENSOR["polyphase_filter"]["ports"]
 PIN_METALS   = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 
 
-@pytest.fixture(scope="module")
-def filter_runs(tmp_path_factory):
-    changes = {**{case: change for case, (change, _) in FILTER_REFUSALS.items()}, "filter_small_parts": {}}
-    return draw_cases(tmp_path_factory.mktemp("filter_runs"), FILTER, changes)
-
-
 @pytest.mark.parametrize("case", FILTER_REFUSALS)
-def test_filter_refuses(filter_runs, case):
-    assert_refused(*filter_runs[case], FILTER_REFUSALS[case][1])
+def test_filter_refuses(tmp_path, case):
+    change, message = FILTER_REFUSALS[case]
+    assert_refused(*draw_case(tmp_path, FILTER, change, case), message)
 
 
-def test_filter_draws_other_parts(filter_runs):
-    result, gds = filter_runs["filter_small_parts"]
+def test_filter_draws_other_parts(tmp_path):
+    result, gds = draw_case(tmp_path, FILTER, {}, "filter_small_parts")
     assert result.returncode == 0, tail(result)
     layout = db.Layout()
     layout.read(str(gds))
@@ -598,12 +564,6 @@ LOGIC_DRAWS = {
 }
 
 
-@pytest.fixture(scope="module")
-def logic_runs(tmp_path_factory):
-    changes = {**{case: change for case, (change, _) in LOGIC_REFUSALS.items()}, **LOGIC_DRAWS}
-    return draw_cases(tmp_path_factory.mktemp("logic_runs"), LOGIC, changes)
-
-
 def built(folder, names):
     """Layout, top cell and GDS path of each cell of NAMES, drawn by layout/build.py into FOLDER."""
     result = klayout_run(BUILD, {"cells": ",".join(names), "out": folder}, klayout_environment())
@@ -622,13 +582,14 @@ def logic_cells(tmp_path_factory):
 
 
 @pytest.mark.parametrize("case", LOGIC_REFUSALS)
-def test_logic_refuses(logic_runs, case):
-    assert_refused(*logic_runs[case], LOGIC_REFUSALS[case][1])
+def test_logic_refuses(tmp_path, case):
+    change, message = LOGIC_REFUSALS[case]
+    assert_refused(*draw_case(tmp_path, LOGIC, change, case), message)
 
 
 @pytest.mark.parametrize("case", LOGIC_DRAWS)
-def test_logic_draws(logic_runs, case):
-    result, gds = logic_runs[case]
+def test_logic_draws(tmp_path, case):
+    result, gds = draw_case(tmp_path, LOGIC, LOGIC_DRAWS[case], case)
     assert result.returncode == 0, tail(result)
     layout = db.Layout()
     layout.read(str(gds))
@@ -711,24 +672,19 @@ def labels_below_top(layout, top):
 
 
 @pytest.fixture(scope="module")
-def driver_runs(tmp_path_factory):
-    changes = {**{case: change for case, (change, _) in DRIVER_REFUSALS.items()}, **DRIVER_DRAWS}
-    return draw_cases(tmp_path_factory.mktemp("driver_runs"), CHAINS, changes)
-
-
-@pytest.fixture(scope="module")
 def driver_cells(tmp_path_factory):
     return built(tmp_path_factory.mktemp("driver_cells"), DRIVER_CELLS)
 
 
 @pytest.mark.parametrize("case", DRIVER_REFUSALS)
-def test_drivers_refuse(driver_runs, case):
-    assert_refused(*driver_runs[case], DRIVER_REFUSALS[case][1])
+def test_drivers_refuse(tmp_path, case):
+    change, message = DRIVER_REFUSALS[case]
+    assert_refused(*draw_case(tmp_path, CHAINS, change, case), message)
 
 
 @pytest.mark.parametrize("case", DRIVER_DRAWS)
-def test_drivers_draw(driver_runs, case):
-    result, gds = driver_runs[case]
+def test_drivers_draw(tmp_path, case):
+    result, gds = draw_case(tmp_path, CHAINS, DRIVER_DRAWS[case], case)
     assert result.returncode == 0, tail(result)
     settings = {**CHAINS, **DRIVER_DRAWS[case]}
     layout = db.Layout()

@@ -149,6 +149,7 @@ def delvto():
     return float(found.group(1))
 
 
+@pytest.mark.long
 def test_spread_matches_kit(tmp_path):
     # 200 seeds put the relative standard error of the sampled sigma at
     # 1/sqrt(2 * 199) = 5 %, so the +-25 % band lies five errors out and still

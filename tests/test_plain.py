@@ -474,6 +474,52 @@ def test_unknown_cell_fails(tmp_path):
         compare.netlists(netlist, netlist, "nocell")
 
 
+# ----------------------------------------------------------------------------
+# Foreign elements in the comparison
+# ----------------------------------------------------------------------------
+# Netgen reads every element of both netlists, so a diode or MOSFET line
+# that only one side holds fails the comparison, and one that both hold is
+# counted. The kit's setup ignores the classes Rparasitic and cparasitic on
+# purpose, so an instance of either is left out of the comparison.
+FOREIGN = {
+    "diode":  "D1 DA VSS dantenna l=0.78u w=0.78u",
+    "mosfet": "M1 DB GB VSS VSS sg13_hv_nmos w=1u l=3u",
+}
+IGNORED = ["X9 DA VSS Rparasitic", "X9 DA VSS cparasitic"]
+
+
+def planted(first, line, folder):
+    text = first.read_text()
+    assert text.count(".ENDS") == 1
+    target = folder / "planted" / first.name
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text.replace(".ENDS", f"{line}\n.ENDS"))
+    return target
+
+
+@pytest.mark.parametrize("order", ["planted second", "planted first"])
+@pytest.mark.parametrize("element", sorted(FOREIGN))
+def test_foreign_element_on_one_side_fails(element, order, tmp_path):
+    first = plain.write("differential_pair", tmp_path)
+    second = planted(first, FOREIGN[element], tmp_path)
+    if order == "planted first":
+        first, second = second, first
+    with pytest.raises(compare.Mismatch, match="failed pin matching|do not match"):
+        compare.netlists(first, second, "differential_pair")
+
+
+@pytest.mark.parametrize("element", sorted(FOREIGN))
+def test_foreign_element_on_both_sides_is_counted(element, tmp_path):
+    both = planted(plain.write("differential_pair", tmp_path), FOREIGN[element], tmp_path)
+    assert compare.netlists(both, both, "differential_pair")["devices"] == 4
+
+
+@pytest.mark.parametrize("line", IGNORED)
+def test_parasitic_classes_are_ignored(line, tmp_path):
+    first = plain.write("differential_pair", tmp_path)
+    assert compare.netlists(first, planted(first, line, tmp_path), "differential_pair")["devices"] == 3
+
+
 def test_wrong_kit_of_comparison(tmp_path):
     netlist = plain.write("guard_rings", tmp_path)
     with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):

@@ -12,13 +12,13 @@ from pathlib import Path
 
 import pytest
 
-from bench_runs import BenchError, read_figures
+from bench_runs import BenchError, read_figures, run_folder
 from tafloc import kit
 from tafloc.models import ppf
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "ppf_model.py"
-RUNS = ROOT / "build" / "runs" / "ppf_bench"
+RUNS = run_folder("ppf_bench")
 
 FIGURES = ("rc_ns", "period_ns", "period_error_pct", "swing_error_pct", "op_swing_error_pct", "on_swing_error_pct", "drive_ua", "run_s")
 FIGURE_LINE = re.compile(r"^\w+ = ", re.MULTILINE)

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bench_runs import statements
+from bench_runs import run_folder, statements
 from tafloc import kit
 from test_capacitor_bench import card as capacitor_card, unit_ff
 from test_ppf_bench import bench, header
@@ -20,7 +20,7 @@ from test_resistor_bench import CELL as PAIR_CELL, bulk_ff, card as resistor_car
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "magic" / "polyphase_filter.spice"
-RUNS = ROOT / "build" / "runs" / "ppf_hand"
+RUNS = run_folder("ppf_hand")
 
 V_A          = 1.2                      # V
 TEMPS        = (27, -40)                # C, tt corner
@@ -309,6 +309,7 @@ def bulk_on_vss(resistor, capacitor, half, temp):
 # Without the wiring the hand value came out 4.0 % below the bench at 27 C,
 # outside the band, so the extracted capacitors on A's joints are a part of
 # the model.
+@pytest.mark.long
 @pytest.mark.parametrize("temp", TEMPS)
 def test_hand_rc_matches_bench(temp):
     resistor, capacitor = kit_cards()

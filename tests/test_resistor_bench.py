@@ -344,6 +344,7 @@ def test_planted_ratio(pct, tmp_path):
 # ----------------------------------------------------------------------------
 # Spread against the kit's mismatch
 # ----------------------------------------------------------------------------
+@pytest.mark.long
 def test_spread_matches_kit(tmp_path):
     cell = CELL.read_text()
 

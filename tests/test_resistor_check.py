@@ -284,6 +284,44 @@ def test_garbled_schematic_cannot_run(tmp_path, capsys):
     assert "device xa2 has unreadable w='abc'" in output
 
 
+# A device that is neither a resistor segment nor a capacitor could carry
+# current between or around the chains, so a netlist holding one is not
+# judged, whichever side it is on.
+FOREIGN = {
+    "diode":    "D1 IA VSS dantenna l=0.78u w=0.78u",
+    "mosfet":   "M1 OA IA VSS VSS sg13_lv_nmos w=1u l=0.13u",
+    "bipolar":  "Q1 OA IA VSS npn13G2",
+    "voltage":  "V1 IA VSS 0",
+    "current":  "I1 IA OA 1u",
+    "inductor": "L1 IA OA 1n",
+}
+
+
+def planted(text, line):
+    """TEXT with LINE added as the last element of its only subckt."""
+    ends = re.findall(r"^\.ends\b.*$", text, re.MULTILINE | re.IGNORECASE)
+    assert len(ends) == 1, "the case holds one subckt"
+    return replace_once(text, ends[0], f"{line}\n{ends[0]}")
+
+
+@pytest.mark.parametrize("element", sorted(FOREIGN))
+def test_foreign_element_in_layout_cannot_run(tmp_path, capsys, element):
+    line = FOREIGN[element]
+    status, output = check_layout(tmp_path, capsys, planted(case_text(EXTRACTED), line))
+    assert status == resistors.EXIT_ERROR
+    assert f"element {line.split()[0]} is not a resistor or capacitor" in output
+
+
+@pytest.mark.parametrize("style", sorted(SCHEMATICS))
+@pytest.mark.parametrize("element", ["diode", "mosfet"])
+def test_foreign_element_in_schematic_cannot_run(tmp_path, capsys, style, element):
+    line = FOREIGN[element]
+    schematic = write(tmp_path, "schematic.spice", planted(case_text(SCHEMATICS[style]), line))
+    status, output = run_check(schematic, EXTRACTED, capsys)
+    assert status == resistors.EXIT_ERROR
+    assert f"element {line.split()[0]} is not a resistor or capacitor" in output
+
+
 @pytest.mark.parametrize("text, message", [
     ("", "has no subckt resistors_test_pair (subckts: none)"),
     ("* title only\n", "has no subckt resistors_test_pair (subckts: none)"),
@@ -347,22 +385,24 @@ def test_command_line_exit_codes(tmp_path):
 # ----------------------------------------------------------------------------
 # Real cell
 # ----------------------------------------------------------------------------
-def test_resistor_pair_layout_matches_schematic():
+def test_resistor_pair_layout_matches_schematic(tmp_path):
     environment = {**os.environ, "PDK": "ihp-sg13g2"}
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not installed, so the resistor pair was not extracted")
 
     # The configuration signs the cell off tied back, so Magic's own
-    # netlist is asked for with the variable emptied.
+    # netlist is asked for with the variable emptied. It goes to a folder of
+    # this test's own, as other tests read build/magic at the same time.
     extract = subprocess.run(
-        ["signoff", "extract", "-D", f"tied_{REAL_CELL}=", "--to", "build/magic", "signoff/primitives.toml", REAL_CELL],
+        ["signoff", "extract", "-D", f"tied_{REAL_CELL}=", "--to", str(tmp_path / "magic"), "signoff/primitives.toml", REAL_CELL],
         cwd=REPOSITORY, capture_output=True, text=True, timeout=600, env=environment,
     )
     assert extract.returncode == 0, extract.stdout + extract.stderr
-    assert "extracted by Magic" in (REPOSITORY / "build" / "magic" / f"{REAL_CELL}.spice").read_text()
+    extracted = tmp_path / "magic" / f"{REAL_CELL}.spice"
+    assert "extracted by Magic" in extracted.read_text()
 
     check = subprocess.run(
-        [sys.executable, "-m", "tafloc.checks.resistors", REAL_CELL],
+        [sys.executable, "-m", "tafloc.checks.resistors", REAL_CELL, "--extracted", str(extracted)],
         cwd=REPOSITORY, capture_output=True, text=True, timeout=120, env=environment,
     )
     assert check.returncode == resistors.EXIT_PASS, check.stdout + check.stderr

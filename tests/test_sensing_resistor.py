@@ -253,17 +253,19 @@ def test_deck_widths_match_cards(kind):
 # ----------------------------------------------------------------------------
 # Printed figures against the cards
 # ----------------------------------------------------------------------------
-@pytest.fixture(scope="module")
-def printed(tmp_path_factory):
-    return figures(*simulate(tmp_path_factory.mktemp("sensing_resistor")))
+# One run serves every figure, so they are checked in one test, which
+# pytest-xdist cannot spread over workers that would each repeat the run.
+@pytest.mark.long
+def test_printed_figures(tmp_path):
+    printed = figures(*simulate(tmp_path))
+    wrong = []
+    for name in FIGURES:
+        try:
+            check(name, printed[name], hand()[name])
+        except FigureError as error:
+            wrong.append(str(error))
+    assert not wrong, "\n".join(wrong)
 
-
-@pytest.mark.parametrize("name", FIGURES)
-def test_figure(printed, name):
-    check(name, printed[name], hand()[name])
-
-
-def test_rsil_against_rppd(printed):
     assert printed["rsil_tc1_ppm"] / printed["rppd_tc1_ppm"] > 15
     assert printed["rppd_eq13_mk"] / printed["rsil_eq13_mk"] > 15
     assert printed["rsil_cbulk_ff_per_kohm"] / printed["rppd_cbulk_ff_per_kohm"] > 15

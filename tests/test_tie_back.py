@@ -253,6 +253,10 @@ def test_dummy_count(tmp_path):
     ("Cw0 IA VSS 1.4961e-16", "Cw0 IA VSS", "cannot read capacitor"),
     ("Cw0 IA VSS 1.4961e-16", "Cw0 IA VSS -1e-16", "capacitor Cw0 has value -1e-16"),
     ("Cw0 IA VSS 1.4961e-16", "Lw0 IA VSS 1n", "element 'Lw0 IA VSS 1n' is not one Magic writes"),
+    ("Cw0 IA VSS 1.4961e-16", "D0 IA VSS dantenna l=0.78u w=0.78u", "element 'D0 IA VSS dantenna l=0.78u w=0.78u' is not one Magic writes"),
+    ("Cw0 IA VSS 1.4961e-16", "M0 OA IA VSS VSS sg13_lv_nmos w=1u l=0.13u", "element 'M0 OA IA VSS VSS sg13_lv_nmos w=1u l=0.13u' is not one Magic writes"),
+    ("Cw0 IA VSS 1.4961e-16", "Q0 OA IA VSS npn13G2", "element 'Q0 OA IA VSS npn13G2' is not one Magic writes"),
+    ("Cw0 IA VSS 1.4961e-16", "V0 IA VSS 0", "element 'V0 IA VSS 0' is not one Magic writes"),
     ("Cw0 IA VSS 1.4961e-16", "Cw1 IA VSS 1e-16", "element Cw1 is given twice"),
     ("X4 VSS VSS VSS rsil l=4u w=0.5u", "X4 VSS VSS rsil l=4u w=0.5u", "resistor X4 has 2 nodes, expected 3"),
     (".ends resistors_rsil_interdigitated_full_well", "", "has no .ends"),
@@ -260,6 +264,20 @@ def test_dummy_count(tmp_path):
 ])
 def test_garbled_netlist(tmp_path, old, new, match):
     refused(tmp_path, match, netlist=replace_once(NETLIST.read_text(), old, new))
+
+
+# Magic writes transistors and diodes as subcircuit calls of the kit's
+# models, and a resistor below the floating-net tie is a real one. The
+# tie-back step passes both on unchanged on purpose, so that the sign-off
+# LVS of the tied netlist compares them.
+@pytest.mark.parametrize("line", [
+    "X20 OA IA VSS VSS sg13_lv_nmos w=1u l=0.13u",
+    "X21 IA VSS dantenna l=0.78u w=0.78u",
+    "R20 OA IB 1000",
+])
+def test_other_devices_pass_through(tmp_path, line):
+    text, _, _ = run(tmp_path, netlist=replace_once(NETLIST.read_text(), "Cw0 IA VSS 1.4961e-16", f"{line}\nCw0 IA VSS 1.4961e-16"))
+    assert text.splitlines().count(line) == 1
 
 
 def test_missing_inputs(tmp_path):

@@ -107,7 +107,12 @@ def verdict(output, report, cell):
 # Netgen run
 # ----------------------------------------------------------------------------
 def netlists(first, second, cell, kit_name=kit.KIT, timeout=TIMEOUT):
-    """Compare cell in two SPICE files. Returns the matched counts, raises otherwise."""
+    """Compare cell in two SPICE files. Returns the matched counts, raises otherwise.
+
+    Netgen reads every element of both files itself; this module reads no
+    netlist. The kit's setup ignores instances of the classes Rparasitic and
+    cparasitic on purpose, so those alone are left out of the comparison.
+    """
     netgen = shutil.which("netgen")
     if not netgen:
         raise ComparisonError("netgen is not on PATH")

@@ -197,6 +197,8 @@ def read_extracted(path, cell):
                     raise TieBackError(f"{where}: resistor {name} has {len(positional) - 2} nodes, expected 3")
                 segments.append(Segment(name, *positional[1:4], positional[4].lower(), words, number))
             else:
+                # A transistor or diode of the kit, passed on unchanged on
+                # purpose: the sign-off LVS of the tied netlist compares it.
                 others.append(line)
         elif kind == "c":
             value = two_terminal(words, where, "capacitor")
@@ -208,8 +210,10 @@ def read_extracted(path, cell):
             if GROUND in words[1:3] and value >= FLOATING_TIE:
                 floating.add(words[2] if words[1] == GROUND else words[1])
             else:
+                # A real resistor, passed on unchanged on purpose too.
                 others.append(line)
         else:
+            # Magic writes no other element, so any other is refused.
             raise TieBackError(f"{where}: element '{line}' is not one Magic writes")
     if ports is None:
         raise TieBackError(f"{path}: no subcircuit {cell}")
