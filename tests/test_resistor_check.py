@@ -322,6 +322,20 @@ def test_foreign_element_in_schematic_cannot_run(tmp_path, capsys, style, elemen
     assert f"element {line.split()[0]} is not a resistor or capacitor" in output
 
 
+# Magic ties each floating net to node 0 through 1e15 ohm, and the check
+# skips such a tie on purpose. A smaller resistor there is a real one.
+@pytest.mark.parametrize("value, refused", [("1e12", False), ("9.99e11", True)])
+def test_floating_tie_limit(tmp_path, capsys, value, refused):
+    _, matching = run_check(SCHEMATICS["hdl"], EXTRACTED, capsys)
+    text = replace_once(case_text(EXTRACTED), "Rfloat0 net_0_0 0 1e15", f"Rfloat0 net_0_0 0 {value}")
+    status, output = check_layout(tmp_path, capsys, text)
+    if refused:
+        assert status == resistors.EXIT_ERROR
+        assert "element Rfloat0 is a bare resistor" in output
+    else:
+        assert output.replace(str(tmp_path / "extracted.spice"), str(EXTRACTED)) == matching
+
+
 @pytest.mark.parametrize("text, message", [
     ("", "has no subckt resistors_test_pair (subckts: none)"),
     ("* title only\n", "has no subckt resistors_test_pair (subckts: none)"),

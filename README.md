@@ -49,6 +49,21 @@ no Hdl21.
 kit's LVS setup, which holds w and l to 1 % and ignores ng, so the test compares
 the finger counts itself.
 
+## Tests
+
+`make test` runs pytest with pytest-xdist, one worker a core (`make test JOBS=N`
+sets another count), and prints the 20 slowest tests. Each worker keeps its
+bench runs in `build/runs/pytest/WORKER/` and its scratch files in a temporary
+folder of its own, and every ngspice run holds one thread. Tests marked `long`
+are handed out first. The longest is the plain-path test, which runs its own
+selection of the suite on every core in a venv without Hdl21.
+
+On 8 cores, make test took 1618 s in `.ci/run` on a clean clone of main at
+6ed7066 (pytest 199 s, sign-off of primitives 58 s and of thermal_sensor
+1313 s). At c06140c, with pytest in one process, it took 1801 s (pytest 319 s).
+Much of the processor time of pytest goes to starting KLayout, which took
+about 4 s of processor time for one refused draw of a mirror, run alone.
+
 ## Sign-off
 
 `signoff` is a tool the project needs and does not carry. It judges the built views
@@ -63,7 +78,9 @@ bulk of resistor A's segments on WA moved to VSS in the schematic, every
 resistor pair still matches (probe patches in `tests/cases/lvs_probes/`).
 `make check-resistors` therefore compares each resistor's segments in Magic's
 netlist (w, l and bulk, in order from the input end) with the schematic, which
-also covers the segment order that series merging hides. The `lvs_bulk` rows of
+also covers the segment order that series merging hides. A netlist that holds
+any element other than resistor segments, capacitors and Magic's ties of
+floating nets stops the check, on either side. The `lvs_bulk` rows of
 `signoff/pending` keep the fault of the tool open.
 
 Magic extracts every rsil and rppd body a second time as a floating net, so the
@@ -77,7 +94,10 @@ splits each segment into two halves, ties its body to the middle node and
 writes `build/bodies/CELL.spice`. Each body is placed by its position in the
 box that the layout generator wrote beside the GDS (`build/gds/CELL.bodies.json`),
 and a body that lies in no box or in two, a segment without a body or a netlist
-line the step cannot read stops it. The step keeps the capacitance between
+line the step cannot read stops it. Transistors, diodes and resistors that are
+no body ties pass through unchanged, so that the sign-off LVS compares them,
+and an element that Magic never writes (a D, M, Q, L, V or I line) stops the
+step too. The step keeps the capacitance between
 bodies and from a body to other signal nets and drops a body's capacitance to
 VSS and to its own bulk, which the kit's model carries already. signoff checks
 that this netlist matches the schematic and holds at least half of Magic's
@@ -96,7 +116,7 @@ deck of its own.
 
 | tool | used for |
 |---|---|
-| Python 3.11 with numpy, pytest, klayout (`requirements.txt`) and hdl21, ihp-hdl21 (`requirements-hdl21.txt`) | netlists (the plain writer needs only the standard library), checks, tests |
+| Python 3.11 with numpy, pytest, pytest-xdist, klayout (`requirements.txt`) and hdl21, ihp-hdl21 (`requirements-hdl21.txt`) | netlists (the plain writer needs only the standard library), checks, tests |
 | KLayout 0.30 with the SG13_dev PCell library of the kit | layouts (`klayout -zz -r layout/build.py`) |
 | ngspice 45 | benches |
 | Magic and Netgen | extraction and LVS inside `signoff`, and Netgen compares the two netlist writers in `tests/test_plain.py` |
