@@ -10,8 +10,15 @@
 # edge, which is the charge that a CMOS driver would take from VDD, and
 # current pushed back into a high source counts negative.
 #
-# A filter with OP and ON exchanged has no -90 degree point and no rising
-# crossing, so its run fails instead of printing figures.
+# The drawn figures take resistor A (DP to OP) and B (DN to ON) at DC on the
+# whole netlist, and capacitor A (OP to DN) and B (ON to DP) from the cell's
+# cap_cmim lines alone, so neither holds the extracted wiring capacitance or
+# the rsil bulk capacitance. parasitic_share_pct is the part of the lock
+# period that the drawn R and C do not account for.
+#
+# A filter with OP and ON exchanged has no DC path from DP to OP, no -90
+# degree point and no rising crossing, so its run fails instead of printing
+# figures.
 
 import argparse
 import math
@@ -27,6 +34,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from tafloc.models import ppf  # noqa: E402
+from tafloc.netlist import statements  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Constants
@@ -48,6 +56,14 @@ SETTLE_PERIODS  = 2         # simulated ahead of the measured period
 
 SEARCH_RUNS     = 8         # transients of the lock search
 TOLERANCE       = 1e-5      # last secant step, of T
+
+# input, output and far plate of each half
+HALVES          = {"a": ("dp", "op", "dn"), "b": ("dn", "on", "dp")}
+PORTS           = ("dp", "dn", "op", "on")
+CMIM            = "cap_cmim"
+CMIM_HZ         = 1e6       # cap_cmim reads as a plain capacitor here
+OPEN_OHM        = 1e9       # a resistor above this counts as no path
+NO_FARAD        = 1e-15     # a capacitance below this counts as no capacitor
 
 FAILURE         = re.compile(r"^\s*error\b|timestep too small|aborted", re.IGNORECASE)
 
@@ -89,6 +105,27 @@ def check_netlist(path):
         raise BenchError(f"{path} holds no subcircuit {CELL}")
 
 
+def cmim_lines(path):
+    """Ports of the cell and its own cap_cmim instance lines."""
+    ports, found, inside = None, [], False
+    for line in statements(path.read_text()):
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == CELL:
+            ports, inside = fields[2:], True
+        elif inside and keyword == ".ends":
+            break
+        elif inside and keyword.startswith("x"):
+            nodes = [field for field in fields[1:] if "=" not in field]
+            if nodes and nodes[-1].lower() == CMIM:
+                found.append(line.strip())
+    if not found:
+        raise BenchError(f"{CELL} in {path} holds no {CMIM}")
+    return ports, found
+
+
 # ----------------------------------------------------------------------------
 # ngspice runs
 # ----------------------------------------------------------------------------
@@ -107,11 +144,11 @@ class Simulator:
         shutil.copy(spiceinit, folder / ".spiceinit")
         self.environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(kit.parent))
 
-    def run(self, name, circuit, control, output):
+    def run(self, name, circuit, control, output, netlist=None, rows=2):
         deck = [
             f"* {name}   {CELL} against eq. (5)",
             f'.include "{self.header}"',
-            f'.include "{self.netlist}"',
+            f'.include "{netlist or self.netlist}"',
             *circuit,
             ".control",
             "set num_threads=1",
@@ -142,13 +179,13 @@ class Simulator:
             raise BenchError(f"ngspice reported '{errors[0]}' on {name}.sp, see {name}.log")
         if not data.is_file():
             raise BenchError(f"{name}.sp wrote no {output}, see {name}.log")
-        return read_columns(data)
+        return read_columns(data, rows)
 
 
-def read_columns(path):
-    """Columns of a wrdata file by name, every value a finite number."""
+def read_columns(path, rows=2):
+    """Columns of a wrdata file by name, at least ROWS of them, every value a finite number."""
     lines = path.read_text().splitlines()
-    if len(lines) < 3:
+    if len(lines) < rows + 1:
         raise BenchError(f"{path.name} holds {len(lines)} lines")
     names = lines[0].split()
     columns = {name: [] for name in names}
@@ -259,6 +296,64 @@ def time_constant(simulator, v_a):
 
 
 # ----------------------------------------------------------------------------
+# Drawn resistors and capacitors
+# ----------------------------------------------------------------------------
+def instance(half, cell):
+    return f"x{half} {' '.join(f'{half}_{port}' for port in PORTS)} 0 {cell}"
+
+
+def resistance(volts, current, start, end):
+    if not current > volts / OPEN_OHM:
+        raise BenchError(f"no DC path from {start.upper()} to {end.upper()}: {current:.3e} A at {volts:g} V, less than {OPEN_OHM:.0e} ohm would carry")
+    return volts / current
+
+
+def capacitance(farad, end, plate):
+    if not farad >= NO_FARAD:
+        raise BenchError(f"no {CMIM} from {end.upper()} to {plate.upper()}: {farad:.3e} F, less than {NO_FARAD:.0e} F")
+    return farad
+
+
+def resistances(simulator, v_a):
+    """DC resistance of A and B on the whole netlist, in ohm."""
+    # One copy of the filter per half. Its input steps to V_A, every other
+    # port is held at V_A/2, the operating point of the AC analysis, and the
+    # held output takes the resistor's current. The rsil bias dependence
+    # moved this by less than 1e-6 over the swing.
+    circuit = []
+    for half, (start, _, _) in HALVES.items():
+        for port in PORTS:
+            circuit.append(f"v{half}_{port} {half}_{port} 0 dc {v_a if port == start else v_a / 2:.12g}")
+        circuit.append(instance(half, CELL))
+    currents = [f"i(v{half}_{end})" for half, (_, end, _) in HALVES.items()]
+    columns = simulator.run("dc", circuit, ["op", f"wrdata dc.data {' '.join(currents)}"], "dc.data", rows=1)
+    return {half: resistance(v_a / 2, columns[f"i(v{half}_{end})"][0], start, end) for half, (start, end, _) in HALVES.items()}
+
+
+def capacitances(simulator, netlist):
+    """Capacitance of A and B from the cell's cap_cmim lines alone, in F."""
+    ports, lines = cmim_lines(netlist)
+    cell = f"{CELL}_{CMIM}"
+    plates = simulator.folder / f"{CMIM}.spice"
+    plates.write_text("\n".join([f"* {CMIM} lines of {CELL} in {netlist}", f".subckt {cell} {' '.join(ports)}", *lines, f".ends {cell}", ""]))
+
+    # Each output is driven by 1 V AC with every other port held, so the far
+    # plate's source carries j 2 pi f C
+    circuit = []
+    for half, (_, end, _) in HALVES.items():
+        for port in PORTS:
+            circuit.append(f"v{half}_{port} {half}_{port} 0 dc 0 ac {1 if port == end else 0}")
+        circuit.append(instance(half, cell))
+    control = [
+        f"ac lin 1 {CMIM_HZ:g} {CMIM_HZ:g}",
+        *(f"let current_{half} = imag(i(v{half}_{plate}))" for half, (_, _, plate) in HALVES.items()),
+        f"wrdata {CMIM}.data {' '.join(f'current_{half}' for half in HALVES)}",
+    ]
+    columns = simulator.run(CMIM, circuit, control, f"{CMIM}.data", netlist=plates, rows=1)
+    return {half: capacitance(columns[f"current_{half}"][0] / (2 * math.pi * CMIM_HZ), end, plate) for half, (_, end, plate) in HALVES.items()}
+
+
+# ----------------------------------------------------------------------------
 # Square-wave transient
 # ----------------------------------------------------------------------------
 def transient(simulator, name, period, rc, v_a, settle):
@@ -333,6 +428,8 @@ def lock(simulate, rc, runs=SEARCH_RUNS, tolerance=TOLERANCE):
 # ----------------------------------------------------------------------------
 def measure(folder, header, netlist, v_a, settle, runs):
     simulator = Simulator(folder, header, netlist)
+    ohms = resistances(simulator, v_a)
+    farads = capacitances(simulator, netlist)
     rc = time_constant(simulator, v_a)
 
     def simulate(period, run):
@@ -351,6 +448,18 @@ def measure(folder, header, netlist, v_a, settle, runs):
         "on_swing_error_pct": on_error,
         "drive_ua": found["current"] * 1e6,
     }
+
+    # drawn parts, the means of both halves
+    r, c = (sum(values.values()) / len(values) for values in (ohms, farads))
+    drawn_period = ppf.LOCK_RATIO * r * c
+    figures.update({
+        "drawn_r_kohm": r * 1e-3,
+        "drawn_c_ff": c * 1e15,
+        "drawn_period_ns": drawn_period * 1e9,
+        "parasitic_share_pct": 100 * (period / drawn_period - 1),
+        **{f"drawn_r_{half}_kohm": value * 1e-3 for half, value in ohms.items()},
+        **{f"drawn_c_{half}_ff": value * 1e15 for half, value in farads.items()},
+    })
     notes = [
         f"{used} of {runs} transients in the lock search, last secant step {change / period:.2e} of T",
         f"edges {EDGE * period * 1e9:.4g} ns, largest step {STEP * period * 1e9:.4g} ns, {settle} periods settled",

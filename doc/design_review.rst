@@ -27,7 +27,7 @@ Release 1 contains the primitives. Of the sensor, the poly-phase filter
 inverter and transmission gate (*Drive chain, Q-path replica and logic
 cells*) are built. Every other part of the sensor
 named below is not built yet, and its row stays on the pending list until
-the check named with it passes. Findings 14 to 27 come from the later
+the check named with it passes. Findings 14 to 28 come from the later
 reviews and probes of *Design review of the plan*.
 
 2 Findings
@@ -218,11 +218,13 @@ signoff/thermal_sensor.toml unless stated otherwise.
        bootstrapped fraction as a parameter (*Tafloc primitives*, Section
        5.1). The filter study (*Poly-phase filter*, Section 5) traded R0,
        C, the arrangement and the well fraction against current, area and
-       lock time with the bodies tied back, and keeps R0 at 80 kOhm and
-       the fraction at 29.4 %. The signed-off filter draws 29.13 uA from
-       ideal drivers at fast, -40 C (ppf_drive_current row), 31.5 uA with
-       the 2.4 uA of drivers, against the 33 uA line. The drivers and the
-       loop bench are not built yet.
+       lock time with the bodies tied back, and the points drawn with the
+       guarded array set R0 to 85 kOhm for the current and keep the
+       fraction at 29.4 % (Sections 5.9 and 5.10). The signed-off filter
+       draws 28.51 uA from ideal drivers at fast, -40 C
+       (ppf_drive_current row), and filter, drive chain and replica draw
+       32.64 uA there (drive_current row, against the 33 uA line). The
+       loop bench is not built yet.
    * - 12
      - supply_current and lock_time had different temperature lists, so
        the loop bench ran twice for each point.
@@ -253,10 +255,11 @@ signoff/thermal_sensor.toml unless stated otherwise.
        signoff/thermal_sensor.toml, run on the tied-back filter, and the
        filter study (*Poly-phase filter*, Sections 2 and 5). Re-measured
        on the step's netlist the period rose by 25.5 % at tt, 27 C and
-       27.4 % at fast, -40 C. ppf_period_model is met (worst +0.497 %),
-       and ppf_swing_model is missed (worst -4.23 %) and stands on
-       signoff/pending. pex_coupling:resistor_pair keeps the fault of the
-       tool open with the step as its stand-in.
+       27.4 % at fast, -40 C. On that first layout ppf_period_model was
+       met (worst +0.497 %) and ppf_swing_model missed (worst -4.23 %).
+       Both are met on the guarded layout (finding 28).
+       pex_coupling:resistor_pair keeps the fault of the tool open with
+       the step as its stand-in.
    * - 15
      - Tying the bodies back with all of Magic's capacitance counts the
        body-to-bulk capacitance twice. A fault whose patch changes such a
@@ -389,6 +392,28 @@ signoff/thermal_sensor.toml unless stated otherwise.
        that only 40.0 of the filter's 67.3 ns of RC at tt, 27 C is R0 C,
        so a replica must carry the same share of coupling and rsil
        capacitance (*Poly-phase filter*, Section 5.7). Not built yet.
+   * - 28
+     - The first layout of the filter missed ppf_swing_model at every
+       point (-3.50 to -4.23 %). OP and ON coupled by 6.43 fF, which
+       counts twice, and each carried 8.6 to 10.2 fF to VSS from dummies,
+       buses and risers.
+     - serious
+     - Every parasitic of an output ends on the drive node its own
+       capacitor returns to. The capacitor array is drawn guarded (strips
+       and dummies on the bottom-plate net beside each plate, top-plate
+       buses on Metal4 between guards and sheets of that net), the
+       outputs rise on Metal4 between guards over strips of their drive
+       nodes, and the resistors take the grouped order.
+     - ppf_swing_model and ppf_period_model at every corner and
+       temperature, in the sign-off run of make test (worst -1.417 % and
+       +0.283 %), with the stretch rows ppf_swing_op, ppf_swing_on,
+       ppf_drawn_period and ppf_parasitic_share beside them. The
+       breakdown of the first layout and the terms left on the guarded
+       one are in *Poly-phase filter*, Sections 3.1 and 3.2, and
+       tests/test_filter_returns.py holds the built filter to them. The
+       drive chain's rows drive_skew_supply and drive_current stay met
+       with the new filter, after the replica's load was set again
+       (*Drive chain, Q-path replica and logic cells*, Section 5.5).
 
 3 Monte Carlo corners in release 1
 ==================================

@@ -13,7 +13,7 @@ in the P path only, and every delay between the P edge and the detected
 crossing moves the lock period by 4.62 times its size (*Tafloc
 architecture*, Section 5.3). Q therefore reaches the detector through
 q_path_replica, which is the same chain of the same inverter cells with a
-final stage of one finger driving a cap_cmim of 7.65 x 7.65 um.
+final stage of one finger driving a cap_cmim of 7.05 x 7.05 um.
 
 Each drive node carries the current of both filter halves, so the final
 stage's on-resistance adds to R about twice and moves the crossing later
@@ -104,10 +104,10 @@ bounding box of build/gds, which signoff takes for the area.
        mirrored onto the lower row's VDD rail
      - 16.94 x 11.61 um, 196.7 um2
    * - q_path_replica
-     - one row of inverters of 1, 3, 6 and 1 fingers, cap_cmim of 7.65 x
-       7.65 um right of it, bottom plate (Metal5) on QD and top plate
-       (TopMetal1) on VSS, 89.0 fF at 27 C typical
-     - 19.24 x 8.85 um, 170.3 um2
+     - one row of inverters of 1, 3, 6 and 1 fingers, cap_cmim of 7.05 x
+       7.05 um right of it, bottom plate (Metal5) on QD and top plate
+       (TopMetal1) on VSS, 75.7 fF at 27 C typical
+     - 18.64 x 8.25 um, 153.8 um2
    * - drive_chain_x48
      - generator variant, stages 1, 4, 16 and 48
      - 38.87 x 11.61 um, 451.3 um2
@@ -115,7 +115,7 @@ bounding box of build/gds, which signoff takes for the area.
      - generator variant, stages 1, 4, 16 and 48, cap_cmim of 10 x 10 um
      - 51.17 x 11.20 um, 573.1 um2
 
-The two signed-off cells take 366.9 um2 against the 400 um2 of the
+The two signed-off cells take 350.5 um2 against the 400 um2 of the
 floorplan line for the drivers and their replica. DRC, LVS and extraction
 of all four cells pass in signoff/thermal_sensor.toml in the sign-off run of
 ``make test`` on a clean clone (Section 8).
@@ -133,9 +133,9 @@ period 4RC ln(2+sqrt3). Two periods settle, and the third is measured.
 Every edge is taken at half its copy's supply and the crossing where OP - ON
 rises through zero.
 
-The figures below come from ``signoff sim signoff/thermal_sensor.toml
-drive -j 9 --out build/runs/drive_final`` on 2026-12-21, on the cells of
-this release. skew is the time from the replica's rising output edge to
+The figures below come from the drive bench of ``signoff run -v
+signoff/thermal_sensor.toml`` on 2026-12-21, on the cells of this release
+and the guarded filter (*Poly-phase filter*, Section 1). skew is the time from the replica's rising output edge to
 the crossing, and a change is the value at 1.32 V less the value at
 1.08 V. The row drive_skew_supply holds
 the skew change within -10 to 10 ps, and drive_current the supply current
@@ -158,104 +158,104 @@ and currents in uA.
      - Current
    * - tt
      - -40
-     - 353.5
-     - 144.3
-     - 243.1
-     - 381.4
-     - -3.38
-     - -103.6
-     - -40.0
-     - 27.88
+     - 283.3
+     - 145.4
+     - 223.1
+     - 191.1
+     - -3.63
+     - -96.3
+     - -32.1
+     - 27.92
    * - tt
      - 27
-     - 445.5
-     - 146.4
-     - 252.4
-     - 477.3
-     - -2.67
-     - -97.4
-     - -39.6
-     - 22.13
+     - 357.0
+     - 147.5
+     - 231.0
+     - 236.9
+     - -3.25
+     - -90.2
+     - -31.8
+     - 22.16
    * - tt
      - 85
-     - 526.1
-     - 149.2
-     - 258.5
-     - 553.2
-     - -5.12
-     - -93.4
-     - -39.5
-     - 18.79
+     - 421.7
+     - 150.2
+     - 236.5
+     - 262.7
+     - -5.00
+     - -86.0
+     - -31.7
+     - 18.81
    * - slow
      - -40
-     - 425.0
-     - 173.8
-     - 311.8
-     - 394.1
-     - 6.48
-     - -140.3
-     - -54.7
-     - 24.38
+     - 338.3
+     - 175.1
+     - 284.9
+     - 180.9
+     - 4.56
+     - -130.0
+     - -43.5
+     - 24.36
    * - slow
      - 27
-     - 535.6
-     - 178.1
-     - 328.3
-     - 495.4
-     - 6.68
-     - -133.4
-     - -54.5
-     - 19.35
+     - 426.3
+     - 179.4
+     - 298.9
+     - 226.6
+     - 4.77
+     - -123.1
+     - -43.5
+     - 19.33
    * - slow
      - 85
-     - 632.6
-     - 182.2
-     - 337.6
-     - 575.1
-     - 3.01
-     - -127.9
-     - -54.2
-     - 16.39
+     - 503.5
+     - 183.5
+     - 307.1
+     - 253.6
+     - 2.34
+     - -117.5
+     - -43.1
+     - 16.37
    * - fast
      - -40
-     - 287.5
-     - 119.6
-     - 185.5
-     - 358.0
-     - -6.25
-     - -75.2
-     - -28.4
-     - 32.53
+     - 232.3
+     - 120.5
+     - 171.3
+     - 181.7
+     - -6.12
+     - -70.1
+     - -23.0
+     - 32.64
    * - fast
      - 27
-     - 362.3
-     - 121.3
-     - 191.2
-     - 445.0
-     - -5.93
-     - -70.8
-     - -28.2
-     - 25.85
+     - 292.7
+     - 122.2
+     - 176.4
+     - 225.3
+     - -6.00
+     - -65.8
+     - -22.8
+     - 25.94
    * - fast
      - 85
-     - 427.8
-     - 123.9
-     - 195.5
-     - 530.8
-     - -7.47
-     - -68.3
-     - -28.3
-     - 22.15
+     - 345.6
+     - 124.8
+     - 180.1
+     - 269.6
+     - -7.08
+     - -63.2
+     - -22.8
+     - 22.23
 
-The crossing moves earlier by 68.3 to 140.3 ps from 1.08 to 1.32 V when
-it is taken from P (cross change), of which the DP edge carries 40.0 to
-85.6 ps and the on-resistance term the rest, 28.2 to 54.7 ps (resistance
+The crossing moves earlier by 63.2 to 130.0 ps from 1.08 to 1.32 V when
+it is taken from P (cross change), of which the DP edge carries 40.3 to
+86.5 ps and the on-resistance term the rest, 22.8 to 43.5 ps (resistance
 change). The replica's edge moves with it, and what is left stays within
--7.47 to 6.68 ps, at fast, 85 C and slow, 27 C. Filter, chain and replica
-draw 32.53 uA at fast, -40 C.
+-7.08 to 4.77 ps, at fast, 85 C and slow, 27 C. Filter, chain and replica
+draw 32.64 uA at fast, -40 C.
 
-The skew itself is 358.0 to 575.1 ps. It holds the filter's own offset from
-eq. (5) (the lock period of the tied-back filter is 0.4 to 0.5 % above
+The skew itself is 180.9 to 269.6 ps. It holds the filter's own offset from
+eq. (5) (the lock period of the tied-back filter is 0.2 to 0.3 % above
 4RC ln(2+sqrt3), *Poly-phase filter*, Section 3) and the difference of the
 chain's delay and on-resistance term from the replica's delay. Its change
 with temperature enters the temperature characteristic and belongs to the
@@ -547,7 +547,8 @@ drive bench sets reltol after its reset, and none of those figures is used.
 ----------
 
 The chain keeps stages of 1, 3, 6 and 16 fingers and the replica stages of
-1, 3, 6 and 1 with a cap_cmim of 7.65 um. Filter, chain and replica draw
+1, 3, 6 and 1 with a cap_cmim of 7.65 um, the choice for the first layout
+of the filter (Section 5.5 sets the load again for the guarded filter). Filter, chain and replica draw
 32.53 uA at fast, -40 C, within the 33 uA line, and the skew change
 stays within -7.47 to 6.68 ps. A wider final stage would shrink the term
 that the replica must follow and with it the spread, and a replica whose
@@ -556,15 +557,34 @@ would follow the on-resistance term over corners, but the first costs about
 0.08 uA per um of width against a margin of 0.47 uA and the second adds a
 fixed delay of about 1 ns in the Q path. Neither was simulated.
 
+5.5 Replica for the guarded filter
+----------------------------------
+
+The guarded filter (*Poly-phase filter*, Section 1) has 85.0 kOhm
+resistors and 393.5 fF capacitors against 79.95 kOhm and 600.9 fF, so its
+crossing moves less with the supply: the on-resistance term fell by about
+20 % at every corner (22.9 against 28.4 ps at fast, -40 C, 43.5 against
+54.7 ps at slow, -40 C). With the replica of 7.65 um the skew change rose
+to -2.28 to 17.24 ps in a drive bench run on that filter (``signoff sim
+signoff/thermal_sensor.toml drive`` with -D tied_polyphase_filter naming
+the filter's tied-back netlist, 2026-12-21, before the strip between the
+two plates of capacitor B was drawn, which adds about 1.3 fF to each of
+B's plates), missing the 10 ps line at all three slow points. The change had moved up by about 5.5 ps at fast
+and 10.5 ps at slow, the ratio of 0.4 to 0.8 ps per fF of replica load in
+Section 5.3, so taking about 13.5 fF off the load restores the spread of
+the first filter. The replica's cap_cmim is therefore 7.05 um (75.7 fF
+against 89.0 fF). The figures of Section 4 come from that replica and the
+guarded filter.
+
 6 Early supply run
 ==================
 
 The early supply run takes the drive bench at fast, -40 C from the run of
 Section 4 and converts its supply figures to degrees at that point's lock
 period (``python3 benches/studies/early_supply.py --from
-build/runs/drive_final``, 2026-12-21). One degree is 0.31 % of T in the
-period, which is 0.0031 T / 4.62 of edge timing, 192.9 ps at T = 287.47
-ns. The results over 1.08 to 1.32 V are listed below.
+build/signoff/thermal_sensor``, 2026-12-21). One degree is 0.31 % of T in
+the period, which is 0.0031 T / 4.62 of edge timing, 155.9 ps at
+T = 232.26 ns. The results over 1.08 to 1.32 V are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -574,32 +594,34 @@ ns. The results over 1.08 to 1.32 V are listed below.
      - Edge timing (ps)
      - Sensitivity (C/V)
    * - from P, without the replica
-     - -75.15
-     - -1.623
+     - -70.12
+     - -1.874
    * - from QD, with the replica
-     - -6.25
-     - -0.135
+     - -6.12
+     - -0.164
    * - on-resistance term alone (crossing less DP edge)
-     - -28.40
-     - -0.613
+     - -22.96
+     - -0.614
 
-Without the replica the chain alone would take 1.6 C/V, close to the 1.44
+Without the replica the chain alone would take 1.9 C/V, against the 1.44
 C/V of the planning probe (*Design review of the plan*, finding 1). The
 on-resistance term alone is 0.61 C/V, six times its line of 0.1 C/V in the
 supply budget, because the final stage has 16 um where the plan asked for
 10 to 30 times 4 um. The replica follows it together with the chain's
-delay, so that chain, on-resistance term and replica come to 0.135 C/V
-(6.25 ps), within the 10 ps line that the budget gives the chain against
-its replica alone.
+delay, so that chain, on-resistance term and replica come to 0.164 C/V
+(6.12 ps), within the 10 ps line that the budget gives the chain against
+its replica alone. On the first layout of the filter (lock period
+287.47 ns, one degree 192.9 ps) the same run gave -75.15 ps, -6.25 ps and
+-28.40 ps.
 
 The same script runs the extracted filter of that run from ideal sources
 (benches/ppf_model.py's transient) at 1.08 and 1.32 V and the same period,
 and adds the chain's measured DP edge change.
-The filter's crossing moved by 0.09 ps on ideal sources, which with the
-chain's DP edge change of -46.76 ps predicts -46.67 ps, against the drive
-bench's -75.15 ps. The difference of -28.48 ps is the on-resistance term, which the
-bench gives as -28.40 ps, so the two simulations agree to 0.08 ps once it is
-counted.
+The filter's crossing moved by -0.01 ps on ideal sources, which with the
+chain's DP edge change of -47.16 ps predicts -47.17 ps, against the drive
+bench's -70.12 ps. The difference of -22.95 ps is the on-resistance term,
+which the bench gives as -22.96 ps, so the two simulations agree to
+0.01 ps once it is counted.
 
 The detector's part of this run, its own delay against its replica and the
 Q-path timing of its sampling edge, comes with the detector and stays on
@@ -647,15 +669,18 @@ DRC, LVS and extraction of inverter, inverter_x4, transmission_gate,
 drive_chain, drive_chain_x48, q_path_replica and q_path_replica_x48 pass in
 signoff/thermal_sensor.toml (LVS: 16 devices and 6 ports for each drive
 chain, 9 devices and 4 ports for each replica), and the rows
-drive_skew_supply and drive_current are met, in the sign-off run of ``make
-test`` by .ci/run on a clean clone (2026-12-21). The named-part check finds
+drive_skew_supply and drive_current are met, in ``signoff run -v
+signoff/thermal_sensor.toml`` with the guarded filter (2026-12-21), as in
+make test. The named-part check finds
 the tap strips of every logic cell, both rows of each drive chain and the
 row and load of each replica.
 
 The items below are open after this release of the drivers.
 
-* The skew change spreads over 14.2 ps across the nine points, so the
-  margin to the 10 ps line is 2.53 ps at its worst point (fast, 85 C). A
+* The skew change spreads over 11.9 ps across the nine points, so the
+  margin to the 10 ps line is 2.92 ps at its worst point (fast, 85 C).
+  The current keeps 0.36 uA to the 33 uA line, and the filter's shorter
+  period raised the chain's and replica's share to 4.13 uA. A
   replica that follows the on-resistance term in the triode region, or a
   wider final stage paid for elsewhere in the current budget, would narrow
   it (Section 5.4).

@@ -22,9 +22,23 @@ over an n-well that is tied to the drive node that the same half's
 capacitor returns to (WA to DN, WB to DP). Their capacitance to the well
 then adds to C instead of loading the output (*Tafloc architecture*,
 Section 5.2). The bottom plates of the capacitors (Metal5) are on the drive
-nodes and the top plates (TopMetal1) on the outputs, because the bottom
-plate carries the larger parasitic to the substrate and a drive node is
-driven hard while an output is not.
+nodes and the top plates on the outputs, because the bottom plate carries
+the larger parasitic to the substrate and a drive node is driven hard
+while an output is not.
+
+Every other parasitic of an output ends on the same drive node, where it
+only adds to C. The capacitor array is drawn guarded (*Tafloc primitives*,
+Section 6.1): the dummies and the strips where A and B meet are tied to
+the bottom plate beside them, and each top-plate bus runs on Metal4
+between guards and sheets of its own bottom-plate net. Each output rises
+from its resistor terminal to its bus on Metal4 in the same way, between
+two guards over a Metal3 strip of its drive node, OB at the left to the
+bus of B below the array's row and OA at the right to the bus of A above
+it. The drive risers join those strips, so IA feeds the strip under OB
+and IB the strip under OA. OP and ON never run side by side. The
+resistors are placed in the grouped order (two units of A, then two of
+B), which halves the faces between the bodies of A and B. Section 3.2
+gives what is left on the outputs.
 
 The ports are listed below.
 
@@ -38,25 +52,25 @@ The ports are listed below.
    * - DP
      - Metal3
      - drive node of half P (input of resistor A), bottom plate of
-       capacitor B, well of resistor B
+       capacitor B, well of resistor B, strip and guards under ON
    * - DN
      - Metal3
      - drive node of half N (input of resistor B), bottom plate of
-       capacitor A, well of resistor A
+       capacitor A, well of resistor A, strip and guards under OP
    * - OP
-     - Metal3
+     - Metal4
      - output of half P, top plate of capacitor A
    * - ON
-     - Metal3
+     - Metal4
      - output of half N, top plate of capacitor B
    * - VSS
      - Metal1
-     - substrate, both guard rings and the dummies
+     - substrate and both guard rings
 
 The parts and sizes of the signed-off cell are given below. The filter's
 sizing entry names its resistor and capacitor cells (resistor_pair and
 capacitor_array), so that a change of R0 or C in a primitive reaches the
-filter.
+filter. The sizes were chosen by the points of Section 5.9.
 
 .. list-table::
    :header-rows: 1
@@ -66,35 +80,40 @@ filter.
      - Value
    * - resistors
      - subcell polyphase_filter_resistors, drawn as resistor_pair: rsil,
-       w = 0.5 um, 68 segments of 86 um per resistor, interdigitated, one
-       dummy per side, 79.95 kOhm at 27 C typical (*Tafloc primitives*,
-       Section 5)
+       w = 0.5 um, 68 segments of 91.5 um per resistor in the grouped
+       order, one dummy per side, 84.98 kOhm at 27 C typical (*Tafloc
+       primitives*, Section 5)
    * - capacitors
      - subcell polyphase_filter_capacitors, drawn as capacitor_array: two
-       plates of 14.1 x 14.1 um per capacitor in the order ABBA with strip
-       dummies, 600.9 fF per capacitor (*Tafloc primitives*, Section 6)
+       plates of 11.4 x 11.4 um per capacitor in the order ABBA, guarded,
+       with strip dummies, 393.5 fF per capacitor (*Tafloc primitives*,
+       Section 6)
    * - placement
      - resistor pair unrotated at the origin, the array centred above it
        with the two guard rings abutting, so that VSS joins directly
    * - routing
-     - Metal3 risers over the ring sides (ON and DP on the left, DN and OP
-       on the right), each ending in a via stack on its capacitor bus
+     - OP and ON on Metal4 between guards of DN and DP, over Metal3 strips
+       of DN and DP beside the resistor pair's ring, each turning into its
+       capacitor's bus
    * - bounding box
-     - 97.36 x 113.86 um, 11085 um2 (polyphase_filter.area_um2 of the
+     - 98.49 x 122.78 um, 12093 um2 (polyphase_filter.area_um2 of the
        sign-off run named below), against 10900 um2 for the two lines of
        the floorplan (resistors 8500 um2, capacitors 2400 um2)
    * - named parts
      - resistors, capacitors (make check-parts)
 
 DRC, LVS and extraction of the cell pass in signoff/thermal_sensor.toml
-(LVS: 140 devices and 5 ports) in the sign-off run of ``make test`` on a
-clean clone (signoff 1.6c, 2026-12-21).
+(LVS: 140 devices and 5 ports) in ``signoff run -v
+signoff/thermal_sensor.toml`` on this commit (signoff 1.6c, 2026-12-21),
+the same run that make test makes.
 LVS compares resistors after series merging and never their bulk
-terminal, so the wells were compared by reading Magic's netlist
-(build/magic/polyphase_filter.spice): the last 20 segments of the chain
-from DP to OP have their bulk on DN, those of the chain from DN to ON on
-DP, and the rest on VSS. No automatic check holds this for the filter
-yet, because make check-resistors reads resistor-pair cells only.
+terminal, so the wells were compared by following each chain of rsil
+segments from DP and from DN through Magic's netlist of this layout
+(build/magic/polyphase_filter.spice, with a short script outside the
+repository, 2026-12-21): the last 20 of the 68 segments from DP to OP
+have their bulk on DN, those from DN to ON on DP, and the rest on VSS. No
+automatic check holds this for the filter yet, because make
+check-resistors reads resistor-pair cells only.
 
 2 Tied-back netlist
 ===================
@@ -123,7 +142,7 @@ the capacitance between bodies and from a body to other signal nets, and
 drops a body's capacitance to VSS and to its own bulk, which the kit's
 model carries already. A dummy's body goes to the net of its shorted
 segment. The figures of the signed-off cells are given below (make bodies
-on this commit).
+on this commit, 2026-12-21).
 
 .. list-table::
    :header-rows: 1
@@ -134,38 +153,41 @@ on this commit).
      - Dropped (fF)
      - Floating bodies
    * - polyphase_filter
-     - 1024.4
-     - 720.5
+     - 1197.6
+     - 775.1
      - 138
    * - resistor_pair
-     - 944.8
-     - 719.8
+     - 990.0
+     - 773.6
      - 138
 
 On resistor_pair the attached capacitance was compared with the hand
 value of the kit's Magic rule for poly sidewalls (11.722 aF/um over the
 space less 0.023 um, times the facing length) by tests/test_tie_back.py.
-Every group lies 1.88 % below the hand value, within the 5 % of the test:
-430.2 fF by hand and 422.1 fF attached between A and B (67 faces),
-218.3 and 214.2 fF within each resistor (34 faces) and 12.8 and 12.6 fF
-from the end bodies to the dummies. The capacitance to signal nets, 11.9 fF
-per resistor, is mostly the fringe from a body of one resistor to the well
-of the other beside it (0.364 fF per body). The full sideoverlap
-coefficient over the facing length gives ten times that, because Magic
-shields the fringe with distance in a way this project has not modelled,
-so this group has no hand value within 5 % and stays a listed miss of the
-test (marked xfail).
+Every group lies 1.87 % below the hand value, within the 5 % of the test:
+225.4 fF by hand and 221.2 fF attached between A and B (33 faces of the
+grouped order), 348.4 and 341.9 fF within each resistor (51 faces) and
+13.7 and 13.4 fF from the end bodies to the dummies. The capacitance to
+signal nets is mostly the fringe from a body of one resistor to the well
+of the other beside it. The full sideoverlap coefficient over the facing
+length gives about ten times what Magic extracts, because Magic shields
+the fringe with distance in a way this project has not modelled, so this
+group has no hand value within 5 % and stays a listed miss of the test
+(marked xfail).
 
-The coupling lengthens every period. The ppf_model bench was run on Magic's
-netlist without the bodies (signoff sim with -D tied_polyphase_filter=)
-and on the tied-back netlist, at every corner and temperature, on
-2026-12-21 (``signoff sim signoff/thermal_sensor.toml ppf_model -j 3``
-with and without that option). The lock period rose by 25.5 % at tt,
-27 C (356.6 to 447.5 ns), by 27.4 % at fast, -40 C (226.8 to 289.0 ns) and
-by 23.8 % at slow, 85 C (512.9 to 635.2 ns). This is the 27 % of the first
-probe (*Tafloc architecture*, Section 5.1), which had dropped the
-body-to-bulk capacitance in the same way. The swing error grew from
--2.90 % to -3.83 % at tt, 27 C.
+The coupling lengthens every period. On the first layout of the filter
+(commit 58ed7d4: interdigitated order, 86 um segments, 0.6 pF) the
+ppf_model bench was run on Magic's netlist without the bodies (signoff
+sim with -D tied_polyphase_filter=) and on the tied-back netlist, at every
+corner and temperature, on 2026-12-21 (``signoff sim
+signoff/thermal_sensor.toml ppf_model -j 3`` with and without that
+option). The lock period rose by 25.5 % at tt, 27 C (356.6 to 447.5 ns),
+by 27.4 % at fast, -40 C (226.8 to 289.0 ns) and by 23.8 % at slow, 85 C
+(512.9 to 635.2 ns). This is the 27 % of the first probe (*Tafloc
+architecture*, Section 5.1), which had dropped the body-to-bulk
+capacitance in the same way. The swing error grew from -2.90 % to
+-3.83 % at tt, 27 C. The grouped order of the present layout halves the
+faces between A and B.
 
 3 Figures against eq. (5)
 =========================
@@ -176,17 +198,28 @@ and DN from ideal sources with edges of T/10000, starts OP and ON in the
 periodic steady state of eq. (5), settles two periods and searches the
 period at which the rising zero of OP - ON sits at T/4. period_error_pct
 compares that period with 4RC ln(2+sqrt3), and swing_error_pct the larger
-single-ended swing of OP and ON with (1+sqrt3) V_A. drive_ua is the mean
-current that the sources draw while each is high. On an ideal lumped
-filter of 80 kOhm and 0.6 pF the bench gives RC, the period and the swing
-within 0.1 % of the closed forms (tests/test_ppf_bench.py).
+single-ended swing of OP and ON with (1+sqrt3) V_A, which are also printed
+on their own (op_swing_error_pct, on_swing_error_pct). drive_ua is the mean
+current that the sources draw while each is high. The bench also prints the
+drawn parts of the same netlist at the same corner, the DC resistance of
+resistors A and B and the capacitance of the cap_cmim devices of capacitors
+A and B alone (drawn_r_a_kohm to drawn_c_b_ff, with the means drawn_r_kohm
+and drawn_c_ff), and from the means drawn_period_ns = 4RC ln(2+sqrt3) and
+parasitic_share_pct, by which the lock period exceeds the drawn period. A
+cell without cap_cmim or without a DC path through a resistor fails the run.
+On an ideal lumped filter of 80 kOhm and 0.6 pF (a 20 um cap_cmim square)
+the bench gives RC, the period and the swing within 0.1 % of the closed
+forms and the drawn R and C within 1e-5 (tests/test_ppf_bench.py).
 
-The figures of the tied-back filter are given below (the signoff sim runs
-of Section 2; make test runs the same bench in signoff).
+The figures of the signed-off filter are given below, from the sign-off
+run ``signoff run -v signoff/thermal_sensor.toml`` on this commit
+(signoff 1.6c, 2026-12-21), which make test runs in the same way. Drawn T
+is 4RC ln(2+sqrt3) of the drawn resistors and capacitors alone, and the
+parasitic share is the part of the lock period above it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 12 14 14 14 14
+   :widths: 14 10 10 12 12 12 10 10 10
 
    * - Corner, temp
      - RC (ns)
@@ -195,99 +228,542 @@ of Section 2; make test runs the same bench in signoff).
      - Swing OP (%)
      - Swing ON (%)
      - Drive (uA)
+     - Drawn T (ns)
+     - Parasitic share (%)
    * - tt, -40 C
-     - 67.12
-     - 355.1
-     - +0.441
-     - -3.49
-     - -3.83
-     - 25.12
+     - 53.80
+     - 284.1
+     - +0.240
+     - -0.944
+     - -1.323
+     - 24.54
+     - 139.8
+     - 103.2
    * - tt, 27 C
-     - 84.58
-     - 447.5
-     - +0.440
-     - -3.49
-     - -3.83
-     - 19.94
+     - 67.80
+     - 358.0
+     - +0.240
+     - -0.944
+     - -1.323
+     - 19.48
+     - 176.2
+     - 103.2
    * - tt, 85 C
-     - 99.89
-     - 528.5
-     - +0.440
-     - -3.49
-     - -3.83
-     - 16.88
+     - 80.06
+     - 422.8
+     - +0.240
+     - -0.944
+     - -1.323
+     - 16.49
+     - 208.1
+     - 103.2
    * - slow, -40 C
-     - 80.70
-     - 426.8
-     - +0.392
-     - -3.19
-     - -3.50
-     - 22.08
+     - 64.23
+     - 339.1
+     - +0.205
+     - -0.852
+     - -1.218
+     - 21.53
+     - 174.8
+     - 93.9
    * - slow, 27 C
-     - 101.70
-     - 537.8
-     - +0.392
-     - -3.19
-     - -3.50
-     - 17.52
+     - 80.94
+     - 427.3
+     - +0.205
+     - -0.852
+     - -1.217
+     - 17.09
+     - 220.3
+     - 93.9
    * - slow, 85 C
-     - 120.10
-     - 635.2
-     - +0.392
-     - -3.19
-     - -3.50
-     - 14.84
+     - 95.59
+     - 504.6
+     - +0.205
+     - -0.852
+     - -1.217
+     - 14.47
+     - 260.2
+     - 93.9
    * - fast, -40 C
-     - 54.58
-     - 289.0
-     - +0.497
-     - -3.86
-     - -4.23
-     - 29.13
+     - 44.10
+     - 232.9
+     - +0.281
+     - -1.054
+     - -1.447
+     - 28.51
+     - 108.6
+     - 114.6
    * - fast, 27 C
-     - 68.78
-     - 364.1
-     - +0.497
-     - -3.86
-     - -4.23
-     - 23.12
+     - 55.57
+     - 293.5
+     - +0.281
+     - -1.053
+     - -1.446
+     - 22.63
+     - 136.8
+     - 114.6
    * - fast, 85 C
-     - 81.23
-     - 430.0
-     - +0.497
-     - -3.86
-     - -4.23
-     - 19.58
+     - 65.62
+     - 346.7
+     - +0.281
+     - -1.053
+     - -1.446
+     - 19.16
+     - 161.6
+     - 114.5
 
-ppf_period_model (within 2 %) is met at every point with a worst figure of
-+0.497 %. ppf_swing_model (within 2 %) is missed at every point and stands
-on signoff/pending with these figures. The swing is lost to the output
-parasitics of the capacitor array and the routing (in Magic's netlist OP
-carries 8.65 fF to VSS, 6.43 fF to ON, which counts twice because ON moves
-the other way, and 0.73 fF to DP, against 9.14 fF to DN that adds to C).
-ON loses 0.35 % more than OP, because its riser runs the full height of
-the cell. Section 5.6 gives what the filter study found for the remedy.
+ppf_swing_model (within 2 %) is met at every point, with a worst figure of
+-1.447 % at fast, -40 C, 0.553 % inside the limit. ppf_period_model
+(within 2 %) is met with a worst figure of +0.281 %. Both errors depend on
+the corner and not on the temperature, because every resistance of the
+filter scales alike and no capacitance follows the temperature. They are
+worst at fast, where the bcs MIM is 10 % smaller against the same
+parasitics. ON loses 0.37 to 0.39 % more swing than OP at every point. Its
+guarded riser runs the height of the resistor pair, and its drive node
+carries 14.3 fF more return capacitance (Section 3.2), but what costs ON
+the extra swing was not split further.
+
+The parasitics about double the period of the drawn parts (94 % at slow,
+103 % at tt and 115 % at fast above drawn T). Most of this is the
+rsil capacitance to the bootstrapped wells and between neighbouring bodies,
+which the tied-back netlist holds and which does not follow the MIM's
+corners, so the drawn R and C alone do not predict the period.
+
+The bench was run once outside CI at tt, 27 C with V_A at 1.08, 1.2 and
+1.32 V (``signoff sim signoff/thermal_sensor.toml ppf_model --corner tt
+--at temp=27 --at vdd=1.08,1.2,1.32 -j 3``, 2026-12-21). Both errors are
+independent of V_A, as eq. (5) says they must be: the period error was
++0.2402, +0.2401 and +0.2400 % and the swing error -1.3226, -1.3228 and
+-1.3228 %, while the drive current followed V_A (17.52, 19.48 and
+21.42 uA).
 
 The RC product of Magic's netlist without the bodies was compared with a
 hand calculation by tests/test_ppf_hand.py. The hand value takes the kit's
 rsil sheet resistance, TC1, TC2, contact resistance and bulk capacitance,
 the cmim area and perimeter capacitance, the drawn segments and wells and
 the wiring capacitance of Magic's netlist, and solves the -90 degree point
-of the two halves in numpy. It gives 67.52 ns against the bench's 67.70 ns
-at tt, 27 C (-0.26 %), and 53.59 against 53.72 ns at -40 C, within the
-3 % of the test. Without the wiring the hand value is 4.0 % lower, and a
-doubled sheet resistance, the wells at the input end or the well part on
-VSS move it by +98 %, -7.4 % and -9.1 %. The eq. (3) to (5) functions of
-tafloc/models/ppf.py are held against a numerical solution of the lumped
-network by tests/test_ppf_model.py.
+of the two halves in numpy. On this layout it gives 57.50 ns against the
+bench's 58.24 ns at tt, 27 C (-1.27 %), and 45.64 against 46.22 ns at
+-40 C (-1.25 %), within the 3 % of the test (the test's functions, run
+once by hand on 2026-12-21 to print the figures). On the first layout the
+difference was -0.26 %. Without the wiring the hand value is 9.7 % lower,
+because the guarded wiring carries some 50 fF on each output to its return
+node, and a doubled sheet resistance, the wells at the input end or the
+well part on VSS move it by +96 %, -10.6 % and -12.9 %. The bench's drawn R
+and C agree with the same hand values within 0.5 % on Magic's netlist and
+on the tied-back one (test_drawn_parts_match_bench). The eq. (3) to (5)
+functions of tafloc/models/ppf.py are held against a numerical solution of
+the lumped network by tests/test_ppf_model.py.
+
+3.1 Output capacitance of the first layout
+------------------------------------------
+
+The capacitance on OP and ON in Magic's netlist of the first layout of
+the filter (build/magic/polyphase_filter.spice of commit 58ed7d4, before
+the guarded array of Section 1) is broken down
+below by the net at its other end and by the drawn pieces that it joins.
+The breakdown was made by benches/studies/ppf_parasitics.py, run from the
+repository root of that commit on 2026-12-21 with signoff 1.6c
+(``.venv/bin/python benches/studies/ppf_parasitics.py``). The script parts
+the pieces of that layout and does not apply to the guarded one. The study
+extracts two scratch copies of build/gds/polyphase_filter.gds with
+``signoff extract -D variant=NAME --to build/ppf_parasitics/extracted/NAME
+build/ppf_parasitics/ppf_parasitics.toml polyphase_filter``, a
+configuration under build/ with the kind, kit, layout and schematic keys of
+signoff/thermal_sensor.toml. The copy "whole" is the layout unchanged, and
+its netlist is identical to that of make magic. In the copy "split" each
+piece of DP, DN, OP and ON and the two strip dummies carry labels of their
+own, with a scratch schematic to match, because signoff extract writes no
+netlist when the layout does not match the schematic (it refused a probe
+copy checked against the filter's own schematic). The pieces were parted
+as follows.
+
+* Each riser was cut from its Metal2 stub by deleting its Via2, and from
+  its capacitor bus by deleting its TopVia1 (OP and ON) or its Via4 (DP and
+  DN). The Metal5 pad of a drive node's via stack therefore counts with
+  its bus.
+* Every strap of TopMetal1 and Metal5 that abuts a capacitor plate was
+  shortened by 5 nm, one grid step of Magic's GDS input, at the plate's
+  edge. This is the only change of drawn metal.
+* Each strip dummy was cut from the ring by deleting the Via1 of its stack.
+
+"Plates" are the TopMetal1 plates of the cmim cells with their MIM, or on
+a drive node the Metal5 bottom plates. A TopMetal1 bus includes its straps
+and the run out to the riser. A stub includes the resistor's terminal
+metal and poly head, and on a drive node also the tie of the other
+resistor's well. "Rings and substrate" is the rest of VSS, which Magic
+cannot part: both guard rings, the substrate and the shorted ends of the
+dummy resistors. The resistor rows hold the floating bodies and the
+junctions of segments 1 to 34 (input half) and 35 to 68 (output half) of
+each resistor, and the bodies of the two dummy resistors. Pieces that the
+study does not part, such as a riser and its via stack or a stub and its
+resistor head, share a row.
+
+The terms of each output are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 24 26 16 16
+
+   * - Other net
+     - Piece of the other net
+     - Piece of the output
+     - OP (fF)
+     - ON (fF)
+   * - VSS
+     - strip dummies
+     - plates
+     - 2.234
+     - 0
+   * -
+     - strip dummies
+     - TopMetal1 bus and straps
+     - 0.331
+     - 0.304
+   * -
+     - rings and substrate
+     - plates
+     - 0.168
+     - 0.177
+   * -
+     - rings and substrate
+     - TopMetal1 bus and straps
+     - 4.521
+     - 3.882
+   * -
+     - rings and substrate
+     - Metal3 riser and via stack
+     - 1.091
+     - 5.484
+   * -
+     - rings and substrate
+     - Metal2 stub and resistor head
+     - 0.295
+     - 0.295
+   * -
+     -
+     - sum (Magic's netlist)
+     - 8.640 (8.637)
+     - 10.142 (10.148)
+   * - DN
+     - plates
+     - plates
+     - 1.566
+     - 0.207
+   * -
+     - plates
+     - TopMetal1 bus and straps
+     - 0.838
+     - 0.381
+   * -
+     - bus and straps
+     - plates
+     - 0
+     - 0.123
+   * -
+     - bus and straps
+     - TopMetal1 bus and straps
+     - 5.311
+     - 0
+   * -
+     - bus and straps
+     - Metal3 riser and via stack
+     - 0.023
+     - 0
+   * -
+     - Metal3 riser and via stack
+     - TopMetal1 bus and straps
+     - 0.019
+     - 0
+   * -
+     - Metal3 riser and via stack
+     - Metal3 riser and via stack
+     - 1.299
+     - 0
+   * -
+     - Metal3 riser and via stack
+     - Metal2 stub and resistor head
+     - 0.054
+     - 0
+   * -
+     - Metal2 stub, resistor head and well
+     - TopMetal1 bus and straps
+     - 0
+     - 0.018
+   * -
+     - Metal2 stub, resistor head and well
+     - Metal2 stub and resistor head
+     - 0.031
+     - 0
+   * -
+     -
+     - sum (Magic's netlist)
+     - 9.141 (9.143)
+     - 0.728 (0.728)
+   * - DP
+     - plates
+     - plates
+     - 0.207
+     - 1.773
+   * -
+     - plates
+     - TopMetal1 bus and straps
+     - 0.401
+     - 0.871
+   * -
+     - bus and straps
+     - plates
+     - 0.123
+     - 0
+   * -
+     - bus and straps
+     - TopMetal1 bus and straps
+     - 0
+     - 5.335
+   * -
+     - bus and straps
+     - Metal3 riser and via stack
+     - 0
+     - 0.016
+   * -
+     - Metal3 riser and via stack
+     - TopMetal1 bus and straps
+     - 0
+     - 0.035
+   * -
+     - Metal3 riser and via stack
+     - Metal3 riser and via stack
+     - 0
+     - 0.265
+   * -
+     - Metal2 stub, resistor head and well
+     - TopMetal1 bus and straps
+     - 0
+     - 0.072
+   * -
+     - Metal2 stub, resistor head and well
+     - Metal3 riser and via stack
+     - 0
+     - 0.146
+   * -
+     - Metal2 stub, resistor head and well
+     - Metal2 stub and resistor head
+     - 0
+     - 0.031
+   * -
+     -
+     - sum (Magic's netlist)
+     - 0.731 (0.731)
+     - 8.543 (8.545)
+   * - other output
+     - plates
+     - plates
+     - 1.889
+     - 1.889
+   * -
+     - plates
+     - TopMetal1 bus and straps
+     - 2.270
+     - 2.270
+   * -
+     - bus and straps
+     - plates
+     - 2.270
+     - 2.270
+   * -
+     -
+     - sum (Magic's netlist)
+     - 6.430 (6.430)
+     - 6.430 (6.430)
+   * - resistor A, input half
+     - bodies and junctions
+     - TopMetal1 bus and straps
+     - 0
+     - 0.242
+   * -
+     - bodies and junctions
+     - Metal3 riser and via stack
+     - 0
+     - 0.686
+   * -
+     - bodies and junctions
+     - Metal2 stub and resistor head
+     - 0
+     - 0.127
+   * -
+     -
+     - sum (Magic's netlist)
+     - 0.000 (0.000)
+     - 1.055 (1.055)
+   * - resistor A, output half
+     - bodies and junctions
+     - TopMetal1 bus and straps
+     - 0
+     - 0.161
+   * -
+     - bodies and junctions
+     - Metal2 stub and resistor head
+     - 0.137
+     - 0
+   * -
+     -
+     - sum (Magic's netlist)
+     - 0.137 (0.137)
+     - 0.161 (0.161)
+   * - resistor B, input half
+     - bodies and junctions
+     - TopMetal1 bus and straps
+     - 0
+     - 0.099
+   * -
+     - bodies and junctions
+     - Metal2 stub and resistor head
+     - 0.127
+     - 0
+   * -
+     -
+     - sum (Magic's netlist)
+     - 0.127 (0.127)
+     - 0.099 (0.099)
+   * - resistor B, output half
+     - bodies and junctions
+     - TopMetal1 bus and straps
+     - 0
+     - 0.153
+   * -
+     - bodies and junctions
+     - Metal3 riser and via stack
+     - 0
+     - 0.409
+   * -
+     - bodies and junctions
+     - Metal2 stub and resistor head
+     - 0
+     - 0.137
+   * -
+     -
+     - sum (Magic's netlist)
+     - 0.000 (0.000)
+     - 0.699 (0.699)
+   * - dummy resistors
+     - bodies and junctions
+     - TopMetal1 bus and straps
+     - 0
+     - 0.004
+   * -
+     - bodies and junctions
+     - Metal3 riser and via stack
+     - 0
+     - 0.255
+   * -
+     - bodies and junctions
+     - Metal2 stub and resistor head
+     - 0.016
+     - 0.016
+   * -
+     -
+     - sum (Magic's netlist)
+     - 0.016 (0.016)
+     - 0.275 (0.275)
+
+Each sum row gives the sum of the split copy and, in parentheses, the same
+sum over Magic's netlist of the first layout. OP carries 25.222 fF in
+the split copy against 25.221 fF in Magic's netlist (+0.004 %), and ON
+28.132 against 28.140 fF (-0.028 %). No group differs by more than
+0.06 %. The split copy also has 27.2 fF between pieces of one output, which
+are one net in the first layout and are not in the table.
+
+The largest row is ON's Metal3 riser to VSS, 5.484 fF, because the riser
+runs 91 um along the left side of the resistors' guard ring. A hand value
+from the coefficients of the kit's Magic extraction (first style, nominal
+variant) and the drawn geometry gives 5.476 fF, 0.14 % below Magic. Its
+parts are 0.711 fF over the ring's Metal1 (30.77 um2 at 23.122 aF/um2),
+0.068 fF over the substrate (at 11.994 aF/um2), and the fringe of the
+riser's edges, 0.654 fF to the ring's Metal1 (37.009 aF/um) and 4.044 fF
+to the substrate (31.352 aF/um). The fringe within the 8 um sidehalo is
+shared as 0.6366 atan(m d) of the edge's coefficient at distance d, as in
+Magic's extraction source, with m taken as 0.02 times the overlap
+coefficient per um. That factor was not read in Magic's source. The same
+rule gives 1.366 fF from this riser to the rsil poly against 1.350 fF to
+resistor nets in the table. The sum leaves out the riser's via stack and
+the DP riser beside it at the top. It does not hold for OP's riser, which
+runs beside DN's riser for 23 um (1.62 fF by the same sum against
+1.091 fF).
+
+The rows show where the outputs lose swing. The bus and straps of each
+capacitor over its own bottom-plate bus (5.31 and 5.34 fF) and the fringe
+from the plates (1.57 and 1.77 fF) add to C. The coupling between the
+outputs (6.43 fF) is 2.27 fF from each output's plates to the other
+output's bus and 1.89 fF between neighbouring plates of A and B. OP alone
+couples to the strip dummies with its plates (2.23 fF), because the plates
+of A end the row. ON's riser carries 4.39 fF more to VSS than OP's.
+
+3.2 Output capacitance of the guarded layout
+--------------------------------------------
+
+The capacitance on OP and ON in Magic's netlist of the signed-off layout
+(build/magic/polyphase_filter.spice written by make magic on this commit,
+2026-12-21) is given below by the net at its other end, beside the sums
+of Section 3.1 for the first layout. The body nets are the floating rsil
+bodies, which the tie-back step attaches to their segments.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Other net
+     - OP, first (fF)
+     - OP, guarded (fF)
+     - ON, first (fF)
+     - ON, guarded (fF)
+   * - own return node (DN for OP, DP for ON)
+     - 9.14
+     - 47.79
+     - 8.55
+     - 62.10
+   * - VSS
+     - 8.64
+     - 1.82
+     - 10.15
+     - 1.70
+   * - own drive node (DP for OP, DN for ON)
+     - 0.73
+     - 0.16
+     - 0.73
+     - 0.16
+   * - other output
+     - 6.43
+     - 0
+     - 6.43
+     - 0
+   * - resistor bodies
+     - 0.28
+     - 0.34
+     - 2.29
+     - 0.49
+
+The capacitance to VSS fell by a factor of 4.7 on OP and 6.0 on ON, that
+to the output's own drive node by 4.6, and the coupling between the
+outputs is gone. What remains to VSS is the fringe
+of the plates' and straps' TopMetal1 edges that face no metal of their
+own net (about 0.7 fF per capacitor in the array alone) and the Metal2
+stubs over the resistor heads. The capacitance to the return nodes adds
+to C. ON carries 14.3 fF more of it than OP, because its riser runs the
+height of the resistor pair between its guards, while OP's rises only
+beside the array. tests/test_filter_returns.py holds these terms of the
+built filter to at most 3 fF to VSS, 0.5 fF to the output's own drive
+node and 0.1 fF to the other output, and at least 10 fF to its return
+node, and shows that a planted capacitor just past each limit fails.
 
 4 Frequency plan
 ================
 
 The frequency plan of *Tafloc architecture*, Section 5.1, is restated
-below for the signed-off filter with its bodies tied back (Section 3) and
-for the point that the filter study chose (Section 5.5), which is not drawn
-yet.
+below for the signed-off filter, from the sign-off run of Section 3 and the
+drive bench of the same run, beside the first layout of the filter (commit
+58ed7d4, Sections 3.1 and 5). The edge timing of one degree is
+0.0031 T / 4.62 at the shortest period (*Tafloc architecture*, Section 5.3),
+and Sensor 8's CCO must cover 4/T over the whole period range.
 
 .. list-table::
    :header-rows: 1
@@ -295,32 +771,36 @@ yet.
 
    * - Quantity
      - Plan
+     - First layout
      - Signed-off filter
-     - Study's choice
    * - R0 at 27 C typical
      - 80 kOhm
      - 79.95 kOhm
-     - 79.95 kOhm
-   * - C
+     - 84.98 kOhm
+   * - C (cap_cmim alone, tt, 27 C)
      - 0.6 pF
      - 600.9 fF
-     - 500.3 fF
+     - 393.5 fF
    * - order of the resistor pair
      - interdigitated
      - interdigitated
      - grouped (AABB by unit)
+   * - capacitor array
+     - ABBA with strip dummies
+     - ABBA, dummies on VSS
+     - ABBA, guarded
    * - lock period at tt, 27 C
      - 354 ns
      - 447.5 ns
-     - 355.4 ns
+     - 358.0 ns
    * - lock period range (fast, -40 C to slow, 85 C)
      - 225 to 509 ns
      - 289.0 to 635.2 ns
-     - 228.8 to 505.6 ns
+     - 232.9 to 504.6 ns
    * - CCO range (4/T)
      - 7.8 to 17.8 MHz
      - 6.30 to 13.84 MHz
-     - 7.91 to 17.48 MHz
+     - 7.93 to 17.17 MHz
    * - drive periods in 20 us at slow, 85 C
      - about 40
      - 31.5
@@ -328,15 +808,23 @@ yet.
    * - filter current at fast, -40 C (ideal drivers)
      - 33 uA with drivers
      - 29.13 uA
-     - 29.87 uA
+     - 28.51 uA
+   * - filter, drive chain and replica at fast, -40 C (drive_current)
+     - within 33 uA
+     - 32.53 uA
+     - 32.64 uA
    * - edge timing of one degree at fast, -40 C
      - 151 ps
      - 194 ps
-     - 154 ps
-   * - worst swing error
+     - 156 ps
+   * - worst swing error (ppf_swing_model)
      - within 2 %
      - -4.23 %
-     - -3.54 % (model of Section 5)
+     - -1.447 %
+   * - worst period error (ppf_period_model)
+     - within 2 %
+     - +0.497 %
+     - +0.281 %
 
 The drive swing V_A is the 1.2 V supply, so the outputs peak at about
 -1.04 and 2.24 V, less the swing error, and every device on them must be
@@ -353,8 +841,14 @@ area, the lock period range over corners and temperature, and the period
 and swing errors against eq. (5). The crossing slope and the edge timing
 of one degree are given for the detector study.
 
-The recommended point keeps R0 at 80 kOhm and the well fraction at
-29.4 %, lowers C to 0.5 pF and draws the resistor pair in a grouped order
+Sections 5.1 to 5.8 are the study as run on the first layout, on
+parametric netlists of its geometry, and there the candidate signed_off
+and "the signed-off point" mean that layout. Section 5.9 gives the points
+drawn and extracted with the guarded array, from which the signed-off
+sizes come.
+
+The study's recommended point kept R0 at 80 kOhm and the well fraction at
+29.4 %, lowered C to 0.5 pF and drew the resistor pair in a grouped order
 (two units of A, then two of B). It brings the lock period range back to
 228.8 to 505.6 ns, close to the 225 to 509 ns of the frequency plan, with
 filter and drivers at 32.3 uA at fast, -40 C. No candidate within the
@@ -1206,35 +1700,197 @@ routing is in none of their figures (Section 5.2 gives its effect from run
 R5). The drivers were ideal, the supply was 1.2 V only, and the
 crossing corners (ss with bcs, ff with wcs) were not run.
 
+5.9 Points with the guarded array
+---------------------------------
+
+Once the guarded array and the guarded risers were drawn (Section 1),
+the choice of Section 5.5 was run again on the drawn and extracted filter
+rather than on parametric netlists. benches/studies/ppf_points.sh draws
+each point in a copy of the repository's tracked files under
+build/ppf_points/NAME with the plate side, segment length and order set in
+that copy's sizing, extracts and ties back the filter as make magic bodies
+does, and runs the ppf_model bench through signoff sim at all nine points.
+Each point below was run on 2026-12-21 with ``benches/studies/ppf_points.sh
+NAME PLATE LENGTH ORDER`` (the array of this commit, with a strip between
+the two plates of B). C is the cap_cmim of one capacitor and R0 one
+resistor at tt, 27 C, from the bench's drawn figures, the worst swing is
+the worst over the nine points, and the filter current is drive_ua at
+fast, -40 C with ideal drivers. The point g915_c114 gives the same
+figures as the sign-off run of Section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 7 7 8 8 9 9 8 7 8 8 8
+
+   * - Point
+     - Order
+     - l (um)
+     - Plate (um)
+     - R0 (kOhm)
+     - C (fF)
+     - T fast -40 (ns)
+     - T slow 85 (ns)
+     - Periods in 20 us
+     - 1 C (ps)
+     - Worst swing (%)
+     - Filter current (uA)
+     - Filter (um2)
+   * - i086_c1286
+     - interdigitated
+     - 86
+     - 12.86
+     - 79.95
+     - 500.3
+     - 273.0
+     - 592.5
+     - 33.8
+     - 183
+     - -1.493
+     - 29.57
+     - 11695
+   * - g086_c1286
+     - grouped
+     - 86
+     - 12.86
+     - 79.95
+     - 500.3
+     - 241.5
+     - 530.5
+     - 37.7
+     - 162
+     - -1.141
+     - 30.15
+     - 11695
+   * - g086_c124
+     - grouped
+     - 86
+     - 12.4
+     - 79.95
+     - 465.2
+     - 231.6
+     - 507.0
+     - 39.4
+     - 155
+     - -1.199
+     - 30.19
+     - 11649
+   * - g086_c122
+     - grouped
+     - 86
+     - 12.2
+     - 79.95
+     - 450.4
+     - 227.8
+     - 497.9
+     - 40.2
+     - 153
+     - -1.234
+     - 30.21
+     - 11630
+   * - g915_c120
+     - grouped
+     - 91.5
+     - 12
+     - 84.98
+     - 435.8
+     - 244.4
+     - 532.2
+     - 37.6
+     - 164
+     - -1.327
+     - 28.47
+     - 12152
+   * - g915_c118
+     - grouped
+     - 91.5
+     - 11.8
+     - 84.98
+     - 421.5
+     - 240.5
+     - 522.8
+     - 38.3
+     - 161
+     - -1.365
+     - 28.49
+     - 12132
+   * - g915_c114
+     - grouped
+     - 91.5
+     - 11.4
+     - 84.98
+     - 393.5
+     - 232.9
+     - 504.6
+     - 39.6
+     - 156
+     - -1.447
+     - 28.51
+     - 12093
+
+Guarding the array and the risers alone took the worst swing error of
+the interdigitated point at 0.5 pF from -3.94 % in the study's model
+(c050, Section 5.4) to -1.493 % (i086_c1286), and the grouped order took
+it to -1.141 % (g086_c1286) and shortened every period by 10 to 12 %.
+Each 10 fF less of C costs 0.02 to 0.03 % of swing, so the swing row is met with
+room at every point of the table, and the sizes are set by the period and
+the current.
+
+The period range is set by C. At R0 = 80 kOhm, 12.4 um plates put the
+slow, 85 C period at 507.0 ns, within the 510 ns that keeps some 39
+periods in 20 us (*Tafloc architecture*, Section 5.8). The current then
+decides R0. The filter draws 30.19 uA at fast, -40 C there, against
+29.13 uA for the first layout. The guards and sheets on the drive nodes
+add 0.44 uA (i086_c1286 against the first layout) and the grouped order
+0.58 uA (g086_c1286 against i086_c1286). The drive chain and replica drew
+3.40 uA on top at the first layout's 287.5 ns, and their switching current
+grows with the drive frequency, to 4.13 uA at 232.9 ns in the sign-off
+run. Filter, chain and replica would then take about 34.3 uA against the
+33 uA line. R0 = 85 kOhm (91.5 um segments) brings the filter to
+28.51 uA, and 11.4 um plates bring the slow, 85 C period back to 504.6 ns.
+The drive bench of the sign-off run gives 32.64 uA for the three blocks at
+fast, -40 C.
+
+5.10 Choice
+-----------
+
+The signed-off filter takes the point g915_c114: R0 = 84.98 kOhm in 68
+segments of 91.5 um in the grouped order, C = 393.5 fF in two plates of
+11.4 um per capacitor, guarded, and the well fraction of 29.4 %. Its
+period range of 232.9 to 504.6 ns holds 39.6 drive periods in 20 us at
+slow, 85 C, one degree is 156 ps of edge timing at fast, -40 C against the
+151 ps of the plan, the worst swing error is -1.447 % and the worst period
+error +0.281 %.
+
+The larger R0 costs area. The resistor pair grows to 9438.1 um2 and the
+filter to 12093 um2, against 8902.6 and 11085 um2 for the first layout and
+10900 um2 for the two floorplan lines. The bodies alone take 8462 um2, so
+resistor_pair_area stays out of reach. The area of the whole sensor is
+judged by the locked row area (at most 20000 um2), which needs the whole
+layout.
+
+A shorter period with less current in the drivers would need a lighter
+chain and replica (*Drive chain, Q-path replica and logic cells*,
+Section 5.4), and R0 above 85 kOhm would lengthen the period further and
+cost about 107 um2 per kOhm. The detector study may revisit the point with
+these figures.
+
 6 Open items
 ============
 
 The items below are open after this release of the filter.
 
-* ppf_swing_model is missed by 1.5 to 2.2 % at every corner (Section 3)
-  and stands on signoff/pending. The filter study finds it met once the
-  output parasitics of the capacitor array fall below about half.
-  Most of the coupling between OP and ON is not between the plates but
-  between each plate and the other capacitor's TopMetal1 bus, which runs
-  the whole row beside it. Three probes changed the array's generator in
-  a scratch copy (keywords not committed) and ran the filter through
-  make's layout, Magic and tie-back steps and ``signoff sim
-  signoff/thermal_sensor.toml ppf_model --corner fast,tt --at temp=-40``
-  on 2026-12-21. Moving both buses 3 um further from the plates cut the
-  coupling from 6.43 to 3.69 fF and the worst swing error at fast, -40 C
-  from -4.23 to -3.68 %. Adding 3 um between the plates of A and B as well
-  gave 2.64 fF and -3.43 %. Adding the 3 um between the plates alone gave
-  5.38 fF and -3.98 %. The outputs' capacitance to VSS (10.8 fF on OP and
-  12.0 fF on ON in the combined probe) then dominates. It comes from the
-  dummy strips beside the plates of A and from the Metal3 risers, of which
-  ON's runs the full height of the cell, so shields under the risers on
-  the drive node of the same half and dummies on the bottom-plate net of
-  their neighbour are the next changes to try.
-* The study's choice (C = 0.5 pF, grouped order) is not drawn. The
-  signed-off filter keeps 0.6 pF and the interdigitated order, so its
-  longest period leaves 31.5 drive periods in 20 us at slow, 85 C.
-* resistor_pair_area stays out of reach at R0 = 80 kOhm (8902.6 um2
-  against 8500 um2), which the study confirms (Section 5.5).
+* ON loses 0.37 to 0.39 % more swing than OP at every point (Section 3),
+  and the cause was not split further. The worst figure keeps 0.553 % to
+  the limit.
+* The crossing corners (ss with bcs at -40 C, ff with wcs at 85 C and
+  1.08 V) were not run on the filter, and no mismatch run was made of it.
+* resistor_pair_area stays out of reach (9438.1 um2 at R0 = 85 kOhm
+  against 8500 um2), and the filter is 12093 um2 against 10900 um2 for
+  its two floorplan lines (Section 5.10).
 * The capacitance that the tie-back step attaches to signal nets has no
   hand value within 5 % (Section 2).
-* No automatic check compares the bulk of each segment in the filter.
+* No automatic check compares the bulk of each segment in the filter
+  (Section 1).
+* The output capacitance of the guarded layout is given by net only
+  (Section 3.2). The study that splits it by drawn piece works on the
+  first layout only.

@@ -580,13 +580,13 @@ signed off like those of the mirror. They have no bench.
 The pair holds two resistors A and B of equal segments, each a straight
 rsil or rppd PCell of the kit. Two neighbouring segments of one resistor,
 joined at one end by Metal1, form a unit, and the units of A and B are
-placed in one row, alternating (interdigitated, AABB by segment) or in a
-mirror-symmetric order (common_centroid, ABABBABA by unit with four units
-each). Every segment therefore has a segment of the other resistor on at
-least one side. A runs through its units from left to right and B from
-right to left, so the interdigitated pair is the same after a rotation by
-180 degrees with A and B exchanged. A has its open ends at the top and its
-bends at the bottom, and B the reverse. The open ends of one resistor are
+placed in one row in one of three orders: alternating (interdigitated,
+AABB by segment), in pairs (grouped, AABB by unit) or mirror-symmetric
+(common_centroid, ABABBABA by unit with four units each). A runs through
+its units from left to right and B from right to left, so the
+interdigitated pair is the same after a rotation by 180 degrees with A and
+B exchanged. A has its open ends at the top and its bends at the bottom,
+and B the reverse. The open ends of one resistor are
 joined from unit to unit by Metal2, which passes over the bends of the
 other resistor.
 
@@ -608,6 +608,44 @@ undersize of 1.495 um, outside the resistor marker, and the resistor
 models know of no buried layer. A probe of the generator with wider unit
 wells (3.00 um and 8.16 um) passed DRC, with nBuLay between the segments,
 and is not signed off.
+
+The grouped order is the order of the signed-off cell. It was chosen by
+the filter study (*Poly-phase filter*, Sections 5.3 to 5.5), because the
+capacitance between the bodies of A and B lengthens every period of the
+filter and the grouped order halves it at no cost in area or current. The
+table below compares the orders for n units per resistor, where the unit
+pitch p is 2 w + 2 Gat.b (1.36 um at w = 0.5 um).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Order
+     - Faces between A and B
+     - Centroids of A and B apart
+     - Widest merged well
+   * - interdigitated
+     - 2n - 1 (67 at n = 34)
+     - p
+     - one unit, 1.36 um at w = 0.5 um
+   * - grouped
+     - n - 1 (33 at n = 34)
+     - 2p
+     - two units, 2.72 um at w = 0.5 um
+   * - common_centroid
+     - 2n - 2 (66 at n = 34)
+     - none
+     - two units
+
+The grouped order needs an even number of units per resistor, so the
+segments must be a multiple of four, and the generator and both netlist
+writers refuse other counts. From two well units per resistor on, a
+well covers both units of a pair, so the segment width may not exceed
+0.565 um (a well of 3.00 um at 0.57 um). Because the centroids lie two unit
+pitches apart instead of one, a linear gradient of sheet resistance along
+the row gives twice the ratio error of the interdigitated order. The
+matching bench of Section 5.4 draws every segment's mismatch at random and
+does not model a gradient, so its figure is the same in both orders.
 
 Dummy segments at both ends of the row have both heads tied to the ptap
 guard ring, and their bulk is the substrate. They are shorted devices,
@@ -632,14 +670,14 @@ b = 0 as the kit's symbols write it. The parameters are listed below.
      - 0.5 um
    * - l
      - segment length (the PCell's l, the length of the resistor marker)
-     - 86 um
+     - 91.5 um
    * - segments
      - segments per resistor, even, and a multiple of four for the
-       common-centroid pattern
+       grouped and common-centroid patterns
      - 68
    * - pattern
-     - interdigitated or common_centroid
-     - interdigitated
+     - interdigitated, grouped or common_centroid
+     - grouped
    * - dummies
      - dummy segments at each end, 0 or more
      - 1
@@ -676,27 +714,34 @@ gives at least one unit.
 
 The signed-off cell holds the sensing resistors of the poly-phase filter
 (*Tafloc architecture*, Section 5.2). Each resistor is 68 segments of
-0.5 um by 86 um, 79.95 kOhm at 27 C typical. The model gives a segment
+0.5 um by 91.5 um, 84.98 kOhm at 27 C typical. The model gives a segment
 7 Ohm/sq over an effective width of 0.52 um and 9 Ohm for each head, so
-the bodies are 5848 um long per resistor, about 3 % more than the 5700 um
-of the plan. The 136 heads of a resistor carry 1.2 kOhm of it, so a single
-straight rsil would need 5941.5 um. The choice of rsil over rppd is given
+the bodies are 6222 um long per resistor, 9 % more than the 5700 um of the
+plan, because the filter raised R0 to 85 kOhm to stay within the supply
+current line (*Poly-phase filter*, Section 5.9). The 136 heads of a
+resistor carry 1.2 kOhm of it, so a single straight rsil would need about
+6310 um. The choice of rsil over rppd is given
 in *Sensing resistor*. The well under the last 10 units of each resistor is tied to
 the anti-phase drive node by the filter, so that the resistor's own
 capacitance adds to C instead of loading the output. The bootstrapped
 fraction is a parameter of the filter study.
 
-The cell is 97.36 um by 91.44 um (8902.6 um2). The own row
+The units are placed in the grouped order (Section 5.1), which leaves 33
+faces between A and B instead of the 67 of the interdigitated order. The
+wells under the last 10 units of each resistor are five merged wells of
+two units each, 2.72 um wide. The order does not change the cell's size.
+
+The cell is 97.36 um by 96.94 um (9438.1 um2). The own row
 resistor_pair_area holds the floorplan line of the two resistors with
-dummies and wells (8500 um2). The cell misses it by 4.7 %, and the row
-stands on signoff/pending as out of reach at R0 = 80 kOhm. The segment
-bodies alone take 7953 um2 at the 0.68 um pitch, which the kit's least
-rsil width and poly space fix. Three attempts are recorded in the row's
-out_of_reach files (doc/attempts): the signed-off cell, the same cell
-with the kit's narrowest ptap ring of 0.78 um (8819.7 um2, the best),
-and foldings of 34 segments of 172 um (8970.4 um2) and 136 segments of
-43 um (9091.2 um2). The line holds only for R0 below about 77 kOhm, and
-R0 is set by the filter study.
+dummies and wells (8500 um2). The cell misses it by 11.0 %, and the row
+stands on signoff/pending as out of reach. The segment bodies alone take
+8462 um2 at the 0.68 um pitch, which the kit's least rsil width and poly
+space fix. Three attempts are recorded in the row's out_of_reach files
+(doc/attempts), all at R0 = 80 kOhm: the cell of 86 um segments
+(8902.6 um2), the same cell with the kit's narrowest ptap ring of 0.78 um
+(8819.7 um2, the best), and foldings of 34 segments of 172 um
+(8970.4 um2) and 136 segments of 43 um (9091.2 um2). The line holds only
+for R0 below about 77 kOhm, and the filter study set R0 to 85 kOhm.
 
 The sign-off LVS merges each resistor's segments in series and compares
 the merged w and l to 1 %. With every segment of both resistors at
@@ -706,9 +751,15 @@ the schematic and W=0.5 L=5848 in the layout". An earlier probe that
 changed one segment's l by 3.75 %, which is 0.06 % of the merged resistor,
 still matched. LVS never compares a resistor's bulk terminal. With the
 bulk of resistor A's segments on WA moved to VSS in the schematic, each of
-the five resistor cells still matches, each probe in a copy of the project
+the six resistor cells still matches, each probe in a copy of the project
 and a run of its own. The table below lists these probes, whose patches
-are in tests/cases/lvs_probes.
+are in tests/cases/lvs_probes. The bulk probe of resistor_pair was run
+again on the grouped layout of 91.5 um segments and that of
+resistors_rsil_grouped_half_well on its own layout (``signoff run -v
+signoff/primitives.toml --only lvs --out DIR`` in a copy of the project,
+2026-12-21). The l = 92 um probe was run on the interdigitated
+resistor_pair of 86 um segments and has not been repeated, and the other
+variants' layouts are unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -717,7 +768,7 @@ are in tests/cases/lvs_probes.
    * - Cell
      - Change of the schematic
      - LVS of signoff 1.6c
-   * - resistor_pair
+   * - resistor_pair (86 um segments)
      - l = 92 um on all 136 segments
      - fails (6256 um against 5848 um)
    * - resistor_pair
@@ -733,6 +784,9 @@ are in tests/cases/lvs_probes.
      - bulk of xa1 to xa4 on VSS
      - matches, 8 devices, 7 ports
    * - resistors_rsil_half_well_no_dummies
+     - bulk of xa5 to xa8 on VSS
+     - matches, 16 devices, 7 ports
+   * - resistors_rsil_grouped_half_well
      - bulk of xa5 to xa8 on VSS
      - matches, 16 devices, 7 ports
 
@@ -751,9 +805,9 @@ prints its value, and from an AC run at 10 kHz with both ends of one
 resistor driven together it prints the resistor's capacitance and the
 parts of it that return through the well and through the other resistor.
 The values below come from the stretch rows resistor_value_a and
-resistor_value_b of ``signoff run signoff/primitives.toml --only spec``
-(signoff 1.6c, tied-back netlist, 2026-12-21). A and B agree to the last
-digit printed.
+resistor_value_b of ``signoff run -v signoff/primitives.toml -j 3``
+(signoff 1.6c, tied-back netlist of the grouped cell of 91.5 um
+segments, 2026-12-21). A and B agree to the last digit printed.
 
 .. list-table::
    :header-rows: 1
@@ -764,19 +818,19 @@ digit printed.
      - 27 C
      - 85 C
    * - tt (7.00 Ohm/sq)
-     - 63.45 kOhm
-     - 79.95 kOhm
-     - 94.40 kOhm
+     - 67.45 kOhm
+     - 84.98 kOhm
+     - 100.35 kOhm
    * - slow_cold (7.98 Ohm/sq)
-     - 72.20 kOhm
-     - 90.97 kOhm
-     - 107.42 kOhm
+     - 76.75 kOhm
+     - 96.71 kOhm
+     - 114.19 kOhm
    * - fast_hot (6.02 Ohm/sq)
-     - 54.70 kOhm
-     - 68.93 kOhm
-     - 81.39 kOhm
+     - 58.14 kOhm
+     - 73.26 kOhm
+     - 86.50 kOhm
 
-The ratios to 27 C at tt are 0.79365 at -40 C and 1.18081 at 85 C, which
+The ratios to 27 C at tt are 0.79364 at -40 C and 1.18081 at 85 C, which
 are 1 + TC1 dT + TC2 dT2 with the kit's TC1 of 3100 ppm/K and TC2 of
 0.3 ppm/K2.
 
@@ -788,13 +842,13 @@ signed off on the netlist of the tie-back step (``make bodies``), in which
 each segment is split into two halves whose middle node carries the
 segment's body, and the capacitance between bodies and from a body to
 other signal nets is kept (*Poly-phase filter*, Section 2). In it the
-neighbouring 86 um bodies of resistor_pair carry 6.30 fF each, 1.88 %
-below the hand value of the kit's Magic sidewall rule, and the 67 faces
-between a segment of A and one of B add up to 422.1 fF. signoff's figure
-resistor_pair.wiring_fF is 944.8 fF on that netlist.
+neighbouring 91.5 um bodies of resistor_pair carry 6.70 fF each, 1.87 %
+below the hand value of the kit's Magic sidewall rule, and the 33 faces
+between a segment of A and one of B add up to 221.2 fF (422.1 fF over the
+67 faces of the interdigitated cell of 86 um segments). signoff's figure
+resistor_pair.wiring_fF is 990.0 fF on that netlist.
 
-The capacitances printed by the bench at every corner of the same run
-(``signoff run signoff/primitives.toml --only spec``, 2026-12-21) are
+The capacitances printed by the bench at every corner of the same run are
 given below. They do not change with the corner.
 
 .. list-table::
@@ -805,25 +859,28 @@ given below. They do not change with the corner.
      - Value
      - Meaning
    * - resistor_bulk_a and _b (ca_ff, cb_ff)
-     - 1031.31 fF
+     - 857.79 fF
      - one resistor, both ends driven, to every other net
    * - resistor_coupling_a and _b (cab_ff, cba_ff)
-     - 435.32 fF
+     - 229.52 fF
      - the part of it that returns through the other resistor's
        terminals
    * - resistor_well_a and _b (ca_well_ff, cb_well_ff)
-     - 169.95 fF
+     - 180.44 fF
      - the part of it that returns through the resistor's own well
 
-The rest, 595.99 fF per resistor (7.45 fF/kOhm), returns through VSS and
-the well. The model's area and perimeter capacitance of 90 aF/um2 and
-25 aF/um at each terminal give 562.8 fF for 68 segments and 165.5 fF for
-the 20 over the well. The remaining 6 % is the capacitance of heads,
-bends and jumpers in the extraction, and the 0.3 % that the split adds to
-the perimeter of each segment. tests/test_resistor_bench.py holds the bench
-on the schematic to these hand values (the value within 0.3 %, the
-temperature ratios within 0.1 % and the capacitances within 5 %) and on
-the tied-back netlist to the coupling of the 67 faces.
+The rest, 628.27 fF per resistor (7.39 fF/kOhm), returns through VSS and
+the well. The coupling lies 3.8 % above the 221.2 fF of the faces, and
+that excess was not broken down. The model's area and perimeter
+capacitance of 90 aF/um2 and 25 aF/um at each terminal give 598.3 fF for
+68 segments and 176.0 fF for the 20 over the well. The remaining 5 % is
+the capacitance of heads, bends and jumpers in the extraction, and the
+0.3 % that the split adds to the perimeter of each segment.
+tests/test_resistor_bench.py holds the bench on the schematic to these
+hand values (the value within 0.3 %, the temperature ratios within 0.1 %
+and the capacitances within 5 %) and on the tied-back netlist to the
+coupling of the faces between A and B (6.30 fF each for 86 um bodies and
+in proportion to the length, -1 % to +5 %).
 
 5.4 Matching
 ------------
@@ -844,23 +901,26 @@ the mean plus and minus 3 sigma that signoff reports for each corner.
      - Limit
    * - tt
      - 0.005 %
-     - 0.153 %
-     - -0.148 %, 0.158 %
+     - 0.148 %
+     - -0.144 %, 0.153 %
      - within 0.5 %
    * - slow_cold
      - 0.005 %
-     - 0.153 %
-     - -0.149 %, 0.158 %
+     - 0.149 %
+     - -0.144 %, 0.153 %
      - within 0.5 %
    * - fast_hot
      - 0.005 %
-     - 0.153 %
-     - -0.148 %, 0.157 %
+     - 0.148 %
+     - -0.144 %, 0.153 %
      - within 0.5 %
 
 With 300 samples (``signoff sim signoff/primitives.toml resistors --corner
-tt,slow_cold,fast_hot --samples 300 -j 6``, tied-back netlist, 2026-12-21)
-the edges are given below, and they are the figures to design with.
+tt,slow_cold,fast_hot --samples 300 -j 8 --out DIR``, tied-back netlist of
+the grouped cell of 91.5 um segments, 2026-12-21) the edges are given
+below, and they are the figures to design with. Neither run
+includes a gradient along the row, whose ratio error the grouped order
+doubles (Section 5.1).
 
 .. list-table::
    :header-rows: 1
@@ -872,27 +932,28 @@ the edges are given below, and they are the figures to design with.
      - Edges
    * - tt
      - 0.001 %
-     - 0.135 %
-     - -0.133 %, 0.136 %
+     - 0.131 %
+     - -0.129 %, 0.132 %
    * - slow_cold
      - 0.001 %
-     - 0.135 %
-     - -0.134 %, 0.136 %
+     - 0.131 %
+     - -0.130 %, 0.132 %
    * - fast_hot
      - 0.001 %
-     - 0.134 %
-     - -0.133 %, 0.135 %
+     - 0.130 %
+     - -0.129 %, 0.131 %
 
 The mismatch parameters of the kit's r3_cmc model (1.2 %um on the sheet
-resistance, 0.01 um^1.5 on width and length) give a segment a sigma of
-0.276 %, and the 18 Ohm of heads carry none. Over 68 independent segments
-the ratio's hand value is a sigma of 0.0466 %, a 3 sigma of 0.140 %. The
+resistance, 0.01 um^1.5 on width and length) give a segment of 91.5 um a
+sigma of 0.267 %, and the 18 Ohm of heads carry none. Over 68 independent
+segments the ratio's hand value is a sigma of 0.0452 %, a 3 sigma of
+0.136 %. The
 tied-back netlist draws each half of a segment on its own, at twice the
 variance on half the resistance, which gives the same hand value, and the
 300-sample figure lies 4 % below it, within the 4 % that 300 samples
-resolve. The locked limit of 0.5 % is 3.7 times the figure.
+resolve. The locked limit of 0.5 % is 3.8 times the figure.
 tests/test_resistor_bench.py requires the 3 sigma of 200 schematic
-samples at tt to lie within 25 % of the hand value (0.135 % was found),
+samples at tt to lie within 25 % of the hand value,
 and it plants a ratio of +0.40 % and -0.40 % by lengthening one segment
 of A or of B, which the bench must return within 0.01 %. The figure hardly
 changes with the corner, because the model's mismatch does not scale with
@@ -944,6 +1005,14 @@ check-resistors``. They have no bench.
      - interdigitated
      - half, each 2.98 um wide
      - none
+   * - resistors_rsil_grouped_half_well
+     - rsil
+     - 0.5, 4
+     - 8
+     - grouped
+     - half, two units of each resistor in one 2.72 um well, the wells of
+       A and B 1.8 um apart
+     - 1
 
 6 Capacitor array
 =================
@@ -975,7 +1044,7 @@ listed below.
    * - w, l
      - sides of one plate (the MIM), within the kit's 1.14 um to 1 mm and
        the MIM area rules of 1.3 to 5625 um2
-     - 14.1 um, 14.1 um
+     - 11.4 um, 11.4 um
    * - units
      - plates per capacitor, even for the common-centroid pattern
      - 2
@@ -993,6 +1062,9 @@ listed below.
    * - shield
      - a Metal1 plate under every plate, joined to the ring
      - off
+   * - guarded
+     - every parasitic of a top plate on its own bottom-plate net (below)
+     - on
    * - ring
      - ptap only
      - ptap, 1.0 um wide
@@ -1004,6 +1076,46 @@ drops these shorted dummies, so the schematic leaves them out. The
 generator offers no ring of dummies around the row. In one row the top
 and bottom sides of every plate face the same buses, so only the two
 ends need dummies, and a ring would have to be crossed by the straps.
+
+The parameter guarded (off by default, on in the signed-off cell) draws
+the array so that every parasitic of a top plate ends on the bottom plate
+of the same capacitor, which is the drive node it returns to in the
+filter (*Tafloc architecture*, Section 5.2). There a top plate's
+capacitance to VSS or to the other capacitor's top plate loses swing,
+while capacitance to its own bottom plate only adds to C. The guarded
+array differs from the plain one as follows.
+
+* The dummies at the row ends have both plates on the bottom-plate net
+  of the capacitor beside them. In every gap between two plates stands a
+  strip tied in the same way, one of each capacitor where plates of A and
+  B meet and one of the capacitor whose two plates meet, so that every
+  plate faces a strip of its own net on both sides and A and B carry the
+  same strip capacitance. The strips are named parts (separator_N_a and
+  separator_N_b in gap N, counted from the left), so that the named-part
+  check finds each of them.
+* Each plate's Metal5 reaches 2 um beyond its MIM on the side away from
+  its own bus and merges with the Metal5 of every neighbour of the same
+  net, so that the fringe of its top plate lands on its own bottom plate.
+* A's bottom plates join a Metal5 sheet above the row and B's a sheet
+  below it. Under each sheet lies a Metal3 sheet of the same net, and
+  between the two the top-plate bus runs on Metal4, 0.6 um wide, with a
+  Metal4 guard of the bottom-plate net 0.7 um away on each side, stitched
+  to both sheets every 4 um. Each top plate drops to the bus through a
+  TopVia1 and Via4 in a hole of the Metal5 sheet.
+
+The guards are needed because of how Magic extracts the fringe of a wire
+to the substrate. A Metal4 bus of 1.0 um by 81 um between the two sheets,
+without guards, still carried 4.4 fF to VSS with its edges 1.0 um inside
+the sheets' edges, and 2.1 fF with 7 um of sheet beyond each edge. With a
+Metal4 line of the sheets' net 0.8 um from each edge it carried 0.14 fF,
+because Magic ends a fringe at the nearest shape on the same metal. These
+figures come from extractions of scratch copies of the array with
+12.86 um plates (``signoff run --only pex`` on a configuration under
+build/, 2026-12-21), in which the bus was cut from the plates, so that it
+formed a net of its own.
+
+The ports of a guarded array are TA and TB on Metal4 at the left end of
+their buses, and BA and BB on Metal5 at the left end of their sheets.
 
 The ports are listed below. The kit names the top plate first (PLUS on
 TopMetal1, MINUS on Metal5), and the netlists write every plate in that
@@ -1043,16 +1155,19 @@ show as a ratio error in the mismatch bench.
 -----------------------------------
 
 The signed-off cell holds the two capacitors of the filter, each two
-plates of 14.1 um by 14.1 um in the order ABBA, with a strip dummy of
-2.4 um at each end and no shield. From the kit's cap_carea of
-1.5 fF/um2 and CJSW of 0.04 fF/um each capacitor is 600.9 fF at 27 C
-typical in the schematic. The cell is 1686.6 um2 in ``signoff run
-signoff/primitives.toml`` (signoff 1.6c, row capacitor_array_area, within the floorplan line of 2400 um2 for
-the two capacitors with strip dummies).
+plates of 11.4 um by 11.4 um in the order ABBA, guarded, with a strip
+dummy of 2.4 um at each end and five separator strips of 2.4 um, and no
+shield. From the kit's cap_carea of 1.5 fF/um2 and CJSW of 0.04 fF/um each
+capacitor is 393.5 fF at 27 C typical in the schematic. The plate side
+comes from the filter's choice of C (*Poly-phase filter*, Section 5.10).
+The cell is 83.96 um by 26.20 um, 2199.8 um2, in ``signoff run -v
+signoff/primitives.toml`` on this commit (signoff 1.6c, 2026-12-21, row
+capacitor_array_area, within the floorplan line of 2400 um2 for the two
+capacitors with strip dummies).
 
 The table below sets the array against the simplest layout of the same
-value, two plates of 19.95 um side by side in the same kind of ring
-(variant caps_simple_pair, 600.2 fF each in the schematic). Both areas
+value, two plates of 16.15 um side by side in the same kind of ring
+(variant caps_simple_pair, 393.8 fF each in the schematic). Both areas
 are the bounding boxes of the same sign-off run.
 
 .. list-table::
@@ -1064,21 +1179,21 @@ are the bounding boxes of the same sign-off run.
      - Bounding box
      - Area
    * - capacitor_array
-     - 4 of 14.1 um and 2 strip dummies
-     - 74.04 um by 22.78 um
-     - 1686.6 um2
+     - 4 of 11.4 um, 2 strip dummies and 5 strips
+     - 83.96 um by 26.20 um
+     - 2199.8 um2
    * - caps_simple_pair
-     - 2 of 19.95 um
-     - 45.26 um by 27.82 um
-     - 1259.1 um2
+     - 2 of 16.15 um
+     - 37.66 um by 24.04 um
+     - 905.3 um2
 
-The array costs 427.5 um2 (34 %) more than the plain pair. It is
-28.78 um longer, because its row holds four plates, three gaps and two
-strip dummies with their gaps where the pair holds two plates and one
-gap, and 5.04 um lower, because its plates are smaller. The plain pair
-has no common centroid and no dummies, so a linear gradient of the MIM
-thickness along the row, and the etch at its open ends, enter the ratio
-in full.
+The array costs 1294.5 um2 (2.4 times) more than the plain pair. It is
+46.30 um longer, because its row holds four plates, seven strips and ten
+gaps where the pair holds two plates and one gap, and 2.16 um higher,
+because its sheets and buses lie above and below the row. The plain pair
+has no common centroid, no dummies and no guarding, so a linear gradient
+of the MIM thickness along the row and the etch at its open ends enter
+the ratio in full, and its top plates load on VSS and on each other.
 
 6.3 Value and bottom plate
 --------------------------
@@ -1088,8 +1203,7 @@ every other net at AC ground, all on one instance, and reads the
 capacitance from the currents into the held sources. It prints each
 capacitor's value between its plates and the capacitance of each bottom
 plate to every net but its own top plate. The figures below come from
-the stretch rows of ``signoff run signoff/primitives.toml`` (signoff
-1.6c, extracted netlist).
+the stretch rows of the sign-off run of Section 6.2 (extracted netlist).
 
 .. list-table::
    :header-rows: 1
@@ -1099,40 +1213,44 @@ the stretch rows of ``signoff run signoff/primitives.toml`` (signoff
      - -40 C
      - 27 C
      - 85 C
-   * - capacitor_value_a at tt
-     - 607.58 fF
-     - 607.72 fF
-     - 607.85 fF
-   * - capacitor_value_b at tt
-     - 607.89 fF
-     - 608.03 fF
-     - 608.16 fF
-   * - capacitor_value_a at slow_cold (wcs)
-     - 667.21 fF
-     - 667.37 fF
-     - 667.51 fF
-   * - capacitor_value_a at fast_hot (bcs)
-     - 547.95 fF
-     - 548.08 fF
-     - 548.20 fF
+   * - capacitor_value_a and _b at tt
+     - 433.63 fF
+     - 433.72 fF
+     - 433.81 fF
+   * - capacitor_value_a and _b at slow_cold (wcs)
+     - 472.61 fF
+     - 472.71 fF
+     - 472.80 fF
+   * - capacitor_value_a and _b at fast_hot (bcs)
+     - 394.65 fF
+     - 394.73 fF
+     - 394.81 fF
 
-B lies 0.31 fF above A at every corner and temperature. The extraction
-adds 6.8 fF between the plates of A and 7.1 fF between those of B to the
-600.9 fF of the model. The bottom plate of A carries 17.87 fF
-to the other nets and that of B 14.95 fF (rows capacitor_bottom_a and
-capacitor_bottom_b, the same at every corner). A's plates stand at the
-ends of the row next to the dummies on VSS, which gives its bottom plate
-the larger share. Of the 17.87 fF, 9.31 fF go to VSS and 7.87 fF to the
-bottom plate of B. tests/test_capacitor_bench.py holds the bench on the
-schematic to the value from the kit's card within 0.5 %, and reads back
-a planted bottom-plate load of 30 fF and 20 fF exactly.
+A and B are equal at every corner and temperature. The extraction adds
+40.19 fF between the plates of each capacitor to the 393.5 fF of the
+model: the top-plate bus between its guards and sheets, the straps over
+the bottom plate and the strips beside each plate. In the filter this
+capacitance returns to the drive node and adds to C. Before the strip
+between the two plates of B was drawn, A carried 2.57 fF more than B,
+because each plate of A faced a strip of its own net on both sides and
+each plate of B on one side only, and capacitor_mismatch failed at
+0.86 % with the mean at +0.6 % (``signoff run -v
+signoff/primitives.toml``, 2026-12-21). The bottom plate of A carries
+40.94 fF to the other nets and that of B 37.88 fF (rows capacitor_bottom_a
+and capacitor_bottom_b, the same at every corner), of which 25.77 and
+22.72 fF go to VSS and 15.01 fF to the other bottom plate. A's sheet lies
+above the row and B's below it, next to different sides of the ring.
+tests/test_capacitor_bench.py holds the bench on the schematic to the value
+from the kit's card within 0.5 %, and reads back a planted bottom-plate
+load of 30 fF and 20 fF exactly.
 
 6.4 Matching
 ------------
 
 The table below gives capacitors.mismatch_pct, C(A)/C(B) - 1, from the
-same signoff run (40 samples at each corner with fixed seeds), read from
-the mean plus and minus 3 sigma that signoff reports for each corner.
+sign-off run of Section 6.2 (40 samples at each corner with fixed seeds),
+read from the mean plus and minus 3 sigma that signoff reports for each
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -1144,24 +1262,25 @@ the mean plus and minus 3 sigma that signoff reports for each corner.
      - Edges
      - Limit
    * - tt
-     - -0.044 %
-     - 0.177 %
-     - -0.220 %, 0.133 %
+     - +0.020 %
+     - 0.264 %
+     - -0.245 %, 0.284 %
      - within 0.5 %
    * - slow_cold
-     - -0.039 %
-     - 0.177 %
-     - -0.216 %, 0.138 %
+     - +0.020 %
+     - 0.267 %
+     - -0.247 %, 0.286 %
      - within 0.5 %
    * - fast_hot
-     - -0.049 %
-     - 0.176 %
-     - -0.225 %, 0.127 %
+     - +0.019 %
+     - 0.262 %
+     - -0.242 %, 0.281 %
      - within 0.5 %
 
 With 300 samples (``signoff sim signoff/primitives.toml capacitors
---corner CORNER --samples 300`` on the extracted netlist) the edges are
-given below, and they are the figures to design with.
+--corner tt,slow_cold,fast_hot --samples 300 -j 8`` on the extracted
+netlist, 2026-12-21) the edges are given below, and they are the figures
+to design with.
 
 .. list-table::
    :header-rows: 1
@@ -1172,38 +1291,32 @@ given below, and they are the figures to design with.
      - 3 sigma
      - Edges
    * - tt
-     - -0.051 %
-     - 0.209 %
-     - -0.259 %, 0.158 %
+     - -0.001 %
+     - 0.241 %
+     - -0.242 %, 0.240 %
    * - slow_cold
-     - -0.046 %
-     - 0.209 %
-     - -0.255 %, 0.163 %
+     - -0.001 %
+     - 0.243 %
+     - -0.244 %, 0.242 %
    * - fast_hot
-     - -0.056 %
-     - 0.208 %
-     - -0.264 %, 0.152 %
+     - -0.001 %
+     - 0.239 %
+     - -0.239 %, 0.238 %
 
 The kit draws the area factor of every cap_cmim from a gauss of sigma
-0.01 and scales it by 1/sqrt(w l) in um, so a plate of 14.1 um has a
-sigma of 0.0709 %, a capacitor of two plates 0.0501 % and the ratio
-0.0709 %, a 3 sigma of 0.213 %. The 300-sample figure lies 2 % below
-that hand value, and the 40 fixed seeds give 17 % less. The locked
-limit of 0.5 % is 1.9 times the worst 300-sample edge.
+0.01 and scales it by 1/sqrt(w l) in um, so a plate of 11.4 um has a
+sigma of 0.0877 %, a capacitor of two plates 0.0620 % and the ratio
+0.0877 %, a 3 sigma of 0.263 %. The 300-sample figure lies 8 % below
+that hand value, and the 40 fixed seeds give 0.5 % more. The locked
+limit of 0.5 % is 2.1 times the worst 300-sample edge.
 tests/test_capacitor_bench.py requires the 3 sigma of 200 schematic
-samples at tt to lie within 25 % of the hand value (0.208 % was found),
-and it plants +0.40 % and -0.40 % by resizing B's plates, which the bench
-returns within 0.01 %.
+samples at tt to lie within 25 % of the hand value, and it plants +0.40 %
+and -0.40 % by resizing B's plates, which the bench returns within
+0.01 %.
 
-The mean of -0.05 % is systematic and comes from the extraction, where B
-carries 0.31 fF more between its plates than A (0.05 % of 608 fF). The
-nominal run at tt gives exactly -0.0506 %. The two plates of B stand
-side by side in the middle of the row, and those of A beside a dummy and
-a plate of B, so the cause is taken to be the coupling from each top
-plate of B to the bottom plate of its neighbour. That was not isolated
-by a separate extraction. A constant ratio error of the filter's
-capacitors is a gain error of the period, which the two-point trim
-removes.
+The nominal values of A and B are equal (Section 6.3), so the means are
+sampling error. A constant ratio error of the filter's capacitors would be
+a gain error of the period, which the two-point trim removes.
 
 6.5 Variants
 ------------
@@ -1214,7 +1327,7 @@ the same sign-off run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 32 14 8 18 10 8 10
+   :widths: 30 12 7 17 9 7 8 10
 
    * - Cell
      - w, l (um)
@@ -1222,6 +1335,7 @@ the same sign-off run.
      - Pattern
      - Dummies
      - Shield
+     - Guarded
      - Area (um2)
    * - caps_interdigitated_unit_dummies
      - 8, 10
@@ -1229,26 +1343,38 @@ the same sign-off run.
      - interdigitated
      - unit
      - no
+     - no
      - 1528.4
+   * - caps_guarded_interdigitated
+     - 6, 6
+     - 2
+     - interdigitated
+     - unit
+     - no
+     - yes
+     - 1534.2
    * - caps_shielded_four_units
      - 7, 7
      - 4
      - common_centroid
      - strip
      - yes
+     - no
      - 1230.4
    * - caps_simple_pair
-     - 19.95, 19.95
+     - 16.15, 16.15
      - 1
      - interdigitated
      - none
      - no
-     - 1259.1
+     - no
+     - 905.3
    * - caps_no_dummies
      - 5, 5
      - 2
      - common_centroid
      - none
+     - no
      - no
      - 404.28
 

@@ -70,15 +70,16 @@ CELLS = {
     # Sensing resistors of the poly-phase filter, 80 kOhm each at 27 C typical.
     # The well fraction is drawn to the nearest unit, 10 of 34 (29.4 %) at
     # the output end of each resistor, over an n-well of its own that the
-    # filter ties to the anti-phase drive node.
+    # filter ties to the anti-phase drive node. The grouped order (AABB by
+    # unit) halves the faces between A and B (Poly-phase filter, Section 5.5).
     "resistor_pair": {
         "primitive": "resistor_pair",
         "ports": ["IA", "OA", "IB", "OB", "WA", "WB", "VSS"],
         "resistor": "rsil",
         "w": 0.5,
-        "l": 86.0,
+        "l": 91.5,
         "segments": 68,
-        "pattern": "interdigitated",
+        "pattern": "grouped",
         "dummies": 1,
         "well_fraction": 0.3,
         "ring": "ptap",
@@ -90,16 +91,17 @@ CELLS = {
     "capacitor_array": {
         "primitive": "capacitor_array",
         "ports": ["TA", "BA", "TB", "BB", "VSS"],
-        "w": 14.1,
-        "l": 14.1,
+        "w": 11.4,
+        "l": 11.4,
         "units": 2,
         "pattern": "common_centroid",
         "dummies": "strip",
         "strip": 2.4,
         "shield": False,
+        "guarded": True,
         "ring": "ptap",
         "ring_width": 1.0,
-        "parts": ["guard_ring", "dummy_left", "dummy_right"],
+        "parts": ["guard_ring", "dummy_left", "dummy_right", "separator_1_a", "separator_1_b", "separator_2_b", "separator_3_b", "separator_3_a"],
     },
 }
 
@@ -194,34 +196,48 @@ VARIANTS = {
         "dummies": 0, "well_fraction": 0.5, "ring": "ptap", "ring_width": 1.0,
         "parts": ["guard_ring", "well_a", "well_b"],
     },
+    "resistors_rsil_grouped_half_well": {
+        "primitive": "resistor_pair",
+        "ports": ["IA", "OA", "IB", "OB", "WA", "WB", "VSS"],
+        "resistor": "rsil", "w": 0.5, "l": 4.0, "segments": 8, "pattern": "grouped",
+        "dummies": 1, "well_fraction": 0.5, "ring": "ptap", "ring_width": 1.0,
+        "parts": ["guard_ring", "dummy_left", "dummy_right", "well_a", "well_b"],
+    },
     "caps_interdigitated_unit_dummies": {
         "primitive": "capacitor_array",
         "ports": ["TA", "BA", "TB", "BB", "VSS"],
         "w": 8.0, "l": 10.0, "units": 3, "pattern": "interdigitated", "dummies": "unit", "strip": 2.4,
-        "shield": False, "ring": "ptap", "ring_width": 1.0,
+        "shield": False, "guarded": False, "ring": "ptap", "ring_width": 1.0,
         "parts": ["guard_ring", "dummy_left", "dummy_right"],
     },
     "caps_shielded_four_units": {
         "primitive": "capacitor_array",
         "ports": ["TA", "BA", "TB", "BB", "VSS"],
         "w": 7.0, "l": 7.0, "units": 4, "pattern": "common_centroid", "dummies": "strip", "strip": 2.4,
-        "shield": True, "ring": "ptap", "ring_width": 1.0,
+        "shield": True, "guarded": False, "ring": "ptap", "ring_width": 1.0,
         "parts": ["guard_ring", "dummy_left", "dummy_right", "shield"],
+    },
+    "caps_guarded_interdigitated": {
+        "primitive": "capacitor_array",
+        "ports": ["TA", "BA", "TB", "BB", "VSS"],
+        "w": 6.0, "l": 6.0, "units": 2, "pattern": "interdigitated", "dummies": "unit", "strip": 2.4,
+        "shield": False, "guarded": True, "ring": "ptap", "ring_width": 1.0,
+        "parts": ["guard_ring", "dummy_left", "dummy_right", "separator_1_a", "separator_1_b", "separator_2_b", "separator_2_a", "separator_3_a", "separator_3_b"],
     },
     # two plain plates of the array's value side by side, the reference
     # layout of the area comparison in the datasheet
     "caps_simple_pair": {
         "primitive": "capacitor_array",
         "ports": ["TA", "BA", "TB", "BB", "VSS"],
-        "w": 19.95, "l": 19.95, "units": 1, "pattern": "interdigitated", "dummies": "none", "strip": 2.4,
-        "shield": False, "ring": "ptap", "ring_width": 1.0,
+        "w": 16.15, "l": 16.15, "units": 1, "pattern": "interdigitated", "dummies": "none", "strip": 2.4,
+        "shield": False, "guarded": False, "ring": "ptap", "ring_width": 1.0,
         "parts": ["guard_ring"],
     },
     "caps_no_dummies": {
         "primitive": "capacitor_array",
         "ports": ["TA", "BA", "TB", "BB", "VSS"],
         "w": 5.0, "l": 5.0, "units": 2, "pattern": "common_centroid", "dummies": "none", "strip": 2.4,
-        "shield": False, "ring": "ptap", "ring_width": 1.0,
+        "shield": False, "guarded": False, "ring": "ptap", "ring_width": 1.0,
         "parts": ["guard_ring"],
     },
 }
@@ -290,7 +306,7 @@ DRIVERS = {
         "ports":     ["Q", "QD", "VDD", "VSS"],
         "inverter":  "inverter",
         "stages":    [1, 3, 6, 1],
-        "load":      {"w": 7.65, "l": 7.65},
+        "load":      {"w": 7.05, "l": 7.05},
         "parts":     ["chain", "load"],
     },
     # a final stage of 48 fingers and a 10 um load, so that both

@@ -43,17 +43,6 @@ def run_bench(folder, text, cell, head, timeout=300):
     return result.returncode, result.stdout + result.stderr
 
 
-def statements(text):
-    """Lines of a SPICE netlist with their '+' continuations joined."""
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
-    return joined
-
-
 # ----------------------------------------------------------------------------
 # Printed figures
 # ----------------------------------------------------------------------------

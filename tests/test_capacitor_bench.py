@@ -11,8 +11,9 @@ from pathlib import Path
 
 import pytest
 
-from bench_runs import BenchError, dropped, read_figures, replaced, run_bench, statements
+from bench_runs import BenchError, dropped, read_figures, replaced, run_bench
 from tafloc import kit
+from tafloc.netlist import statements
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "capacitors.sp"

@@ -11,7 +11,9 @@ import klayout.db as db
 
 from klayout_runs import klayout_environment, klayout_run, output, tail
 from tafloc import kit, sizing
+from tafloc.layout import arrangement
 from tafloc.checks import parts
+from tafloc.layout import arrangement
 
 ROOT   = Path(__file__).resolve().parents[1]
 DRIVER = ROOT / "tests" / "cases" / "draw_variant.py"
@@ -53,6 +55,7 @@ PAIR_REFUSALS = {
     "pair_negative_dummies":        ({"dummies": -1},                r"dummies per side must be a whole number, not -1"),
     "pair_fractional_dummies":      ({"dummies": 0.5},               r"dummies per side must be a whole number, not 0\.5"),
     "pair_length_under_kit":        ({"flavour": "hv_nmos", "l": 0.445}, r"l = 0\.445 um per finger is outside the kit's 0\.45"),
+    "pair_grouped":                 ({"pattern": "grouped"},         r"unknown pair pattern 'grouped'"),
 }
 
 RESISTORS = {"kind": "resistors", "resistor": "rsil", "w": 0.5, "l": 4, "segments": 8, "pattern": "interdigitated", "dummies": 1, "well_fraction": 0.5, "ring": "ptap"}
@@ -77,6 +80,8 @@ RESISTOR_REFUSALS = {
     "resistors_ntap_ring":           ({"ring": "ntap"},             r"a resistor pair sits on the substrate and needs a ptap ring, not ntap"),
     "resistors_well_over_nbulay":    ({"w": 1.32},                  r"well of 3\.00 um under units of A would get nBuLay"),
     "resistors_merged_over_nbulay":  ({"w": 0.6, "well_fraction": 1.0, "pattern": "common_centroid"}, r"well of 3\.12 um under units of B would get nBuLay"),
+    "resistors_grouped_odd_units":   ({"pattern": "grouped", "segments": 6}, r"an odd number of units per resistor \(3\) does not fall into groups of two: use a multiple of four segments"),
+    "resistors_grouped_over_nbulay": ({"pattern": "grouped", "w": 0.57}, r"well of 3\.00 um under units of A would get nBuLay"),
 }
 
 RESISTOR_DRAWS = {
@@ -85,6 +90,8 @@ RESISTOR_DRAWS = {
     "resistors_widest_merged_well": {"w": 0.55, "well_fraction": 1.0, "pattern": "common_centroid"},
     "resistors_rppd_full_well":     {"resistor": "rppd", "well_fraction": 1.0, "pattern": "common_centroid"},
     "resistors_no_well":            {"well_fraction": 0.0, "dummies": 0},
+    "resistors_grouped_widest_well": {"pattern": "grouped", "w": 0.565},
+    "resistors_grouped_odd_wells":  {"pattern": "grouped", "segments": 12, "well_fraction": 0.5},
 }
 
 CAPACITORS = {"kind": "capacitors", "w": 5, "l": 5, "units": 2, "pattern": "common_centroid", "dummies": "strip", "strip": 2.4, "shield": 0, "ring": "ptap"}
@@ -107,6 +114,7 @@ CAPACITOR_REFUSALS = {
     "capacitors_strip_under_top_metal":  ({"strip": 2.395},           EXIT_REFUSED,  r"cap_cmim: w = 2\.395 um gets a TopMetal1 plate of 1\.26 um"),
     "capacitors_strip_under_kit":        ({"strip": 1.135},           EXIT_REFUSED,  r"cap_cmim: w = 1\.135 um is outside the kit's 1\.14"),
     "capacitors_unknown_pattern":        ({"pattern": "abab"},        EXIT_REFUSED,  r"unknown capacitor pattern 'abab'"),
+    "capacitors_grouped":                ({"pattern": "grouped"},     EXIT_REFUSED,  r"unknown capacitor pattern 'grouped'"),
     "capacitors_no_units":               ({"units": 0},               EXIT_REFUSED,  r"units per capacitor must be a whole number of at least 1, not 0"),
     "capacitors_fractional_units":       ({"units": 1.5},             EXIT_REFUSED,  r"units per capacitor must be a whole number of at least 1, not 1\.5"),
     "capacitors_odd_units_centroid":     ({"units": 3},               EXIT_REFUSED,  r"an odd number of units per capacitor \(3\) has no common centroid"),
@@ -118,6 +126,9 @@ CAPACITOR_REFUSALS = {
 
 CAPACITOR_DRAWS = {
     "capacitors_base":                  {},
+    "capacitors_guarded":               {"guarded": 1},
+    "capacitors_guarded_one_unit":      {"guarded": 1, "units": 1, "pattern": "interdigitated", "dummies": "none"},
+    "capacitors_guarded_unit_dummies":  {"guarded": 1, "units": 3, "pattern": "interdigitated", "dummies": "unit", "shield": 1},
     "capacitors_narrowest_plates":      {"w": 2.4, "l": 2.4},
     "capacitors_largest_plate":         {"w": 75, "l": 75, "units": 1, "pattern": "interdigitated", "dummies": "none"},
     "capacitors_widest_plate":          {"w": 1000, "l": 5.625, "units": 1, "pattern": "interdigitated", "dummies": "none"},
@@ -231,10 +242,94 @@ def test_resistor_wells_keep_apart(name):
 
 
 # ----------------------------------------------------------------------------
+# Grouped order of the resistor pairs
+# ----------------------------------------------------------------------------
+# In AABB by unit a well of two units is 4 w + 4 space wide (2.72 um at
+# w = 0.5 um), and an odd well count leaves one unit of 2 w + 2 space.
+GROUPED_WELL_PAIRS = [name for name in WELL_PAIRS if sizing.ALL[name]["pattern"] == "grouped"]
+
+
+def faces(order):
+    return sum(left != right for left, right in zip(order, order[1:]))
+
+
+def centroid(order, device):
+    places = [index for index, unit in enumerate(order) if unit == device]
+    return sum(places) / len(places)
+
+
+@pytest.mark.parametrize("segments, order, between", [
+    (4,   "AABB",         1),
+    (8,   "AABBAABB",     3),
+    (12,  "AABBAABBAABB", 5),
+    (68,  "AABB" * 17,    33),
+])
+def test_grouped_order(segments, order, between):
+    found = arrangement.resistor_units(segments, "grouped", 1)
+    assert "".join(found) == order
+    assert faces(found) == between
+    assert centroid(found, "B") - centroid(found, "A") == 2
+
+
+def test_grouped_halves_the_faces_of_the_filter_pair():
+    entry = sizing.entry("resistor_pair")
+    grouped = arrangement.resistor_units(entry["segments"], entry["pattern"], entry["dummies"])
+    interdigitated = arrangement.resistor_units(entry["segments"], "interdigitated", entry["dummies"])
+    assert entry["pattern"] == "grouped"
+    assert (faces(grouped), faces(interdigitated)) == (33, 67)
+    assert centroid(interdigitated, "B") - centroid(interdigitated, "A") == 1
+
+
+@pytest.mark.parametrize("segments", [2, 6, 10, 66])
+def test_grouped_refuses_odd_units(segments):
+    with pytest.raises(kit.SizeError, match=rf"an odd number of units per resistor \({segments // 2}\) does not fall into groups of two"):
+        arrangement.resistor_units(segments, "grouped", 1)
+
+
+@pytest.mark.parametrize("refuse", [
+    lambda: arrangement.pair_units(4, "grouped", 1),
+    lambda: arrangement.capacitor_units(2, "grouped"),
+])
+def test_grouped_is_for_resistors_only(refuse):
+    with pytest.raises(kit.SizeError, match=r"unknown (pair|capacitor) pattern 'grouped'"):
+        refuse()
+
+
+def test_grouped_chains_run_from_opposite_ends():
+    chains = arrangement.resistor_chains(arrangement.resistor_units(8, "grouped", 1), 0.5)
+    assert chains["A"] == [(0, False), (1, False), (4, True), (5, True)]
+    assert chains["B"] == [(7, False), (6, False), (3, True), (2, True)]
+
+
+@pytest.mark.parametrize("name", GROUPED_WELL_PAIRS)
+def test_grouped_wells_cover_two_units(name):
+    entry = sizing.entry(name)
+    gds = GDS / f"{name}.gds"
+    assert gds.is_file(), f"{gds.relative_to(ROOT)} is missing: run make layouts"
+    layout = db.Layout()
+    layout.read(str(gds))
+    space = kit.rule("Gat_b")
+    units = arrangement.well_units(entry["segments"] // 2, entry["well_fraction"])
+    wanted = sorted([round(2 * entry["w"] + 2 * space, 3)] * (units % 2) + [round(4 * entry["w"] + 4 * space, 3)] * (units // 2))
+    for device in ("a", "b"):
+        widths = sorted(round(polygon.bbox().width() * layout.dbu, 3) for polygon in well_region(layout, name, device).each())
+        assert widths == wanted, f"{name}: wells of {device.upper()} {widths} um"
+
+
+def test_grouped_pairs_are_built():
+    assert "resistor_pair" in GROUPED_WELL_PAIRS and len(GROUPED_WELL_PAIRS) >= 2
+
+
+# ----------------------------------------------------------------------------
 # Capacitor arrays
 # ----------------------------------------------------------------------------
 CAPACITOR_CELLS = [name for name, entry in sizing.ALL.items() if entry["primitive"] == "capacitor_array"]
-BUSES = (("TopMetal1", "TA"), ("TopMetal1", "TB"), ("Metal5", "BA"), ("Metal5", "BB"))
+
+
+def buses_of(entry):
+    """Metal and pin of every bus: a guarded array runs its top-plate buses on Metal4."""
+    top = "Metal4" if entry["guarded"] else "TopMetal1"
+    return ((top, "TA"), (top, "TB"), ("Metal5", "BA"), ("Metal5", "BB"))
 
 
 def layer_region(layout, cell, key, flat=True):
@@ -248,7 +343,10 @@ def plate_count(layout, cell):
 
 
 def plates_drawn(entry):
-    return 2 * entry["units"] + (2 if entry["dummies"] in ("strip", "unit") else 0)
+    """Unit plates, end dummies and, in a guarded array, a strip of each plate's net in every gap."""
+    order = arrangement.capacitor_units(entry["units"], entry["pattern"])
+    strips = sum(1 + (first != second) for first, second in zip(order, order[1:])) if entry.get("guarded") else 0
+    return 2 * entry["units"] + (2 if entry["dummies"] in ("strip", "unit") else 0) + strips
 
 
 def pin(layout, cell, metal, text):
@@ -279,12 +377,37 @@ def plates_on(layout, cell, metal, text):
     return sorted(polygon.bbox() for polygon in layer_region(layout, cell, "MIM.drawing").interacting(net).each())
 
 
-def bus_lengths(layout, cell):
-    return {text: bus(layout, cell, metal, text).width() for metal, text in BUSES}
+def bus_lengths(layout, cell, entry):
+    return {text: bus(layout, cell, metal, text).width() for metal, text in buses_of(entry)}
 
 
-def capacitor_plates(layout, cell, units):
+def guarded_plates(layout, cell, w):
+    """Unit MIM plates of a guarded array, A's with a strap up and B's with a strap down.
+
+    The plates are the PCells placed in the cell itself. Dummies and strips
+    sit in named parts below it.
+    """
+    top_metal = layer_region(layout, cell, "TopMetal1.drawing")
+    mim = layout.layer(*kit.layer("MIM.drawing"))
+    plates = {"A": [], "B": []}
+    for instance in cell.each_inst():
+        if instance.cell.name.startswith(f"{cell.name}_"):
+            continue
+        box = instance.bbox_per_layer(mim)
+        assert box.width() == round(w / layout.dbu), f"{cell.name}: plate {box} placed in the cell itself"
+        strap = top_metal.interacting(db.Region(box)).bbox()
+        device = "A" if strap.top > box.top else "B" if strap.bottom < box.bottom else None
+        assert device, f"{cell.name}: plate at {box} has no strap"
+        plates[device].append(box)
+    return {device: sorted(found) for device, found in plates.items()}
+
+
+def capacitor_plates(layout, cell, units, entry=None):
     """MIM plates of A and B, each found from both of its pins."""
+    if entry and entry["guarded"]:
+        plates = guarded_plates(layout, cell, entry["w"])
+        assert [len(plates["A"]), len(plates["B"])] == [units, units], f"{cell.name}: plates {plates}"
+        return plates
     plates = {}
     for device in ("A", "B"):
         top = plates_on(layout, cell, "TopMetal1", f"T{device}")
@@ -319,7 +442,7 @@ def test_capacitor_plate_count(name):
 
 @pytest.mark.parametrize("name", CAPACITOR_CELLS)
 def test_capacitor_buses_equal(name):
-    lengths = bus_lengths(*built_capacitor(name))
+    lengths = bus_lengths(*built_capacitor(name), sizing.entry(name))
     assert min(lengths.values()) > 0, lengths
     assert lengths["TA"] == lengths["TB"] and lengths["BA"] == lengths["BB"], f"{name}: bus lengths {lengths} dbu"
 
@@ -328,21 +451,23 @@ def test_capacitor_buses_equal(name):
 def test_capacitor_plates_and_centroids(name):
     entry = sizing.entry(name)
     layout, cell = built_capacitor(name)
-    plates = capacitor_plates(layout, cell, entry["units"])
+    plates = capacitor_plates(layout, cell, entry["units"], entry)
     if entry["pattern"] == "common_centroid":
         step = kit.rule("grid") / layout.dbu
         assert centroid_gap(plates) <= step, f"{name}: centroids of A and B {centroid_gap(plates)} dbu apart"
 
 
-# Faults planted in the signed-off array, ABBA, to show that the checks
-# above catch them. A's buses end under its own outer straps, so A's are
-# lengthened and B's shortened.
+# Faults planted in the signed-off array, ABBA and guarded, to show that the
+# checks above catch them. Each bus is lengthened or shortened at its right
+# end.
 @pytest.mark.parametrize("metal, text, change", [
-    ("TopMetal1", "TA", 1), ("TopMetal1", "TB", -1), ("Metal5", "BA", 1), ("Metal5", "BB", -1),
+    ("Metal4", "TA", 1), ("Metal4", "TB", -1), ("Metal5", "BA", 1), ("Metal5", "BB", -1),
 ])
 def test_unequal_bus_is_caught(metal, text, change):
+    entry = sizing.entry("capacitor_array")
+    assert entry["guarded"]
     layout, cell = built_capacitor("capacitor_array")
-    before = bus_lengths(layout, cell)
+    before = bus_lengths(layout, cell, entry)
     step = round(kit.rule("grid") / layout.dbu)
     found = bus(layout, cell, metal, text)
     index = layout.layer(*kit.layer(f"{metal}.drawing"))
@@ -352,7 +477,7 @@ def test_unequal_bus_is_caught(metal, text, change):
     cell.shapes(index).clear()
     cell.shapes(index).insert(drawn)
 
-    after = bus_lengths(layout, cell)
+    after = bus_lengths(layout, cell, entry)
     assert after[text] == before[text] + change * step
     assert after["TA"] != after["TB"] or after["BA"] != after["BB"]
 
@@ -362,13 +487,14 @@ def test_moved_plate_about_one_grid_step(steps, kept):
     # Moving one of the two plates of A by n steps moves its centroid by n/2.
     layout, cell = built_capacitor("capacitor_array")
     step = round(kit.rule("grid") / layout.dbu)
-    outer = capacitor_plates(layout, cell, 2)["A"][-1]
+    entry = sizing.entry("capacitor_array")
+    outer = capacitor_plates(layout, cell, 2, entry)["A"][-1]
     mim = layout.layer(*kit.layer("MIM.drawing"))
     moved = [instance for instance in cell.each_inst() if instance.bbox_per_layer(mim) == outer]
     assert len(moved) == 1
     moved[0].transform(db.Trans(steps * step, 0))
 
-    gap = centroid_gap(capacitor_plates(layout, cell, 2))
+    gap = centroid_gap(capacitor_plates(layout, cell, 2, entry))
     assert gap == abs(steps) * step / 2
     assert (gap <= step) == kept
 
@@ -450,7 +576,7 @@ def test_build_refuses_unknown_cell(tmp_path):
 # Poly-phase filter
 # ----------------------------------------------------------------------------
 # small parts, so that the draw is quick
-FILTER = {"kind": "filter", "resistors": "resistors_rsil_interdigitated_full_well", "capacitors": "caps_no_dummies"}
+FILTER = {"kind": "filter", "resistors": "resistors_rsil_interdigitated_full_well", "capacitors": "caps_guarded_interdigitated"}
 
 FILTER_REFUSALS = {
     "filter_unknown_resistors":       ({"resistors": "nokit_resistors"},   r"resistors 'nokit_resistors' is not a cell of tafloc/sizing\.py"),
@@ -458,6 +584,7 @@ FILTER_REFUSALS = {
     "filter_capacitors_as_resistors": ({"resistors": "capacitor_array"},   r"resistors 'capacitor_array' is a capacitor_array, not a resistor_pair"),
     "filter_resistors_as_capacitors": ({"capacitors": "resistor_pair"},    r"capacitors 'resistor_pair' is a resistor_pair, not a capacitor_array"),
     "filter_filter_as_resistors":     ({"resistors": "polyphase_filter"},  r"resistors 'polyphase_filter' is a polyphase_filter, not a resistor_pair"),
+    "filter_unguarded_capacitors":    ({"capacitors": "caps_no_dummies"},  r"capacitors 'caps_no_dummies' are not a guarded array"),
 }
 
 FILTER_PORTS = sizing.SENSOR["polyphase_filter"]["ports"]

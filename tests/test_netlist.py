@@ -435,6 +435,27 @@ def test_capacitor_sizes_at_kit_limits(writer):
 
 
 # ----------------------------------------------------------------------------
+# Resistor pair
+# ----------------------------------------------------------------------------
+# The order of the units sets no net, so every pattern gives the same chains.
+@pytest.mark.parametrize("writer", WRITER_PARAMETERS)
+@pytest.mark.parametrize("segments, fraction", [(4, 1.0), (8, 0.5), (12, 0.5), (68, 0.3)])
+def test_grouped_resistors(writer, segments, fraction):
+    module = netlist.writer(writer)
+    spec = {"resistor": "rsil", "w": 0.5, "l": 4.0, "segments": segments, "well_fraction": fraction}
+    _, ports, devices = read(module.spice(module.resistor_pair("rsil", 0.5, 4.0, segments, "grouped", well_fraction=fraction)))
+    assert ports == ["IA", "OA", "IB", "OB", "WA", "WB", "VSS"]
+    assert_devices(devices, expected_resistors(spec))
+
+
+@pytest.mark.parametrize("writer", WRITER_PARAMETERS)
+@pytest.mark.parametrize("segments", [6, 10])
+def test_grouped_resistors_refuse_odd_units(writer, segments):
+    with pytest.raises(kit.SizeError, match=rf"an odd number of units per resistor \({segments // 2}\) does not fall into groups of two"):
+        netlist.writer(writer).resistor_pair("rsil", 0.5, 4.0, segments, "grouped")
+
+
+# ----------------------------------------------------------------------------
 # Logic generators
 # ----------------------------------------------------------------------------
 LOGIC = {"nmos": "lv_nmos", "pmos": "lv_pmos", "wn": 1.0, "wp": 2.0, "l": 0.13}

@@ -10,8 +10,9 @@ from pathlib import Path
 
 import pytest
 
-from bench_runs import run_bench, statements
+from bench_runs import run_bench
 from tafloc import kit, sizing
+from tafloc.netlist import statements
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "pair.sp"

@@ -12,12 +12,13 @@ import klayout.db as db
 
 from tafloc import sizing
 from tafloc.checks import parts
+from tafloc.layout import arrangement
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 
 MIRROR_PARTS = ["current_mirror_guard_ring", "current_mirror_dummy_left", "current_mirror_dummy_right"]
 PAIR_PARTS   = ["differential_pair_guard_ring", "differential_pair_dummy_left", "differential_pair_dummy_right"]
-CAPACITOR_PARTS = ["capacitor_array_guard_ring", "capacitor_array_dummy_left", "capacitor_array_dummy_right"]
+CAPACITOR_PARTS = [f"capacitor_array_{part}" for part in sizing.entry("capacitor_array")["parts"]]
 BUILT = REPOSITORY / "build" / "gds"
 
 
@@ -196,7 +197,8 @@ def test_promised_dummies_follow_sizes(name):
 def test_capacitor_parts_present_pass(tmp_path, capsys):
     path = draw_cell(tmp_path / "capacitor_array.gds", "capacitor_array", CAPACITOR_PARTS)
     assert parts.main([str(path)]) == parts.EXIT_PASS
-    assert capsys.readouterr().out.strip() == "capacitor_array: parts ok (guard_ring, dummy_left, dummy_right)"
+    listed = ", ".join(sizing.entry("capacitor_array")["parts"])
+    assert capsys.readouterr().out.strip() == f"capacitor_array: parts ok ({listed})"
 
 
 @pytest.mark.parametrize("missing", CAPACITOR_PARTS)
@@ -209,7 +211,8 @@ def test_capacitor_missing_part_is_named(tmp_path, capsys, missing):
 
 def test_capacitor_dummy_under_cell_name_of_pcell_fails(tmp_path):
     # the dummy plates are cmim PCells, which must not stand in for the part
-    path = draw_cell(tmp_path / "capacitor_array.gds", "capacitor_array", [*CAPACITOR_PARTS[:2], "cmim"])
+    children = [name for name in CAPACITOR_PARTS if name != "capacitor_array_dummy_right"] + ["cmim"]
+    path = draw_cell(tmp_path / "capacitor_array.gds", "capacitor_array", children)
     assert parts.missing_parts(path) == ["capacitor_array_dummy_right"]
 
 
@@ -248,12 +251,35 @@ def test_capacitors_without_dummies_promise_ring_only(tmp_path, capsys, name):
     assert parts.missing_parts(path) == [f"{name}_guard_ring"]
 
 
-@pytest.mark.parametrize("side", ["left", "right"])
-def test_built_capacitor_array_without_dummy(tmp_path, side):
+@pytest.mark.parametrize("part", [part for part in sizing.entry("capacitor_array")["parts"] if part != "guard_ring"])
+def test_built_capacitor_array_without_dummy(tmp_path, part):
     built, layout = built_cell("capacitor_array")
     assert parts.missing_parts(built) == []
-    path = without_part(layout, "capacitor_array", f"capacitor_array_dummy_{side}", tmp_path)
-    assert parts.missing_parts(path) == [f"capacitor_array_dummy_{side}"]
+    path = without_part(layout, "capacitor_array", f"capacitor_array_{part}", tmp_path)
+    assert parts.missing_parts(path) == [f"capacitor_array_{part}"]
+
+
+@pytest.mark.parametrize("name", [name for name, entry in sizing.ALL.items() if entry["primitive"] == "capacitor_array"])
+def test_guarded_arrays_promise_every_strip(name):
+    # the end dummies and the strips where A and B meet, in the order drawn
+    entry = sizing.entry(name)
+    drawn = arrangement.guarded_parts(entry["units"], entry["pattern"], entry["dummies"]) if entry["guarded"] else (
+        ["dummy_left", "dummy_right"] if entry["dummies"] != "none" else []
+    )
+    assert entry["parts"] == ["guard_ring", *drawn, *(["shield"] if entry["shield"] else [])]
+
+
+def test_separators_of_the_orders():
+    assert [part for part, _, _ in arrangement.separators(list("ABBA")) if part] == [
+        "separator_1_a", "separator_1_b", "separator_2_b", "separator_3_b", "separator_3_a",
+    ]
+    assert [kind for _, _, kind in arrangement.separators(list("AB"))] == ["plate", "strip", "strip", "plate"]
+    assert [part for part, _, _ in arrangement.separators(list("AABB"))] == [
+        None, "separator_1_a", None, "separator_2_a", "separator_2_b", None, "separator_3_b", None,
+    ]
+    assert [device for _, device, _ in arrangement.separators(list("BA"))] == ["B", "B", "A", "A"]
+    assert arrangement.separators(list("AA")) == [(None, "A", "plate"), ("separator_1_a", "A", "strip"), (None, "A", "plate")]
+    assert arrangement.separators(list("A")) == [(None, "A", "plate")]
 
 
 def built_cell(name):

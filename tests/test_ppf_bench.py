@@ -14,22 +14,30 @@ import pytest
 
 from bench_runs import BenchError, read_figures, run_folder
 from tafloc import kit
+from test_capacitor_bench import card as capacitor_card, unit_ff
 from tafloc.models import ppf
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "ppf_model.py"
 RUNS = run_folder("ppf_bench")
 
-FIGURES = ("rc_ns", "period_ns", "period_error_pct", "swing_error_pct", "op_swing_error_pct", "on_swing_error_pct", "drive_ua", "run_s")
+FIGURES = (
+    "rc_ns", "period_ns", "period_error_pct", "swing_error_pct", "op_swing_error_pct", "on_swing_error_pct", "drive_ua",
+    "drawn_r_kohm", "drawn_c_ff", "drawn_period_ns", "parasitic_share_pct",
+    "drawn_r_a_kohm", "drawn_r_b_kohm", "drawn_c_a_ff", "drawn_c_b_ff", "run_s",
+)
 FIGURE_LINE = re.compile(r"^\w+ = ", re.MULTILINE)
 
-# stand-in values and the tt corner at 27 C
-R    = 80e3      # ohm
-C    = 0.6e-12   # F
-V_A  = 1.2       # V
+# stand-in values and the tt corner at 27 C. Each capacitor is one square
+# cap_cmim, so that the bench finds it, and C is the kit's value of it.
+R     = 80e3      # ohm
+SIDE  = 20.0      # um, about 0.6 pF
+V_A   = 1.2       # V
+C     = unit_ff(capacitor_card(), SIDE * 1e-6, SIDE * 1e-6) * 1e-15
 
 # relative
 MODEL_TOLERANCE  = 1e-3     # RC, lock period and swing against the closed forms
+DRAWN_TOLERANCE  = 1e-5     # drawn R and C against the stand-in's
 DRIVE_TOLERANCE  = 1e-2     # drive current against the model
 SETTLE_TOLERANCE = 1e-6     # one more settling period
 FAR              = 10       # a fault lies this many tolerances away, at least
@@ -68,15 +76,16 @@ def header():
     ])
 
 
-def stand_in(rp=R, rn=R, cp=C, cn=C, ports="DP DN OP ON VSS", name="polyphase_filter"):
+def stand_in(rp=R, rn=R, cp=SIDE, cn=SIDE, ports="DP DN OP ON VSS", name="polyphase_filter"):
+    """Lumped filter, CP and CN being the sides of its cap_cmim squares in um."""
     return "\n".join([
         "* The cells of bench ppf_model",
         f"* {name}",
         f".subckt {name} {ports}",
         f"rp DP OP {rp:.12g}",
-        f"cp OP DN {cp:.12g}",
+        f"xcp OP DN cap_cmim w={cp:g}u l={cp:g}u",
         f"rn DN ON {rn:.12g}",
-        f"cn ON DP {cn:.12g}",
+        f"xcn ON DP cap_cmim w={cn:g}u l={cn:g}u",
         f".ends {name}",
         "",
     ])
@@ -146,6 +155,14 @@ def test_lumped_filter_matches_model(nominal):
     assert found["drive_ua"] == pytest.approx(ppf.supply_current(lock, R, C, V_A) * 1e6, rel=DRIVE_TOLERANCE)
     assert found["run_s"] > 0
 
+    # a lumped filter has no parasitics
+    for name in ("drawn_r_kohm", "drawn_r_a_kohm", "drawn_r_b_kohm"):
+        assert found[name] == pytest.approx(R * 1e-3, rel=DRAWN_TOLERANCE), name
+    for name in ("drawn_c_ff", "drawn_c_a_ff", "drawn_c_b_ff"):
+        assert found[name] == pytest.approx(C * 1e15, rel=DRAWN_TOLERANCE), name
+    assert found["drawn_period_ns"] == pytest.approx(lock * 1e9, rel=DRAWN_TOLERANCE)
+    assert abs(found["parasitic_share_pct"]) < 100 * MODEL_TOLERANCE
+
 
 def test_decks_follow_run_rules(nominal):
     figures(nominal)
@@ -153,13 +170,18 @@ def test_decks_follow_run_rules(nominal):
     assert (folder / ".spiceinit").read_bytes() == kit.path("spiceinit").read_bytes()
 
     decks = sorted(folder.glob("*.sp"))
-    assert [deck.stem for deck in decks][:2] == ["ac", "tran_1"]
+    assert [deck.stem for deck in decks][:4] == ["ac", "cap_cmim", "dc", "tran_1"]
     for deck in decks:
         lines = deck.read_text().splitlines()
-        assert lines[1:3] == [f'.include "{folder / "header.spice"}"', f'.include "{folder / "cells.spice"}"'], deck.name
+        cells = "cap_cmim.spice" if deck.stem == "cap_cmim" else "cells.spice"
+        assert lines[1:3] == [f'.include "{folder / "header.spice"}"', f'.include "{folder / cells}"'], deck.name
         assert "set num_threads=1" in lines, deck.name
         assert not [line for line in lines if re.match(r"\s*\.(lib|temp|option)\b", line, re.IGNORECASE)], deck.name
         assert "Doing analysis at TEMP = 27.000000" in deck.with_suffix(".log").read_text(), deck.name
+
+    # the capacitor deck holds the cell's cap_cmim lines and nothing else of it
+    plates = [line for line in (folder / "cap_cmim.spice").read_text().splitlines() if not line.startswith(("*", "."))]
+    assert plates == [f"xcp OP DN cap_cmim w={SIDE:g}u l={SIDE:g}u", f"xcn ON DP cap_cmim w={SIDE:g}u l={SIDE:g}u"]
 
 
 def test_steady_state_no_longer_moves(nominal):
@@ -199,20 +221,110 @@ def test_doubled_resistor_is_caught(half):
     assert abs(found[own]) > abs(found[other])
     assert found["swing_error_pct"] == found[own]
 
+    # the doubled resistor is drawn in its own half
+    doubled, plain = ("drawn_r_a_kohm", "drawn_r_b_kohm") if half == "p" else ("drawn_r_b_kohm", "drawn_r_a_kohm")
+    assert found[doubled] == pytest.approx(2 * R * 1e-3, rel=DRAWN_TOLERANCE)
+    assert found[plain] == pytest.approx(R * 1e-3, rel=DRAWN_TOLERANCE)
+    assert found["drawn_r_kohm"] == pytest.approx(1.5 * R * 1e-3, rel=DRAWN_TOLERANCE)
+    assert found["drawn_period_ns"] == pytest.approx(ppf.lock_period(1.5 * R, C) * 1e9, rel=DRAWN_TOLERANCE)
+
 
 def test_swapped_outputs_fail():
-    refused(run("swapped", stand_in(ports="DP DN ON OP VSS")), r"does not reach -90 degrees")
+    refused(run("swapped", stand_in(ports="DP DN ON OP VSS")), r"no DC path from DP to OP")
 
 
-def test_swapped_outputs_have_no_rising_crossing():
-    folder = RUNS / "swapped_transient"
+def simulator_on(case, netlist):
+    """A simulator in its own folder, for one step of the bench."""
+    folder = RUNS / case
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     (folder / "header.spice").write_text(header())
-    (folder / "cells.spice").write_text(stand_in(ports="DP DN ON OP VSS"))
-    simulator = bench.Simulator(folder, folder / "header.spice", folder / "cells.spice")
+    (folder / "cells.spice").write_text(netlist)
+    return bench.Simulator(folder, folder / "header.spice", folder / "cells.spice")
+
+
+def test_swapped_outputs_have_no_quarter_phase():
+    simulator = simulator_on("swapped_ac", stand_in(ports="DP DN ON OP VSS"))
+    with pytest.raises(bench.BenchError, match="does not reach -90 degrees"):
+        bench.time_constant(simulator, V_A)
+
+
+def test_swapped_outputs_have_no_rising_crossing():
+    simulator = simulator_on("swapped_transient", stand_in(ports="DP DN ON OP VSS"))
     with pytest.raises(bench.BenchError, match="does not rise through zero"):
         bench.transient(simulator, "tran_1", ppf.lock_period(R, C), R * C, V_A, bench.SETTLE_PERIODS)
+
+
+# ----------------------------------------------------------------------------
+# Drawn parts
+# ----------------------------------------------------------------------------
+WIDER = 28.0       # um, about twice the area
+
+
+@pytest.mark.parametrize("half", ["a", "b"])
+def test_unequal_capacitors_in_either_order(half):
+    sides = {"cp": WIDER, "cn": SIDE} if half == "a" else {"cp": SIDE, "cn": WIDER}
+    simulator = simulator_on(f"wider_c_{half}", stand_in(**sides))
+    farads = bench.capacitances(simulator, simulator.netlist)
+    wider = unit_ff(capacitor_card(), WIDER * 1e-6, WIDER * 1e-6) * 1e-15
+    other = "b" if half == "a" else "a"
+    assert farads[half] == pytest.approx(wider, rel=DRAWN_TOLERANCE)
+    assert farads[other] == pytest.approx(C, rel=DRAWN_TOLERANCE)
+
+
+@pytest.mark.parametrize("half, start, end", [("p", "DP", "OP"), ("n", "DN", "ON")])
+def test_open_resistor_fails(half, start, end):
+    # the resistor is cut in two, so each end keeps a DC path of its own
+    whole = f"r{half} {start} {end} {R:.12g}"
+    cut = f"r{half}1 {start} cut_1 {R / 2:.12g}\nr{half}2 cut_2 {end} {R / 2:.12g}"
+    netlist = stand_in()
+    assert whole in netlist
+    refused(run(f"open_r{half}", netlist.replace(whole, cut)), rf"no DC path from {start} to {end}")
+
+
+def test_netlist_without_cmim_fails():
+    netlist = stand_in()
+    for name, ends in (("cp", "OP DN"), ("cn", "ON DP")):
+        square = f"x{name} {ends} cap_cmim w={SIDE:g}u l={SIDE:g}u"
+        assert square in netlist
+        netlist = netlist.replace(square, f"c{name} {ends} {C:.12g}")
+    refused(run("plain_capacitors", netlist), r"polyphase_filter in .* holds no cap_cmim")
+
+
+@pytest.mark.parametrize("name, ends, message", [("cp", "OP DN", "OP to DN"), ("cn", "ON DP", "ON to DP")])
+def test_misplaced_cmim_fails(name, ends, message):
+    square = f"x{name} {ends} cap_cmim"
+    netlist = stand_in()
+    assert square in netlist
+    refused(run(f"misplaced_{name}", netlist.replace(square, f"x{name} {ends.split()[0]} VSS cap_cmim")), rf"no cap_cmim from {message}")
+
+
+def test_garbled_cmim_fails():
+    square = f"xcp OP DN cap_cmim w={SIDE:g}u"
+    netlist = stand_in()
+    assert square in netlist
+    refused(run("garbled_cmim", netlist.replace(square, "xcp OP DN cap_cmim w=2O0u")), r"ngspice (exited with|reported)")
+
+
+@pytest.mark.parametrize("current, passes", [(1.01e-9, True), (0.99e-9, False), (0.0, False), (-1e-6, False)])
+def test_resistance_limit(current, passes):
+    # 1 V over OPEN_OHM is 1 nA
+    assert bench.OPEN_OHM == 1e9
+    if passes:
+        assert bench.resistance(1.0, current, "dp", "op") == pytest.approx(1.0 / current)
+    else:
+        with pytest.raises(bench.BenchError, match="no DC path from DP to OP"):
+            bench.resistance(1.0, current, "dp", "op")
+
+
+@pytest.mark.parametrize("farad, passes", [(1.01e-15, True), (0.99e-15, False), (0.0, False), (-1e-13, False)])
+def test_capacitance_limit(farad, passes):
+    assert bench.NO_FARAD == 1e-15
+    if passes:
+        assert bench.capacitance(farad, "op", "dn") == farad
+    else:
+        with pytest.raises(bench.BenchError, match="no cap_cmim from OP to DN"):
+            bench.capacitance(farad, "op", "dn")
 
 
 # ----------------------------------------------------------------------------
@@ -412,3 +524,19 @@ def test_short_or_doubled_data_fails(text, tmp_path):
     data.write_text(text)
     with pytest.raises(bench.BenchError):
         bench.read_columns(data)
+
+
+@pytest.mark.parametrize("text, passes", [
+    (" a_dp  i(va_op)\n 1.2  7.5e-06\n", True),
+    (" a_dp  i(va_op)\n", False),
+    (" a_dp  i(va_op)\n 1.2  7.5e-O6\n", False),
+    (" a_dp  i(va_op)\n 1.2  nan\n", False),
+], ids=["one_row", "header_only", "letter", "nan"])
+def test_operating_point_data(text, passes, tmp_path):
+    data = tmp_path / "dc.data"
+    data.write_text(text)
+    if passes:
+        assert bench.read_columns(data, rows=1)["i(va_op)"] == [7.5e-06]
+    else:
+        with pytest.raises(bench.BenchError):
+            bench.read_columns(data, rows=1)

@@ -12,14 +12,16 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bench_runs import run_folder, statements
+from bench_runs import run_folder
 from tafloc import kit
+from tafloc.netlist import statements
 from test_capacitor_bench import card as capacitor_card, unit_ff
 from test_ppf_bench import bench, header
 from test_resistor_bench import CELL as PAIR_CELL, bulk_ff, card as resistor_card, micrometres, resistance_ohm, segments
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "magic" / "polyphase_filter.spice"
+TIED = ROOT / "build" / "bodies" / "polyphase_filter.spice"
 RUNS = run_folder("ppf_hand")
 
 V_A          = 1.2                      # V
@@ -27,6 +29,7 @@ TEMPS        = (27, -40)                # C, tt corner
 WORKERS      = 2
 BAND         = 0.03                     # hand RC against rc_ns, relative
 RATIO_BAND   = 1e-3                     # RC at -40 C over 27 C, relative
+DRAWN_BAND   = 5e-3                     # hand R and C against the drawn figures, relative
 SCAN         = np.logspace(4, 10, 601)  # Hz
 
 # AC drive of the bench, DP and DN in anti-phase
@@ -67,6 +70,7 @@ class Half:
     plates: list        # (w, l) in m of every cap_cmim from OP to DN
     wiring: list        # (kind, joint, other, farad)
     chain_b: list       # (bulk net, w, l) of resistor B, from DN to ON
+    plates_b: list      # (w, l) in m of every cap_cmim from ON to DP
 
 
 def walk(devices, start, end):
@@ -85,7 +89,7 @@ def walk(devices, start, end):
 
 
 def read_half(text):
-    resistors, plates, wiring_lines, device_nets = [], [], [], set()
+    resistors, plates, plates_b, wiring_lines, device_nets = [], [], [], [], set()
     for line in statements(text):
         fields = line.split()
         if not fields or fields[0].startswith(("*", ".")):
@@ -99,6 +103,8 @@ def read_half(text):
                 resistors.append((nodes, sizes))
             elif nodes == ["OP", "DN"]:
                 plates.append((micrometres(sizes["w"]) * 1e-6, micrometres(sizes["l"]) * 1e-6))
+            elif nodes == ["ON", "DP"]:
+                plates_b.append((micrometres(sizes["w"]) * 1e-6, micrometres(sizes["l"]) * 1e-6))
         elif fields[0][0] in "Cc":
             wiring_lines.append((fields[1], fields[2], float(fields[3])))
 
@@ -128,6 +134,7 @@ def read_half(text):
         plates=plates,
         wiring=wiring,
         chain_b=[(bulk, *size) for bulk, size in zip(bulks_b, sizes_b)],
+        plates_b=plates_b,
     )
 
 
@@ -279,7 +286,7 @@ def test_drawn_chain_matches_schematic():
     assert {bulk for bulk, _, _ in half.segments} == {"VSS", "DN"}
     assert half.segments[-1][0] == "DN" and half.segments[0][0] == "VSS"
     assert [bulk for bulk, _, _ in half.chain_b] == [{"VSS": "VSS", "DN": "DP"}[bulk] for bulk, _, _ in half.segments]
-    assert len(half.plates) == 2
+    assert len(half.plates) == len(half.plates_b) == 2
 
 
 def test_solver_gives_plain_product():
@@ -306,9 +313,9 @@ def bulk_on_vss(resistor, capacitor, half, temp):
     return dataclasses.replace(model, levels=np.zeros_like(model.levels))
 
 
-# Without the wiring the hand value came out 4.0 % below the bench at 27 C,
-# outside the band, so the extracted capacitors on A's joints are a part of
-# the model.
+# Without the wiring the hand value came out 9.7 % below the bench at 27 C
+# on the guarded layout (4.0 % on the first), outside the band, so the
+# extracted capacitors on A's joints are a part of the model.
 @pytest.mark.long
 @pytest.mark.parametrize("temp", TEMPS)
 def test_hand_rc_matches_bench(temp):
@@ -339,6 +346,61 @@ def test_temperature_ratio_matches_bench():
     for name, wrong in (("doubled TC1", dict(resistor, tc1=2 * resistor["tc1"], tc1rc=2 * resistor["tc1rc"])),
                         ("no TC2", dict(resistor, tc2=0.0, tc2rc=0.0))):
         assert abs(ratio(wrong) / simulated - 1) > RATIO_BAND, f"{name} stays in the band: {ratio(wrong):.5f}"
+
+
+# ----------------------------------------------------------------------------
+# Drawn parts against the bench
+# ----------------------------------------------------------------------------
+def hand_parts(resistor, capacitor, half):
+    """DC resistance and cap_cmim capacitance of A and B at 27 C, in ohm and F"""
+    ohms = {"a": resistance_ohm(resistor, half.segments, 27), "b": resistance_ohm(resistor, half.chain_b, 27)}
+    farads = {name: sum(unit_ff(capacitor, width, length) for width, length in plates) * 1e-15 for name, plates in (("a", half.plates), ("b", half.plates_b))}
+    return ohms, farads
+
+
+def bench_parts(netlist, folder):
+    """ppf_model's drawn R and C of NETLIST at tt, 27 C"""
+    assert Path(netlist).is_file(), f"{Path(netlist)} is missing: run make magic and make bodies"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text(corner_header(27))
+    shutil.copy(netlist, folder / "cells.spice")
+    simulator = bench.Simulator(folder, folder / "header.spice", folder / "cells.spice")
+    return bench.resistances(simulator, V_A), bench.capacitances(simulator, folder / "cells.spice")
+
+
+def no_contacts(resistor, capacitor, half):
+    return hand_parts(dict(resistor, rzspec=0.0), capacitor, half)
+
+
+def wiring_to_far_plate(resistor, capacitor, half):
+    # OP's extracted capacitance to DN, which the drawn C leaves out
+    ohms, farads = hand_parts(resistor, capacitor, half)
+    wiring = sum(farad for kind, joint, level, farad in half.wiring if kind == "level" and joint == len(half.segments) and level == LEVELS["DN"])
+    return ohms, {name: value + wiring for name, value in farads.items()}
+
+
+def one_plate(resistor, capacitor, half):
+    ohms, farads = hand_parts(resistor, capacitor, half)
+    return ohms, {name: value / 2 for name, value in farads.items()}
+
+
+# Magic's netlist and the tied-back one that signoff simulates hold the same
+# drawn parts, as tie_back halves the contacts and heads of each split segment.
+@pytest.mark.parametrize("netlist", [NETLIST, TIED], ids=["magic", "tied"])
+def test_drawn_parts_match_bench(netlist):
+    resistor, capacitor = kit_cards()
+    ohms, farads = bench_parts(netlist, RUNS / f"drawn_{netlist.parent.name}")
+    hand_ohms, hand_farads = hand_parts(resistor, capacitor, drawn())
+    for name in ("a", "b"):
+        assert abs(ohms[name] / hand_ohms[name] - 1) < DRAWN_BAND, f"R of {name.upper()}: hand {hand_ohms[name]:.1f} ohm, bench {ohms[name]:.1f} ohm"
+        assert abs(farads[name] / hand_farads[name] - 1) < DRAWN_BAND, f"C of {name.upper()}: hand {hand_farads[name] * 1e15:.2f} fF, bench {farads[name] * 1e15:.2f} fF"
+
+    # planted mistakes
+    for mistake in (no_contacts, wiring_to_far_plate, one_plate):
+        wrong_ohms, wrong_farads = mistake(resistor, capacitor, drawn())
+        errors = [abs(wrong_ohms[name] / ohms[name] - 1) for name in ohms] + [abs(wrong_farads[name] / farads[name] - 1) for name in farads]
+        assert max(errors) > DRAWN_BAND, f"{mistake.__name__} stays in the band"
 
 
 # ----------------------------------------------------------------------------

@@ -10,8 +10,10 @@ from pathlib import Path
 
 import pytest
 
-from bench_runs import BenchError, dropped, read_figures, replaced, run_bench, statements
+from bench_runs import BenchError, dropped, read_figures, replaced, run_bench
 from tafloc import kit, sizing
+from tafloc.layout import arrangement
+from tafloc.netlist import statements
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "resistors.sp"
@@ -304,9 +306,11 @@ def test_extracted_cell_against_card(tmp_path):
         for name, hand in hands.items():
             assert hand <= found[name] <= hand * (1 + WIRING_ALLOWANCE), f"{name} {found[name]:.2f} fF, hand value {hand:.2f} fF"
 
-    # the 67 faces between A and B, 6.30 fF each in Magic's extraction, and
-    # a little wiring between their terminals
-    faces = 67 * 6.30
+    # the faces between A and B (33 in the grouped order), 6.30 fF each in
+    # Magic's extraction for 86 um bodies and in proportion to the length,
+    # and a little wiring between their terminals
+    order = arrangement.resistor_units(PAIR["segments"], PAIR["pattern"], PAIR["dummies"])
+    faces = 6.30 * PAIR["l"] / 86.0 * sum(left != right for left, right in zip(order, order[1:]))
     for name in ("cab_ff", "cba_ff"):
         assert faces * 0.99 <= found[name] <= faces * 1.05, f"{name} {found[name]:.2f} fF"
 

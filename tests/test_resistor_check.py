@@ -26,7 +26,8 @@ LAYOUT = {
     "B1": "X6", "B2": "X7", "B3": "X8", "B4": "X0",
 }
 
-REAL_CELL = "resistor_pair"
+REAL_CELL    = "resistor_pair"
+GROUPED_CELL = "resistors_rsil_grouped_half_well"
 
 
 # ----------------------------------------------------------------------------
@@ -399,7 +400,8 @@ def test_command_line_exit_codes(tmp_path):
 # ----------------------------------------------------------------------------
 # Real cell
 # ----------------------------------------------------------------------------
-def test_resistor_pair_layout_matches_schematic(tmp_path):
+@pytest.mark.parametrize("name", [REAL_CELL, GROUPED_CELL])
+def test_resistor_pair_layout_matches_schematic(tmp_path, name):
     environment = {**os.environ, "PDK": "ihp-sg13g2"}
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not installed, so the resistor pair was not extracted")
@@ -408,18 +410,29 @@ def test_resistor_pair_layout_matches_schematic(tmp_path):
     # netlist is asked for with the variable emptied. It goes to a folder of
     # this test's own, as other tests read build/magic at the same time.
     extract = subprocess.run(
-        ["signoff", "extract", "-D", f"tied_{REAL_CELL}=", "--to", str(tmp_path / "magic"), "signoff/primitives.toml", REAL_CELL],
+        ["signoff", "extract", "-D", f"tied_{name}=", "--to", str(tmp_path / "magic"), "signoff/primitives.toml", name],
         cwd=REPOSITORY, capture_output=True, text=True, timeout=600, env=environment,
     )
     assert extract.returncode == 0, extract.stdout + extract.stderr
-    extracted = tmp_path / "magic" / f"{REAL_CELL}.spice"
+    extracted = tmp_path / "magic" / f"{name}.spice"
     assert "extracted by Magic" in extracted.read_text()
 
-    check = subprocess.run(
-        [sys.executable, "-m", "tafloc.checks.resistors", REAL_CELL, "--extracted", str(extracted)],
-        cwd=REPOSITORY, capture_output=True, text=True, timeout=120, env=environment,
-    )
-    assert check.returncode == resistors.EXIT_PASS, check.stdout + check.stderr
-    segments = sizing.ALL[REAL_CELL]["segments"]
-    dummies = 2 * sizing.ALL[REAL_CELL]["dummies"]
-    assert check.stdout.strip() == f"{REAL_CELL}: resistors ok (A {segments} and B {segments} segments, {dummies} dummies)"
+    def check(path):
+        return subprocess.run(
+            [sys.executable, "-m", "tafloc.checks.resistors", name, "--extracted", str(path)],
+            cwd=REPOSITORY, capture_output=True, text=True, timeout=120, env=environment,
+        )
+
+    passed = check(extracted)
+    assert passed.returncode == resistors.EXIT_PASS, passed.stdout + passed.stderr
+    segments = sizing.ALL[name]["segments"]
+    dummies = 2 * sizing.ALL[name]["dummies"]
+    assert passed.stdout.strip() == f"{name}: resistors ok (A {segments} and B {segments} segments, {dummies} dummies)"
+
+    # A's last segment taken off its well
+    text, count = re.subn(r"^(X\S* (?:OA \S+|\S+ OA)) WA ", r"\1 VSS ", extracted.read_text(), flags=re.MULTILINE)
+    assert count == 1, f"{count} segments of A at OA on WA"
+    faulty = write(tmp_path, "faulty.spice", text)
+    failed = check(faulty)
+    assert failed.returncode == resistors.EXIT_FAIL, failed.stdout + failed.stderr
+    assert f"A segment {segments}: bulk VSS in the layout" in failed.stdout

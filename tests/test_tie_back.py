@@ -9,7 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from tafloc import kit
+from tafloc import kit, sizing
+from tafloc.layout import arrangement
 from tafloc.netlist import tie_back
 
 ROOT     = Path(__file__).resolve().parents[1]
@@ -394,7 +395,13 @@ def test_coupling_against_hand_values():
     for key, (hand, value) in totals.items():
         assert hand > 0, key
         assert value == pytest.approx(hand, rel=HAND_TOLERANCE), f"{key}: {value:.1f} fF attached, hand value {hand:.1f} fF"
-    assert totals["A to B"][1] == pytest.approx(422.1, rel=0.01)
+
+    # 6.30 fF at each face between A and B for 86 um bodies, in proportion
+    # to the length, 33 faces in the grouped order
+    entry = sizing.entry(REAL)
+    order = arrangement.resistor_units(entry["segments"], entry["pattern"], entry["dummies"])
+    faces = sum(left != right for left, right in zip(order, order[1:]))
+    assert totals["A to B"][1] == pytest.approx(6.30 * entry["l"] / 86.0 * faces, rel=0.01)
 
 
 # The capacitance to signal nets is mostly the fringe from a body to the

@@ -5,10 +5,10 @@
 # -rd out=FILE, with KLAYOUT_PATH set to the kit's klayout folder. Nothing
 # is written but the JSON file OUT.
 #
-# Two arrangements that the resistor pair generator does not offer are
-# drawn by replacing one of its helpers while it runs: the grouped order
-# (two units of A, two of B) and a wider space at the faces between A and B.
-# Both layouts are unchecked by DRC and LVS.
+# The wider space at the faces between A and B is not offered by the
+# resistor pair generator, so it is drawn by replacing the generator's
+# position helper while it runs, and such a layout is unchecked by DRC and
+# LVS. The grouped order is the generator's own pattern.
 import json
 import sys
 from pathlib import Path
@@ -22,23 +22,12 @@ from tafloc import kit, sizing  # noqa: E402
 from tafloc.layout import arrangement, bodies, capacitor_array, polyphase_filter, resistor_pair  # noqa: E402
 from tafloc.layout.draw import grid  # noqa: E402
 
-ORIGINAL_UNITS     = resistor_pair.resistor_units
 ORIGINAL_POSITIONS = resistor_pair.positions
 
 
 # ----------------------------------------------------------------------------
-# Arrangements beside the generator's own
+# Space beside the generator's own
 # ----------------------------------------------------------------------------
-def grouped_order(segments, kind, dummies):
-    if kind != "grouped":
-        return ORIGINAL_UNITS(segments, kind, dummies)
-    units = ORIGINAL_UNITS(segments, "interdigitated", dummies)
-    count = len(units) // 2
-    if count % 2:
-        raise kit.SizeError(f"{count} units per resistor do not fall into groups of two")
-    return ["A", "A", "B", "B"] * (count // 2)
-
-
 def widened(extra):
     """positions() with EXTRA um added at every face between a unit of A and one of B."""
     def positions(order, chains, dummies, w, space, separated):
@@ -70,7 +59,6 @@ def draw(candidate):
     capacitors = dict(sizing.entry("capacitor_array"), w=candidate["plate"], l=candidate["plate"])
     sizing.ALL[f"{name}_r"] = resistors
     sizing.ALL[f"{name}_c"] = capacitors
-    resistor_pair.resistor_units = grouped_order
     resistor_pair.positions = widened(candidate["extra"]) if candidate["extra"] else ORIGINAL_POSITIONS
 
     layout = pya.Layout()
@@ -96,7 +84,7 @@ def draw(candidate):
     found["capacitors"] = box(layout.cell(f"{name}_capacitors"))
 
     # bodies in the resistor cell's frame, each with the bulk of its unit
-    order = grouped_order(resistors["segments"], resistors["pattern"], resistors["dummies"])
+    order = arrangement.resistor_units(resistors["segments"], resistors["pattern"], resistors["dummies"])
     chains = arrangement.resistor_chains(order, resistors["well_fraction"])
     record = bodies.RECORDS[f"{name}_resistors"]
     found["order"] = "".join(order)

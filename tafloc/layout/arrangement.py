@@ -128,13 +128,28 @@ def pair_strips(order):
 # A unit is two adjacent segments of one resistor joined at one end. Resistor
 # A runs through its units from left to right and B from right to left, so
 # that the output ends, and the wells under them, lie at opposite sides.
+RESISTOR_PATTERNS = PAIR_PATTERNS + ("grouped",)
+
+
 def resistor_units(segments, kind, dummies):
     """Order of the two-segment units of resistors A and B, with the dummy count checked."""
+    if kind not in RESISTOR_PATTERNS:
+        raise kit.SizeError(f"unknown pair pattern '{kind}': use {', '.join(RESISTOR_PATTERNS)}")
     if int(segments) != segments or segments < 2 or segments % 2:
         raise kit.SizeError(f"segments per resistor must be even, two per unit, not {segments}")
     if int(dummies) != dummies or dummies < 0:
         raise kit.SizeError(f"dummy segments per side must be a whole number, not {dummies}")
-    return pair_order(int(segments) // 2, kind)
+    units = int(segments) // 2
+    if kind != "grouped":
+        return pair_order(units, kind)
+
+    # AABB by unit, units - 1 faces between A and B
+    if units % 2:
+        raise kit.SizeError(
+            f"an odd number of units per resistor ({units}) does not fall into groups of two: "
+            "use a multiple of four segments or another pattern"
+        )
+    return ["A", "A", "B", "B"] * (units // 2)
 
 
 def well_units(units, fraction):
@@ -186,6 +201,30 @@ def capacitor_units(units, kind):
     if kind == "common_centroid" and units % 2:
         raise kit.SizeError(f"an odd number of units per capacitor ({int(units)}) has no common centroid in one row: use an even count")
     return pair_order(int(units), kind)
+
+
+# A guarded array puts a strip between every two plates, one of each
+# capacitor where plates of A and B meet and one of the device where two of
+# its own plates meet, each tied like the dummies to its capacitor's bottom
+# plate. Every plate then faces a strip of its own net on both sides.
+def separators(order):
+    """Row items from left to right: (part or None, device, plate or strip)."""
+    items = []
+    for index, device in enumerate(order):
+        if index:
+            previous = order[index - 1]
+            items.append((f"separator_{index}_{previous.lower()}", previous, "strip"))
+            if previous != device:
+                items.append((f"separator_{index}_{device.lower()}", device, "strip"))
+        items.append((None, device, "plate"))
+    return items
+
+
+def guarded_parts(units, pattern, dummies):
+    """Named parts of a guarded array besides its guard ring."""
+    order = capacitor_units(units, pattern)
+    ends = ["dummy_left", "dummy_right"] if capacitor_dummies(dummies) != "none" else []
+    return ends + [part for part, _, _ in separators(order) if part]
 
 
 # ----------------------------------------------------------------------------

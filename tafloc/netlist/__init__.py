@@ -17,3 +17,14 @@ def writer(name):
     if name not in WRITERS:
         raise KeyError(f"unknown netlist writer '{name}': use {' or '.join(WRITERS)}")
     return importlib.import_module(f"{__name__}.{name}")
+
+
+def statements(text):
+    """Lines of a SPICE netlist with their '+' continuations joined."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined

@@ -10,7 +10,8 @@
 # -rd resistor=rsil -rd w=0.5 -rd l=4 -rd segments=8 -rd pattern=...
 # -rd dummies=1 -rd well_fraction=0.5 -rd ring=ptap, or with
 # -rd kind=capacitors -rd w=5 -rd l=5 -rd units=2 -rd pattern=...
-# -rd dummies=strip|unit|none -rd strip=2.4 -rd shield=0|1 -rd ring=ptap,
+# -rd dummies=strip|unit|none -rd strip=2.4 -rd shield=0|1 -rd guarded=0|1
+# -rd ring=ptap,
 # or with -rd kind=filter -rd resistors=CELL -rd capacitors=CELL naming
 # cells of tafloc/sizing.py, or with -rd kind=inverter|transmission_gate
 # -rd nmos=lv_nmos -rd pmos=lv_pmos -rd wn=1 -rd wp=2 -rd l=0.13
@@ -165,6 +166,7 @@ def draw_capacitors(layout, cell_name):
         shield=flag("shield"),
         ring_kind=setting("ring", "ptap"),
         ring_width=number("ring_width", 1.0),
+        guarded=flag("guarded"),
     )
 
 
