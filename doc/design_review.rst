@@ -405,8 +405,9 @@ signoff/thermal_sensor.toml unless stated otherwise.
        outputs rise on Metal4 between guards over strips of their drive
        nodes, and the resistors take the grouped order.
      - ppf_swing_model and ppf_period_model at every corner and
-       temperature, in the sign-off run of make test (worst -1.417 % and
-       +0.283 %), with the stretch rows ppf_swing_op, ppf_swing_on,
+       temperature, met in ``signoff run -v signoff/thermal_sensor.toml``
+       as make test runs it (2026-12-21, worst -1.447 % and +0.281 %),
+       with the stretch rows ppf_swing_op, ppf_swing_on,
        ppf_drawn_period and ppf_parasitic_share beside them. The
        breakdown of the first layout and the terms left on the guarded
        one are in *Poly-phase filter*, Sections 3.1 and 3.2, and

@@ -744,16 +744,17 @@ bodies, which the tie-back step attaches to their segments.
 
 The capacitance to VSS fell by a factor of 4.7 on OP and 6.0 on ON, that
 to the output's own drive node by 4.6, and the coupling between the
-outputs is gone. What remains to VSS is the fringe
-of the plates' and straps' TopMetal1 edges that face no metal of their
-own net (about 0.7 fF per capacitor in the array alone) and the Metal2
-stubs over the resistor heads. The capacitance to the return nodes adds
-to C. ON carries 14.3 fF more of it than OP, because its riser runs the
-height of the resistor pair between its guards, while OP's rises only
-beside the array. tests/test_filter_returns.py holds these terms of the
-built filter to at most 3 fF to VSS, 0.5 fF to the output's own drive
-node and 0.1 fF to the other output, and at least 10 fF to its return
-node, and shows that a planted capacitor just past each limit fails.
+outputs is gone. Of what remains to VSS, 1.36 fF per capacitor lies in the
+array, in Magic's netlist of capacitor_array alone, where the TopMetal1
+edges of the plates and straps face no metal of their own net. Where the
+rest of the 1.70 and 1.82 fF lies was not split. The capacitance to the
+return nodes adds to C. ON carries 14.3 fF more of it than OP, because its
+riser runs the height of the resistor pair between its guards, while OP's
+rises only beside the array. tests/test_filter_returns.py holds these
+terms of the built filter to at most 3 fF to VSS, 0.5 fF to the output's
+own drive node and 0.1 fF to the other output, and at least 10 fF to its
+return node, and shows that a planted capacitor just past each limit
+fails.
 
 4 Frequency plan
 ================
@@ -1170,8 +1171,8 @@ cards. The filter area is the bounding box of polyphase_filter.draw. Its
 routing lies inside the two guard rings, so the filter is the resistor
 pair's width by the two heights less 0.36 um where the rings abut, and the
 array, narrower than the pair, leaves 531 um2 empty beside it at 0.6 pF.
-The drawn cell build/gds/polyphase_filter.gds measures 11085.4 um2, the
-same as signed_off. At 100 % every unit of A faces a well of B, so NW.b1
+The drawn cell of the first layout measured 11085.4 um2, the same as
+signed_off. At 100 % every unit of A faces a well of B, so NW.b1
 moves the units 1.98 um apart and the pair grows to 2.2 times its width.
 At 50 % the wells of A and B meet once, at the centre, which adds 1.8 um.
 
@@ -1583,10 +1584,12 @@ The recommended values are given below.
      - 10 of 34 units (29.4 %)
      - unchanged
 
-R0 is held by the supply current. With drivers the filter draws
-32.27 uA at fast, -40 C against the 33 uA line (*Tafloc architecture*,
-Section 5.8). The line leaves room for R0 down to about 78 kOhm, while
-r72 draws 34.87 uA. A larger R0 would free current but lengthen the period
+R0 is held by the supply current. With the 2.4 uA of drivers that the
+plan assumed, the filter draws 32.27 uA at fast, -40 C against the 33 uA
+line (*Tafloc architecture*, Section 5.8). The line leaves room for R0
+down to about 78 kOhm, while r72 draws 34.87 uA. The drawn chain and
+replica draw more than the plan's 2.4 uA, which Section 5.9 takes into
+account. A larger R0 would free current but lengthen the period
 and grow the pair by about 107 um2 per kOhm (r88).
 
 The area row of the resistor pair cannot be met at this R0. The pair stays

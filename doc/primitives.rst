@@ -1093,9 +1093,10 @@ array differs from the plain one as follows.
   same strip capacitance. The strips are named parts (separator_N_a and
   separator_N_b in gap N, counted from the left), so that the named-part
   check finds each of them.
-* Each plate's Metal5 reaches 2 um beyond its MIM on the side away from
-  its own bus and merges with the Metal5 of every neighbour of the same
-  net, so that the fringe of its top plate lands on its own bottom plate.
+* Each plate's Metal5 reaches 2.6 um beyond its MIM on the side away
+  from its own bus (2 um beyond the kit's enclosure) and merges with the
+  Metal5 of every neighbour of the same net, so that the fringe of its top
+  plate lands on its own bottom plate.
 * A's bottom plates join a Metal5 sheet above the row and B's a sheet
   below it. Under each sheet lies a Metal3 sheet of the same net, and
   between the two the top-plate bus runs on Metal4, 0.6 um wide, with a
