@@ -84,8 +84,8 @@ floating nets stops the check, on either side. The `lvs_bulk` rows of
 `signoff/pending` keep the fault of the tool open.
 
 Magic extracts every rsil and rppd body a second time as a floating net, so the
-capacitance between neighbouring bodies (about 0.43 pF between the two
-resistors of the filter) would load nothing in the simulated netlist. Every
+capacitance between neighbouring bodies (about 0.22 pF between the two
+resistors of the filter and 0.34 pF within each) would load nothing in the simulated netlist. Every
 cell that holds resistor bodies is therefore signed off on a netlist of the
 project's own, named in its configuration as `extracted = "$tied_CELL"`.
 `make magic` writes Magic's own netlists into `build/magic/` with
