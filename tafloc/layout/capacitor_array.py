@@ -203,11 +203,11 @@ def draw(layout, name, w, l, units, pattern="common_centroid", dummies="strip", 
 # ----------------------------------------------------------------------------
 # Guarded array
 # ----------------------------------------------------------------------------
-# Every top plate sees only its own bottom-plate net. Strips beside a plate
-# and the dummies at the row ends are tied to that net, a strip of each
-# capacitor stands wherever plates of A and B meet, and each top-plate bus
-# runs on Metal4 between a Metal5 and a Metal3 sheet of its bottom-plate
-# net: A above the row, B below it.
+# Every top plate sees only its own bottom-plate net. A strip stands in
+# every gap between plates and a dummy at each row end, each tied to the
+# bottom-plate net of the plate beside it, and each top-plate bus runs on
+# Metal4 between a Metal5 and a Metal3 sheet of that net: A above the row,
+# B below it.
 def zone_height():
     """Height of the Metal5 sheet that holds a top-plate bus and its via holes."""
     hole = 2 * snap_up(kit.rule("TV1_a") / 2 + kit.rule("TV1_c")) + 2 * wide_space()
