@@ -195,17 +195,16 @@ signoff/thermal_sensor.toml unless stated otherwise.
        floorplan line for the detector, by the row pair_area (490.75 um2
        in the sign-off run). The two sensing resistors are held to their
        floorplan line of 8500 um2 by the row resistor_pair_area. The
-       resistor pair misses it by 4.7 % (8902.6 um2 in the sign-off run)
-       and stands on signoff/pending as out of reach at R0 = 80 kOhm,
-       with three attempts recorded (best 8819.7 um2), until the filter
-       study trades R0 against area (*Tafloc primitives*, Section 5.2).
-       The two filter capacitors are held to their line of 2400 um2 by
-       the row capacitor_array_area. The array of small plates with strip
-       dummies is 1686.6 um2 in the sign-off run, against 1259.1 um2 for
-       two plain plates of the same value (*Tafloc primitives*, Section
-       6.2). The filter built from the two is 11085 um2, 1.7 % over their
-       two lines, and the filter study weighs area against current and
-       lock time (*Poly-phase filter*, Sections 1 and 5.5).
+       resistor pair misses it by 11.0 % (9438.1 um2 in the sign-off run)
+       at the R0 of 85 kOhm that the filter study chose against the
+       supply current, and stands on signoff/pending as out of reach
+       (*Tafloc primitives*, Section 5.2). The two filter capacitors are
+       held to their line of 2400 um2 by the row capacitor_array_area.
+       The guarded array of small plates with strip dummies is 2199.8 um2
+       in the sign-off run, against 905.3 um2 for two plain plates of the
+       same value (*Tafloc primitives*, Section 6.2). The filter built
+       from the two is 12093 um2, 10.9 % over their two lines of
+       10900 um2 (*Poly-phase filter*, Sections 1 and 5.10).
    * - 11
      - With the driver current counted, the supply current reaches 45 to
        47 uA at fast, -40 C, and the wider drivers of finding 2 push it
@@ -447,11 +446,13 @@ submission.
      - bcs
      - 85 C
 
-The mirror_ratio results of the signoff run of signoff/primitives.toml
-(signoff 1.6c, 40 samples at each corner, fixed seeds) on the
-self-cascoded two-row mirror are given below.
-The mean and the 3 sigma spread are read from the low and high ends of the
-mean plus and minus 3 sigma that signoff reports for each corner.
+The mirror_ratio results of ``signoff run -v signoff/primitives.toml`` on
+this commit (signoff 1.6c, 2026-12-21, 40 samples at each corner, fixed
+seeds) on the self-cascoded two-row mirror are given below. The mean and
+the 3 sigma spread are read from the low and high ends of the mean plus
+and minus 3 sigma that signoff reports for each corner. The same run
+gives every table of this section and those of *Tafloc primitives*,
+Sections 9 and 10.
 
 .. list-table::
    :header-rows: 1
@@ -498,9 +499,8 @@ given below in the same form.
      - 3.31 mV
      - within 10 mV
 
-The resistor_mismatch results on the resistor pair are given below in
-the same form, from ``signoff run signoff/primitives.toml --only spec``
-on its tied-back netlist (2026-12-21).
+The resistor_mismatch results of the same run on the resistor pair,
+simulated on its tied-back netlist, are given below in the same form.
 
 .. list-table::
    :header-rows: 1
@@ -512,15 +512,15 @@ on its tied-back netlist (2026-12-21).
      - Limit
    * - tt
      - 0.005 %
-     - 0.153 %
+     - 0.148 %
      - within 0.5 %
    * - slow_cold
      - 0.005 %
-     - 0.153 %
+     - 0.149 %
      - within 0.5 %
    * - fast_hot
      - 0.005 %
-     - 0.153 %
+     - 0.148 %
      - within 0.5 %
 
 The capacitor_mismatch results of the same run on the capacitor array
@@ -535,16 +535,16 @@ are given below in the same form.
      - 3 sigma
      - Limit
    * - tt
-     - -0.044 %
-     - 0.177 %
+     - 0.020 %
+     - 0.264 %
      - within 0.5 %
    * - slow_cold
-     - -0.039 %
-     - 0.177 %
+     - 0.020 %
+     - 0.267 %
      - within 0.5 %
    * - fast_hot
-     - -0.049 %
-     - 0.176 %
+     - 0.019 %
+     - 0.262 %
      - within 0.5 %
 
 4 Cases of the second review

@@ -16,6 +16,12 @@ DN to ON and capacitor B from ON to DP. Driven by anti-phase square waves
 of amplitude V_A, the difference OP - ON crosses zero a quarter period
 after the rising edge of DP when the period is T = 4RC ln(2+sqrt3), and
 each output then swings by (1+sqrt3) V_A (eq. (5), tafloc/models/ppf.py).
+Here RC is the filter's effective product, taken from the frequency at
+which the phase of (OP - ON)/(DP - DN) is -90 degrees (Section 3), and
+not the product of the drawn resistor and capacitor in the table below.
+The parasitics about double it: at tt, 27 C RC is 67.80 ns and the period
+358.0 ns, while 4RC ln(2+sqrt3) of the drawn parts alone is 176.2 ns
+(Section 3).
 
 The output-end 20 segments (10 of 34 units, 29.4 %) of each resistor lie
 over an n-well that is tied to the drive node that the same half's

@@ -1501,13 +1501,16 @@ extraction.
 
 The table below collects the signed-off cells of release 1 with their
 area and their matching figure at each corner. Every figure comes from
-one ``signoff run signoff/primitives.toml`` (signoff 1.6c, extracted
-netlists, 40 samples at each corner with signoff's fixed seeds) made for
-the issue Primitives 4, and the mean and 3 sigma are read from the mean
-plus and minus 3 sigma that the run reports. The resistor pair's figures
-are the exception: they come from the spec run on its tied-back netlist
-(Section 5.4). The matching figures of the 300-sample runs in Sections
-3.3, 4.3, 5.4 and 6.4 are the ones to design with.
+one ``signoff run -v signoff/primitives.toml`` on this commit (signoff
+1.6c, 2026-12-21, 40 samples at each corner with signoff's fixed seeds),
+which make test runs in the same way. Its matching figures are those of
+the runs of Sections 5.4 and 6.4 to the last digit printed. The resistor
+pair is simulated on its tied-back netlist and every other cell on
+Magic's netlist. The mean and 3 sigma are read from the mean plus and
+minus 3 sigma that the run reports for each corner
+(build/signoff/primitives/spec/values.csv). The matching figures of the
+300-sample runs in Sections 3.3, 4.3, 5.4 and 6.4 are the ones to design
+with.
 
 .. list-table::
    :header-rows: 1
@@ -1538,23 +1541,23 @@ are the exception: they come from the spec run on its tied-back netlist
      - 0.06 mV, 3.30 mV
      - 0.06 mV, 3.31 mV
    * - resistor_pair
-     - 8902.6
+     - 9438.1
      - resistors.mismatch_pct (within 0.5 %)
-     - 0.005 %, 0.153 %
-     - 0.005 %, 0.153 %
-     - 0.005 %, 0.153 %
+     - 0.005 %, 0.148 %
+     - 0.005 %, 0.149 %
+     - 0.005 %, 0.148 %
    * - capacitor_array
-     - 1686.6
+     - 2199.8
      - capacitors.mismatch_pct (within 0.5 %)
-     - -0.044 %, 0.177 %
-     - -0.039 %, 0.177 %
-     - -0.049 %, 0.176 %
+     - 0.020 %, 0.264 %
+     - 0.020 %, 0.267 %
+     - 0.019 %, 0.262 %
 
 Every locked matching row is met at every corner. The own rows
 mirror_ratio_margin, pair_offset_detector, mirror_area, pair_area and
 capacitor_array_area are met as well. The own row resistor_pair_area is
-missed and stands on signoff/pending as out of reach at R0 = 80 kOhm
-(Section 5.2).
+missed by 11.0 % (9438.1 um2 against 8500 um2) and stands on
+signoff/pending as out of reach (Section 5.2).
 
 10 Crossing corners
 ===================
@@ -1589,10 +1592,8 @@ the areas and the printed figures among them, runs at all five corners.
      - 85 C
      - 1.08 V
 
-The results of ``signoff run signoff/primitives.toml`` (signoff 1.6c, 40
-samples at each corner) made for the issue Primitives 4 are given below,
-as mean and 3 sigma read from the edges that the run reports, except the
-resistors row, which comes from the spec run of Section 5.4.
+The results of the sign-off run of Section 9 are given below, as mean
+and 3 sigma read from the edges that the run reports for each corner.
 
 .. list-table::
    :header-rows: 1
@@ -1611,12 +1612,12 @@ resistors row, which comes from the spec run of Section 5.4.
      - 0.06 mV, 3.31 mV
      - within 10 mV (own 5 mV)
    * - resistors.mismatch_pct
-     - 0.005 %, 0.153 %
-     - 0.005 %, 0.153 %
+     - 0.005 %, 0.148 %
+     - 0.005 %, 0.149 %
      - within 0.5 %
    * - capacitors.mismatch_pct
-     - -0.049 %, 0.176 %
-     - -0.039 %, 0.177 %
+     - 0.019 %, 0.262 %
+     - 0.020 %, 0.267 %
      - within 0.5 %
 
 Every matching row is met at both crossings. Each ratio follows its own
